@@ -1,0 +1,48 @@
+# ===========================================================================
+# Makefile : set-up, tests, main lock run and recorded sweeps
+# ===========================================================================
+SHELL     := /bin/bash
+VENV      := build/venv
+PY        := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TT        := tt_027C_1v80
+LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)
+
+.PHONY: setup test unit signoff lock clean
+
+# ---------------------------------------------------------------------------
+# set-up
+# ---------------------------------------------------------------------------
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# tests: measurement code, then sign-off of every configuration
+# ---------------------------------------------------------------------------
+test: setup unit signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+unit: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in $(CONFIGS); do \
+	  echo "---- signoff run $$config ----"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# ---------------------------------------------------------------------------
+# main job: typical lock from enable, start -0.45 of a cycle
+# ---------------------------------------------------------------------------
+lock: setup
+	signoff sim signoff/sololock.toml pll_lock --corner $(TT) --at start_phase=-0.45
+	$(PY) -m sololock.plot_lock $(LOCKDIR) docs/lock_typical.png
+
+clean:
+	rm -rf build

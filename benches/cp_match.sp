@@ -1,0 +1,77 @@
+cp_match: pump up/down current match over out = 0.5-1.1 V
+* ===========================================================================
+* cp_match.sp : pump up/down current match over out
+* ===========================================================================
+* Per level: en rises at 1 ns; dn on, up off to 40 ns; up on, dn off to
+* 100 ns (the pfet mirror starts from off). Each current is the mean of
+* its last 10 ns, and must agree with the 10 ns before within 0.5%.
+
+Vdd  vdd  0 {vdd}
+Vdrv vdrv 0 {vdd}
+Ib   vdd ibias 50u
+Xb   ibias vdd nbias vdd 0 sololock_bias
+
+* gate drivers on the bench supply, inputs at the inverse levels
+Va_up  a_up  0 pwl(0 {vdd} 41.96n {vdd} 42n 0)
+Va_upb a_upb 0 pwl(0 0     41.96n 0     42n {vdd})
+Va_dn  a_dn  0 pwl(0 {vdd} 1.96n {vdd} 2n 0     41.96n 0     42n {vdd})
+Va_dnb a_dnb 0 pwl(0 0     1.96n 0     2n {vdd} 41.96n {vdd} 42n 0)
+Xiup   a_up  0 0 vdrv vdrv up  sky130_fd_sc_hd__inv_2
+Xiupb  a_upb 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_2
+Xidn   a_dn  0 0 vdrv vdrv dn  sky130_fd_sc_hd__inv_2
+Xidnb  a_dnb 0 0 vdrv vdrv dnb sky130_fd_sc_hd__inv_2
+Va_en  a_en  0 pwl(0 0 1n 0 1.04n {vdd})
+Xben   a_en  0 0 vdrv vdrv en  sky130_fd_sc_hd__clkbuf_4
+
+* out and vpreset forced to the same level
+Vo   out     0 0.8
+Vp   vpreset 0 0.8
+Xcp  up upb dn dnb en nbias vpreset out vdd 0 sololock_cp
+
+.control
+save vo#branch
+let iupv = vector(7)*0
+let idnv = vector(7)*0
+let bad  = 0
+let k = 0
+foreach lev 0.5 0.6 0.7 0.8 0.9 1.0 1.1
+  alter vo dc = $lev
+  alter vp dc = $lev
+  tran 20p 100n
+  linearize vo#branch
+  * charge into out, 20 ps grid: index = t / 20 ps
+  let q = integ(vo#branch)
+  let id1 = -(q[1500] - q[1000]) / 10n
+  let id2 = -(q[2000] - q[1500]) / 10n
+  let iu1 = (q[4500] - q[4000]) / 10n
+  let iu2 = (q[5000] - q[4500]) / 10n
+  if iu2 < 5e-6
+    let bad = 1
+  end
+  if id2 < 5e-6
+    let bad = 1
+  end
+  if abs(iu1 - iu2) > 0.005*abs(iu2)
+    let bad = 1
+  end
+  if abs(id1 - id2) > 0.005*abs(id2)
+    let bad = 1
+  end
+  let iupv[k] = iu2
+  let idnv[k] = id2
+  echo "level $lev V: Iup $&iu2 A, Idn $&id2 A, settled to $&iu1 and $&id1"
+  let k = k + 1
+  destroy all
+end
+let mm = 200*abs(iupv - idnv)/(iupv + idnv + 1e-12)
+let mismatch_pct = vecmax(mm)
+if bad > 0
+  let mismatch_pct = 999
+end
+let iup_ua = iupv[3]*1e6
+let idn_ua = idnv[3]*1e6
+echo "mismatch_pct = $&mismatch_pct"
+echo "iup_ua = $&iup_ua"
+echo "idn_ua = $&idn_ua"
+.endc
+.end

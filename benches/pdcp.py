@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# benches/pdcp.py : detector-plus-pump charge per cycle against skew
+# ===========================================================================
+"""Detector, pump and the real filter, vctrl and vpreset preset to one level.
+
+zero: prints zero_ps (0.8 V) and zero_abs_ps (worst of 0.5, 0.8, 1.1 V).
+gain: prints monotonic, gain_fc_per_ps (0.8 V) and sign_range_ps.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from sololock import measure                          # noqa: E402
+from sololock.measure import MeasureError             # noqa: E402
+from sololock.spice import SimulationError, environment_path, run  # noqa: E402
+
+PERIOD = 1e-9
+FIRST_EDGE = 2e-9
+WINDOW_START = 6e-9
+CYCLES = 10
+STOP = WINDOW_START + CYCLES * PERIOD + 0.5e-9
+LEVELS = (0.5, 0.8, 1.1)
+ZERO_SKEWS = (-40, -20, -10, 0, 10, 20, 40)
+WIDE_SKEWS = (-300, -200, -100, 100, 200, 300)
+NO_CROSSING = 9999.0
+NEAR_SKEWS = (-20, 0, 20)
+OFFSETS = (5, 10, 20, 50, 100, 150, 200, 250, 300)
+FAR_SKEWS = (400, 450, 470, 480, 490)
+
+
+def deck(level, skews_ps, name, high, drift=0.0):
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    words = " ".join(f"{skew * 1e-12:.6e}" for skew in skews_ps)
+    return f"""* sololock pdcp
+.include "{header}"
+.include "{netlist}"
+
+* supplies: blocks on vddm, drivers on vbench
+Vss   vss    0 0
+Vdd   vddm   vss {vdd}
+Vbch  vbench vss {vdd}
+
+* bias, preset source with 1 kOhm
+Ibias vbench ibias 50u
+Xbias ibias en nbias vddm vss sololock_bias
+Vpre  vpsrc vss PWL(0 {level} 3n {level} 3.2n {level + drift})
+Rpre  vpsrc vpreset 1k
+
+* inputs through kit clock buffers; b lags a by skew
+.param skew=0
+Vas  as  vss PULSE(0 {vdd} {FIRST_EDGE:.6e} 40p 40p {high:.6e} {PERIOD:.6e})
+Xda  as  vss vss vbench vbench a  sky130_fd_sc_hd__clkbuf_4
+Vbs  bs  vss PULSE(0 {vdd} {{{FIRST_EDGE:.6e}+skew}} 40p 40p {high:.6e} {PERIOD:.6e})
+Xdb  bs  vss vss vbench vbench b  sky130_fd_sc_hd__clkbuf_4
+Vens ens vss PULSE(0 {vdd} 1.4n 40p 40p 1 2)
+Xden ens vss vss vbench vbench en sky130_fd_sc_hd__clkbuf_4
+
+* detector, pump, filter; wire estimates as in the top level
+Xpd  a b en up upb dn dnb vddm vss sololock_pd
+Xcp  up upb dn dnb en nbias vpreset cpout vddm vss sololock_cp
+Vmeas cpout vctrl 0
+Xlf  vctrl vpreset en vddm vss sololock_lf
+Cw_up  up    vss 10f
+Cw_upb upb   vss 10f
+Cw_dn  dn    vss 10f
+Cw_dnb dnb   vss 10f
+Cw_ctl vctrl vss 20f
+Cw_nb  nbias vss 30f
+* the VCO's b-side load on the feedback input is the bench driver here
+
+.control
+set num_threads=1
+set wr_singlescale
+save a b vmeas#branch
+foreach sk {words}
+  alterparam skew = $sk
+  reset
+  tran 2p {STOP:.6e} 0 5p
+  set fn = "{name}_{{$sk}}.txt"
+  wrdata $fn v(a) v(b) i(vmeas)
+end
+.endc
+.end
+"""
+
+
+PULSE_HIGH = PERIOD / 2 - 40e-12
+
+
+def calibrate(folder):
+    """Source pulse width that gives 50% duty at the detector inputs.
+
+    The kit clock buffer delays its two edges differently (the bench saw
+    52-55% for a 50% source), and the detector's sign range ends at
+    min(h, T - h) for an input high time h, so the bench removes it.
+    """
+    global PULSE_HIGH
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    for attempt in range(2):
+        name = f"duty{attempt}"
+        run(deck(0.8, [0], name, PULSE_HIGH), folder, name)
+        data = measure.read_wrdata(os.path.join(folder, f"{name}_{0:.6e}.txt"), ["a", "b", "i"])
+        rises = measure.crossings(data["time"], data["a"], vdd / 2, "rise")
+        falls = measure.crossings(data["time"], data["a"], vdd / 2, "fall")
+        duty = measure.duty_cycle(rises, falls, WINDOW_START, STOP)
+        PULSE_HIGH -= (duty - 0.5) * PERIOD
+    print(f"input_duty_pct = {duty * 100:.3f}")
+
+
+def charges(folder, level, skews_ps, tag, drift=0.0):
+    """(measured skew in s, charge per cycle in C) for each skew."""
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    name = f"{tag}_{str(level).replace('.', 'p')}"
+    run(deck(level, skews_ps, name, PULSE_HIGH, drift), folder, name)
+    points = []
+    for skew in skews_ps:
+        path = os.path.join(folder, f"{name}_{skew * 1e-12:.6e}.txt")
+        data = measure.read_wrdata(path, ["a", "b", "i"])
+        rises_a = measure.crossings(data["time"], data["a"], vdd / 2, "rise")
+        rises_b = measure.crossings(data["time"], data["b"], vdd / 2, "rise")
+        pairs = [(ta, tb) for ta, tb in zip(rises_a, rises_b) if WINDOW_START <= ta <= STOP]
+        if len(pairs) < 3:
+            raise MeasureError(f"{path}: too few input edges in the window")
+        measured = sum(tb - ta for ta, tb in pairs) / len(pairs)
+        charge = measure.charge_per_cycle(data["time"], data["i"], WINDOW_START, PERIOD, CYCLES)
+        points.append((measured, charge))
+    return points
+
+
+def crossing(folder, level, skews, tag, drift=0.0):
+    """Zero-charge skew at one level, widening the sweep once; None if there is none."""
+    points = charges(folder, level, skews, tag, drift)
+    for attempt in range(2):
+        try:
+            return measure.zero_crossing([skew for skew, _ in points], [charge for _, charge in points])
+        except MeasureError:
+            if attempt == 0:
+                points += charges(folder, level, WIDE_SKEWS, f"{tag}wide", drift)
+    return None
+
+
+def zero(folder):
+    crossings = {}
+    for level in LEVELS:
+        found = crossing(folder, level, ZERO_SKEWS, "zero")
+        # no crossing within +-300 ps prints a failing value
+        crossings[level] = NO_CROSSING * 1e-12 if found is None else found
+        print(f"zero_{str(level).replace('.', 'p')}_ps = {crossings[level] * 1e12:.4f}")
+    print(f"zero_ps = {crossings[0.8] * 1e12:.4f}")
+    print(f"zero_abs_ps = {abs(measure.worst(crossings.values())) * 1e12:.4f}")
+
+
+def drift(folder):
+    """Zero-charge skew with vctrl held at 0.8 V and vpreset moved 100 mV away after en."""
+    found = {}
+    for step in (-0.1, 0.1):
+        tag = "drift_up" if step > 0 else "drift_down"
+        value = crossing(folder, 0.8, ZERO_SKEWS, tag, step)
+        found[step] = NO_CROSSING * 1e-12 if value is None else value
+        print(f"zero_{tag}_ps = {found[step] * 1e12:.4f}")
+    print(f"zero_drift_abs_ps = {abs(measure.worst(found.values())) * 1e12:.4f}")
+
+
+def gain(folder):
+    monotonic, sign_range, gains = True, None, {}
+    for level in LEVELS:
+        centre = crossing(folder, level, NEAR_SKEWS, "near")
+        if centre is None:
+            print(f"centre_{str(level).replace('.', 'p')}_ps = {NO_CROSSING}")
+            monotonic, sign_range = False, 0.0
+            continue
+        centre_ps = round(centre * 1e12, 1)
+        above = charges(folder, level, [centre_ps + offset for offset in OFFSETS], "above")
+        below = charges(folder, level, [centre_ps - offset for offset in OFFSETS], "below")
+        far = charges(folder, level, [*FAR_SKEWS, *(-skew for skew in FAR_SKEWS)], "far")
+
+        # correct sign and rising charge away from the crossing, both sides
+        rising_above = all(q2 > q1 for (_, q1), (_, q2) in zip(above, above[1:]))
+        falling_below = all(q2 < q1 for (_, q1), (_, q2) in zip(below, below[1:]))
+        signs = all(q > 0 for _, q in above) and all(q < 0 for _, q in below)
+        monotonic = monotonic and rising_above and falling_below and signs
+
+        # largest |skew| up to which every tested point has the right sign
+        tested = sorted(above + below + far, key=lambda point: abs(point[0]))
+        reach = 0.0
+        for skew, charge in tested:
+            if (charge > 0) != (skew > centre):
+                break
+            reach = abs(skew)
+        sign_range = reach if sign_range is None else min(sign_range, reach)
+
+        secant = (above[2][1] - below[2][1]) / (above[2][0] - below[2][0])
+        gains[level] = secant * 1e3
+        tag = str(level).replace(".", "p")
+        print(f"centre_{tag}_ps = {centre * 1e12:.4f}")
+        print(f"gain_{tag}_fc_per_ps = {gains[level]:.5f}")
+        print(f"q_p490_{tag}_fc = {far[len(FAR_SKEWS) - 1][1] * 1e15:.4f}")
+        print(f"q_m490_{tag}_fc = {far[-1][1] * 1e15:.4f}")
+    print(f"monotonic = {1 if monotonic else 0}")
+    # a level with no crossing has no gain: print one that fails the floor
+    print(f"gain_fc_per_ps = {gains.get(0.8, -1.0):.5f}")
+    print(f"sign_range_ps = {sign_range * 1e12:.1f}")
+
+
+def main():
+    folder = environment_path("SIGNOFF_DIR")
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    calibrate(folder)
+    if mode == "zero":
+        zero(folder)
+    elif mode == "drift":
+        drift(folder)
+    elif mode == "gain":
+        gain(folder)
+    else:
+        raise SystemExit("usage: pdcp.py zero|gain|drift")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"pdcp: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# benches/pll_lock.py : whole-PLL lock from enable, one corner
+# ===========================================================================
+"""Tunes band and preset for 1.000 GHz, places the reference, then locks.
+
+Prints locked, lock_ns, spo_ps, power_mw, start_error_ps, band, vpreset.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from sololock import measure                          # noqa: E402
+from sololock.measure import MeasureError             # noqa: E402
+from sololock.spice import SimulationError, environment_path, run  # noqa: E402
+
+PERIOD = 1e-9
+ENABLE = 5e-9
+TUNE_STOP = ENABLE + 30e-9
+LOCK_SPAN = 600e-9
+TUNE_TOLERANCE = 1e-3
+FIRST_ERROR_AFTER = 3e-9
+RUNS = 8
+KVCO_GUESS = 0.8e9
+FAILED = 9999.0
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+
+# ---------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------
+
+def deck(band, vpreset, ref_delay, stop, tune_volts=None):
+    """The macro with its bench: drivers, supplies, bias, loads."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    band1, band0 = (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
+    forced = f"Vtune xpll.vctrl vss {tune_volts:.6f}" if tune_volts is not None else "* vctrl free"
+    high = PERIOD / 2 - 40e-12
+    return f"""* sololock pll_lock
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/cells/sololock_pll.spice"
+
+* supplies: macro alone on vddm, drivers and loads on vbench
+Vss   vss    0 0
+Vdd   vddm   vss {vdd}
+Vbch  vbench vss {vdd}
+
+* reference current and control preset, 1 kOhm source
+Ibias vbench ibias 50u
+Vpre  vpsrc  vss {vpreset:.6f}
+Rpre  vpsrc  vpreset 1k
+
+* reference and enable through kit clock buffers
+Vrefs refs vss PULSE(0 {vdd} {ref_delay:.15e} 40p 40p {high:.15e} {PERIOD:.15e})
+Xdref refs vss vss vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+Vens  ens  vss PULSE(0 {vdd} {ENABLE - 60e-12:.15e} 40p 40p 1 2)
+Xden  ens  vss vss vbench vbench en  sky130_fd_sc_hd__clkbuf_4
+Vb1   band1 vss {band1}
+Vb0   band0 vss {band0}
+
+Xpll ref en band1 band0 vpreset ibias clk0 clk120 vddm vss sololock_pll
+{forced}
+
+* clock loads outside the macro
+Xl0  clk0   vss vss vbench vbench out0   sky130_fd_sc_hd__clkbuf_4
+Xl1  clk120 vss vss vbench vbench out120 sky130_fd_sc_hd__clkbuf_4
+
+.control
+set num_threads=1
+set wr_singlescale
+save ref clk0 xpll.vctrl vdd#branch ibias en
+tran 2p {stop:.15e} 0 5p
+wrdata wave.txt v(ref) v(clk0) v(xpll.vctrl) i(vdd) v(ibias) v(en)
+.endc
+.end
+"""
+
+
+COLUMNS = ["ref", "clk0", "vctrl", "ivdd", "vibias", "en"]
+
+
+def waveforms(folder, name):
+    return measure.read_wrdata(os.path.join(folder, f"{name}.txt"), COLUMNS)
+
+
+def simulate(folder, name, text):
+    run(text, folder, name)
+    os.replace(os.path.join(folder, "wave.txt"), os.path.join(folder, f"{name}.txt"))
+    return waveforms(folder, name)
+
+
+def edges(data, vdd, node="clk0"):
+    return measure.crossings(data["time"], data[node], vdd / 2, "rise")
+
+
+def enable_time(data, vdd):
+    rises = measure.crossings(data["time"], data["en"], vdd / 2, "rise")
+    if not rises:
+        raise MeasureError("en never rises")
+    return rises[0]
+
+
+# ---------------------------------------------------------------------------
+# tuning: band and preset for 1.000 GHz from short runs with vctrl forced
+# ---------------------------------------------------------------------------
+
+def tune(folder, vdd):
+    runs, results = 0, {}
+
+    def frequency_at(band, volts):
+        nonlocal runs
+        runs += 1
+        data = simulate(folder, f"tune{runs}", deck(band, volts, 0.3e-9, TUNE_STOP, tune_volts=volts))
+        start = enable_time(data, vdd)
+        try:
+            value = measure.frequency(edges(data, vdd), start + 10e-9, TUNE_STOP)
+        except MeasureError:
+            value = 0.0
+        results[(band, round(volts, 6))] = (value, data)
+        return value
+
+    # band whose 0.8 V frequency lies nearest 1 GHz
+    centre = {band: frequency_at(band, 0.8) for band in range(4)}
+    running = {band: value for band, value in centre.items() if value > 0}
+    if not running:
+        return None
+    band = min(running, key=lambda key: abs(math.log(running[key] / 1e9)))
+
+    # secant on vctrl inside 0.5-1.1 V
+    points = [(0.8, running[band])]
+    volts = min(1.1, max(0.5, 0.8 + (1e9 - running[band]) / KVCO_GUESS))
+    while runs < RUNS:
+        value = frequency_at(band, volts)
+        points.append((volts, value))
+        if value > 0 and abs(value / 1e9 - 1) <= TUNE_TOLERANCE:
+            return band, volts, results[(band, round(volts, 6))][1], value
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        slope = (f2 - f1) / (v2 - v1) if v2 != v1 and f2 > 0 and f1 > 0 else KVCO_GUESS
+        if slope <= 0:
+            slope = KVCO_GUESS
+        volts = min(1.1, max(0.5, v2 + (1e9 - f2) / slope))
+    return None
+
+
+def reference_delay(data, vdd, start_phase):
+    """Reference delay so that the first error after the VCO settles is start_phase x T."""
+    start = enable_time(data, vdd)
+    feedback = [edge for edge in edges(data, vdd) if edge >= start + FIRST_ERROR_AFTER]
+    reference = [edge for edge in edges(data, vdd, "ref") if edge >= start + FIRST_ERROR_AFTER]
+    if not feedback or not reference:
+        raise MeasureError("no edges to place the reference from")
+    wanted = feedback[0] - start_phase * PERIOD
+    shift = measure.wrap(wanted - reference[0], PERIOD)
+    return (0.3e-9 + shift) % PERIOD
+
+
+# ---------------------------------------------------------------------------
+# lock
+# ---------------------------------------------------------------------------
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = environment_path("SIGNOFF_DIR")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    start_phase = float(environment_path("SIGNOFF_START_PHASE"))
+    if not -0.5 < start_phase <= 0.5:
+        raise SystemExit(f"start_phase {start_phase} outside (-0.5, 0.5]")
+
+    tuned = tune(folder, vdd)
+    if tuned is None:
+        report({"locked": 0, "lock_ns": FAILED, "spo_ps": FAILED, "power_mw": FAILED,
+                "start_error_ps": 0, "band": -1, "vpreset": 0, "tune_runs_failed": 1})
+        return
+    band, vpreset, data, tuned_frequency = tuned
+    delay = reference_delay(data, vdd, start_phase)
+
+    stop = ENABLE + LOCK_SPAN
+    data = simulate(folder, "lock", deck(band, vpreset, delay, stop))
+    start = enable_time(data, vdd)
+    reference = [edge for edge in edges(data, vdd, "ref") if edge >= start]
+    feedback = edges(data, vdd)
+
+    figures = {"band": band, "vpreset": vpreset, "tuned_ghz": tuned_frequency / 1e9}
+    window = stop - 200e-9
+    time = data["time"]
+    power = [-(current * vdd) + 50e-6 * bias for current, bias in zip(data["ivdd"], data["vibias"])]
+    figures["power_mw"] = measure.integrate(time, power, window, stop) / (stop - window) * 1e3
+
+    try:
+        errors = measure.phase_errors(reference, feedback, PERIOD)
+        first = [error for moment, error in errors if moment >= start + FIRST_ERROR_AFTER][0]
+        figures["start_error_ps"] = abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12
+        lock = measure.lock_figures(errors, start, stop, PERIOD)
+        output_frequency = measure.frequency(feedback, window, stop)
+        locked = lock["steady"] and abs(output_frequency / 1e9 - 1) <= 1e-3
+        figures["f_ghz"] = output_frequency / 1e9
+        figures["final_error_ps"] = lock["final"] * 1e12
+    except (MeasureError, IndexError):
+        locked, lock = False, None
+        figures.setdefault("start_error_ps", 0)
+    figures["locked"] = 1 if locked else 0
+    figures["lock_ns"] = lock["lock_time"] * 1e9 if locked else FAILED
+    figures["spo_ps"] = lock["spo"] * 1e12 if locked else FAILED
+    report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"pll_lock: {error}", file=sys.stderr)
+        sys.exit(1)

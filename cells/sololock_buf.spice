@@ -1,0 +1,55 @@
+* ===========================================================================
+* sololock_buf.spice : CML to CMOS clock buffer
+* ===========================================================================
+* Two mirror-load comparators with swapped inputs give complementary
+* rails-ish signals; cross-coupled inverters average their edges, which
+* cancels the comparators' rise/fall skew in the duty cycle.
+* out is high when inn > inp, and high while en = 0.
+
+.subckt sololock_buf inp inn en out vdd vss
+
+* ---- comparator A: a high when inp > inn ---------------------------------
+XMa1   da    inp   ta    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa2   a     inn   ta    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa3   da    da    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa4   a     da    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, also the enable: ~100 uA, swing to the inverters near rail
+XMa5   ta    en    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- comparator B: b high when inn > inp ---------------------------------
+XMb1   db    inn   tb    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2   b     inp   tb    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb3   db    db    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb4   b     db    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb5   tb    en    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- first inverters ------------------------------------------------------
+* strong pfet: centres the duty against the comparators' slow rise
+XMi1   x     a     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMi2   x     a     vss   vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMi3   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMi4   y     b     vss   vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* ---- cross-coupled inverters, edge averaging --------------------------------
+* weak, a quarter of the first inverters: pulls x and y into step
+XMc1   y     x     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc2   y     x     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3   x     y     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMc4   x     y     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- drivers ----------------------------------------------------------------
+* drives the NAND, about 1:3
+XMd1   w     x     vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMd2   w     x     vss   vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* dummy on y, equal load
+XMd3   wy    y     vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMd4   wy    y     vss   vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+* output NAND with en, rests high when en = 0; pfets 2x the series
+* nfets for equal rise and fall into ~45 fF
+XMo1   out   w     vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMo2   out   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMo3   out   w     so    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo4   so    en    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends sololock_buf

@@ -1,0 +1,32 @@
+* ===========================================================================
+* sololock_pll.spice : SoloLock top level, leaves and wire loads
+* ===========================================================================
+
+.subckt sololock_pll ref en band1 band0 vpreset ibias clk0 clk120 vdd vss
+
+* bias and detector
+Xbias ibias en nbias vdd vss sololock_bias
+Xpd   ref clk0 en up upb dn dnb vdd vss sololock_pd
+
+* pump and filter
+Xcp   up upb dn dnb en nbias vpreset vctrl vdd vss sololock_cp
+Xlf   vctrl vpreset en vdd vss sololock_lf
+
+* oscillator and output buffers
+Xvco  vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd vss sololock_vco
+Xbuf0 p0 n0 en clk0   vdd vss sololock_buf
+Xbuf1 p1 n1 en load1  vdd vss sololock_buf
+Xbuf2 p2 n2 en clk120 vdd vss sololock_buf
+
+* wire estimates, replaced by extraction once drawn
+Cw_up   up     vss 10f
+Cw_upb  upb    vss 10f
+Cw_dn   dn     vss 10f
+Cw_dnb  dnb    vss 10f
+Cw_clk0 clk0   vss 30f
+Cw_c120 clk120 vss 30f
+Cw_ld1  load1  vss 30f
+Cw_ctl  vctrl  vss 20f
+Cw_nb   nbias  vss 30f
+
+.ends sololock_pll

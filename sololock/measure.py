@@ -1,0 +1,243 @@
+# ===========================================================================
+# sololock/measure.py : edges, phase error, lock, charge and frequency
+# ===========================================================================
+"""Measurements on ngspice waveforms.
+
+Times are in seconds and currents in amperes unless a name says otherwise.
+Every function raises MeasureError rather than return a figure it could not
+take, so a bench never prints a stale or made-up value.
+"""
+
+import math
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# waveform files
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file written with `set wr_singlescale`.
+
+    The file holds a time column followed by one column per vector, in the
+    order given by `names`. Returns a dict name -> list, with 'time' added.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read waveform file {path}: {error.strerror}") from None
+    width = len(names) + 1
+    columns = [[] for _ in range(width)]
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != width:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {width}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: non-finite value")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path}: no waveform data")
+    time = columns[0]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    data = {"time": time}
+    data.update(zip(names, columns[1:]))
+    return data
+
+
+# ---------------------------------------------------------------------------
+# edges and frequency
+# ---------------------------------------------------------------------------
+
+def crossings(time, value, level, direction="rise"):
+    """Times at which `value` crosses `level`, linearly interpolated."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge direction {direction!r}")
+    if len(time) != len(value):
+        raise MeasureError("time and value differ in length")
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1] - level, value[index] - level
+        rising = before < 0 <= after
+        falling = before >= 0 > after
+        if (direction == "rise" and rising) or (direction == "fall" and falling):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def frequency(edges, start, stop):
+    """Mean frequency of the edges inside [start, stop]."""
+    inside = [edge for edge in edges if start <= edge <= stop]
+    if len(inside) < 3:
+        raise MeasureError(f"only {len(inside)} edges between {start:.3e} and {stop:.3e} s")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def duty_cycle(rises, falls, start, stop):
+    """High time over period, from rising and falling edges inside [start, stop]."""
+    rises = [edge for edge in rises if start <= edge <= stop]
+    if len(rises) < 2:
+        raise MeasureError("fewer than two rising edges for a duty cycle")
+    highs = []
+    for first, second in zip(rises, rises[1:]):
+        between = [edge for edge in falls if first < edge < second]
+        if len(between) != 1:
+            raise MeasureError("edges do not alternate")
+        highs.append((between[0] - first) / (second - first))
+    return sum(highs) / len(highs)
+
+
+# ---------------------------------------------------------------------------
+# phase error and lock
+# ---------------------------------------------------------------------------
+
+def wrap(error, period):
+    """Wrap a time error into (-period/2, period/2]."""
+    wrapped = math.fmod(error, period)
+    if wrapped > period / 2:
+        wrapped -= period
+    elif wrapped <= -period / 2:
+        wrapped += period
+    return wrapped
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """e = t(feedback) - t(reference) for each reference edge, wrapped.
+
+    Positive means the feedback clock is late. The feedback edge taken is the
+    one nearest the reference edge; reference edges with no feedback edge
+    within a period are skipped. Returns a list of (t_reference, e).
+    """
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if not feedback_edges:
+        raise MeasureError("no feedback edges")
+    errors, index = [], 0
+    for reference in reference_edges:
+        while index + 1 < len(feedback_edges) and abs(feedback_edges[index + 1] - reference) <= abs(feedback_edges[index] - reference):
+            index += 1
+        distance = feedback_edges[index] - reference
+        if abs(distance) <= period:
+            errors.append((reference, wrap(distance, period)))
+    if not errors:
+        raise MeasureError("no reference edge has a feedback edge within a period")
+    return errors
+
+
+def static_phase_offset(errors, start, stop):
+    """Absolute mean phase error over reference edges inside [start, stop]."""
+    inside = [error for time, error in errors if start <= time <= stop]
+    if len(inside) < 3:
+        raise MeasureError(f"only {len(inside)} phase errors in the window")
+    return abs(sum(inside) / len(inside))
+
+
+def settle_time(errors, final, tolerance, origin):
+    """Time from `origin` until the error stays within `tolerance` of `final`.
+
+    The settling instant is the first reference edge after the last edge
+    whose error lies outside the band. Raises if the last edge is outside.
+    """
+    if not errors:
+        raise MeasureError("no phase errors")
+    last_out = None
+    for index, (_, error) in enumerate(errors):
+        if abs(error - final) > tolerance:
+            last_out = index
+    if last_out is None:
+        return errors[0][0] - origin
+    if last_out == len(errors) - 1:
+        raise MeasureError("the error is outside the band at the last edge")
+    return errors[last_out + 1][0] - origin
+
+
+def lock_figures(errors, origin, stop, period, window=200e-9, tolerance=25e-12):
+    """Lock time, static phase offset and the in-band flag of a phase record.
+
+    final: mean error over the last `window` before `stop`. locked: every
+    error in that window lies within `tolerance` of final.
+    """
+    start = stop - window
+    inside = [error for time, error in errors if start <= time <= stop]
+    if len(inside) < 3:
+        raise MeasureError("too few phase errors in the final window")
+    final = sum(inside) / len(inside)
+    steady = all(abs(error - final) <= tolerance for error in inside)
+    return {
+        "final": final,
+        "steady": steady,
+        "lock_time": settle_time(errors, final, tolerance, origin) if steady else math.inf,
+        "spo": abs(final),
+    }
+
+
+# ---------------------------------------------------------------------------
+# charge and zero crossing
+# ---------------------------------------------------------------------------
+
+def integrate(time, value, start, stop):
+    """Trapezoidal integral of value over [start, stop], with interpolated ends."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.3e}-{stop:.3e} s outside the record {time[0]:.3e}-{time[-1]:.3e} s")
+
+    def at(moment):
+        low, high = 0, len(time) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if time[middle] <= moment:
+                low = middle
+            else:
+                high = middle
+        span = time[high] - time[low]
+        share = 0.0 if span == 0 else (moment - time[low]) / span
+        return value[low] + share * (value[high] - value[low]), low, high
+
+    first, _, first_high = at(start)
+    last, last_low, _ = at(stop)
+    points = [(start, first)] + [(time[index], value[index]) for index in range(first_high, last_low + 1) if start < time[index] < stop] + [(stop, last)]
+    return sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+
+
+def charge_per_cycle(time, current, start, period, cycles):
+    """Mean charge per cycle over `cycles` whole periods from `start`."""
+    if cycles < 1:
+        raise MeasureError("need at least one cycle")
+    return integrate(time, current, start, start + cycles * period) / cycles
+
+
+def zero_crossing(x, y):
+    """x where y changes sign, interpolated; the crossing nearest x = 0."""
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasureError("need at least two points of equal length")
+    pairs = sorted(zip(x, y))
+    found = []
+    for (x1, y1), (x2, y2) in zip(pairs, pairs[1:]):
+        if y1 == 0:
+            found.append(x1)
+        elif y1 * y2 < 0:
+            found.append(x1 - y1 * (x2 - x1) / (y2 - y1))
+    if pairs[-1][1] == 0:
+        found.append(pairs[-1][0])
+    if not found:
+        raise MeasureError("no sign change: the charge never crosses zero in the sweep")
+    return min(found, key=abs)
+
+
+def worst(values, key=abs):
+    """The value whose key is largest; ties keep the first."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to take the worst of")
+    return max(values, key=key)

@@ -1,0 +1,175 @@
+# ===========================================================================
+# tests/test_measure.py : known-answer tests of the measurement code
+# ===========================================================================
+import math
+import os
+
+import pytest
+
+from sololock import measure
+from sololock.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def square(period, delay, stop, step=1e-12, duty=0.5, high=1.8):
+    """A sampled square wave with 20 ps linear edges."""
+    time, value, edge = [], [], 20e-12
+    count = int(stop / step)
+    for index in range(count + 1):
+        moment = index * step
+        phase = (moment - delay) % period
+        if phase < edge:
+            level = phase / edge
+        elif phase < duty * period:
+            level = 1.0
+        elif phase < duty * period + edge:
+            level = 1.0 - (phase - duty * period) / edge
+        else:
+            level = 0.0
+        value.append(level * high)
+        time.append(moment)
+    return time, value
+
+
+# edges and frequency
+
+def test_rising_edges_of_a_known_clock():
+    time, value = square(1e-9, 0.2e-9, 5e-9)
+    edges = measure.crossings(time, value, 0.9, "rise")
+    assert len(edges) == 5
+    assert edges[0] == pytest.approx(0.21e-9, abs=0.5e-12)
+
+
+def test_falling_edges_are_not_rising_ones():
+    time, value = square(1e-9, 0.2e-9, 5e-9, duty=0.3)
+    falls = measure.crossings(time, value, 0.9, "fall")
+    assert falls[0] == pytest.approx(0.2e-9 + 0.3e-9 + 10e-12, abs=0.5e-12)
+
+
+def test_frequency_and_duty():
+    time, value = square(0.8e-9, 0.1e-9, 10e-9, duty=0.4)
+    rises = measure.crossings(time, value, 0.9, "rise")
+    falls = measure.crossings(time, value, 0.9, "fall")
+    assert measure.frequency(rises, 1e-9, 10e-9) == pytest.approx(1.25e9, rel=1e-4)
+    assert measure.duty_cycle(rises, falls, 1e-9, 10e-9) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9, 2e-9], 0, 5e-9)
+
+
+def test_unknown_direction_fails():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+# phase error
+
+def test_late_feedback_gives_positive_error():
+    reference = [n * 1e-9 for n in range(10)]
+    feedback = [edge + 120e-12 for edge in reference]
+    errors = measure.phase_errors(reference, feedback, 1e-9)
+    assert all(error == pytest.approx(120e-12) for _, error in errors)
+
+
+def test_early_feedback_gives_negative_error():
+    reference = [n * 1e-9 for n in range(1, 10)]
+    feedback = [edge - 300e-12 for edge in reference]
+    errors = measure.phase_errors(reference, feedback, 1e-9)
+    assert all(error == pytest.approx(-300e-12) for _, error in errors)
+
+
+def test_wrap_keeps_half_a_cycle_positive():
+    assert measure.wrap(500e-12, 1e-9) == pytest.approx(500e-12)
+    assert measure.wrap(-500e-12, 1e-9) == pytest.approx(500e-12)
+    assert measure.wrap(600e-12, 1e-9) == pytest.approx(-400e-12)
+    assert measure.wrap(-1450e-12, 1e-9) == pytest.approx(-450e-12)
+
+
+def test_lock_time_and_offset_of_a_decaying_error():
+    period, origin = 1e-9, 5e-9
+    reference = [origin + n * period for n in range(600)]
+    # 450 ps decaying with 50 ns time constant onto a 7 ps offset
+    feedback = [edge + 7e-12 + 443e-12 * math.exp(-(edge - origin) / 50e-9) for edge in reference]
+    errors = measure.phase_errors(reference, feedback, period)
+    figures = measure.lock_figures(errors, origin, reference[-1], period)
+    expected = 50e-9 * math.log(443 / 25)
+    assert figures["steady"]
+    assert figures["spo"] == pytest.approx(7e-12, abs=0.05e-12)
+    assert figures["lock_time"] == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_offset_is_a_magnitude_either_sign():
+    reference = [n * 1e-9 for n in range(1, 300)]
+    for offset in (-12e-12, 12e-12):
+        errors = measure.phase_errors(reference, [edge + offset for edge in reference], 1e-9)
+        assert measure.static_phase_offset(errors, 0, 300e-9) == pytest.approx(12e-12)
+
+
+def test_error_still_moving_is_not_locked():
+    reference = [n * 1e-9 for n in range(1, 600)]
+    feedback = [edge + 300e-12 * (1 - n / 600) for n, edge in enumerate(reference)]
+    errors = measure.phase_errors(reference, feedback, 1e-9)
+    figures = measure.lock_figures(errors, 0, reference[-1], 1e-9)
+    assert not figures["steady"]
+    assert math.isinf(figures["lock_time"])
+
+
+# charge and zero crossing
+
+def test_charge_per_cycle_of_a_pulse_train():
+    # 50 uA for 100 ps every ns: 5 fC per cycle
+    step, time, current = 1e-12, [], []
+    for index in range(10001):
+        moment = index * step
+        time.append(moment)
+        current.append(50e-6 if (moment % 1e-9) < 100e-12 else 0.0)
+    assert measure.charge_per_cycle(time, current, 2e-9, 1e-9, 5) == pytest.approx(5e-15, rel=0.02)
+
+
+def test_charge_window_outside_record_fails():
+    with pytest.raises(MeasureError):
+        measure.charge_per_cycle([0, 1e-9], [0, 0], 0, 1e-9, 2)
+
+
+def test_zero_crossing_interpolates_both_slopes():
+    assert measure.zero_crossing([-20, -10, 0, 10], [-30, -10, 10, 30]) == pytest.approx(-5)
+    assert measure.zero_crossing([20, 10, 0, -10], [-30, -10, 10, 30]) == pytest.approx(5)
+
+
+def test_zero_crossing_missing_fails():
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([0, 10, 20], [1, 2, 3])
+
+
+def test_worst_takes_largest_magnitude_in_either_order():
+    assert measure.worst([3.0, -7.5, 5.0]) == -7.5
+    assert measure.worst([-7.5, 5.0, 3.0]) == -7.5
+    assert measure.worst([5.0, 3.0, -2.0]) == 5.0
+    assert measure.worst([-2.0, 3.0, 5.0]) == 5.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+# waveform files
+
+def test_reads_a_written_file():
+    data = measure.read_wrdata(os.path.join(CASES, "wrdata_good.txt"), ["a", "b"])
+    assert data["time"] == [0.0, 1e-12, 2e-12]
+    assert data["b"][2] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("name", ["wrdata_short_row.txt", "wrdata_text.txt", "wrdata_empty.txt", "wrdata_nan.txt"])
+def test_garbled_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name), ["a", "b"])
+
+
+def test_missing_file_fails():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), ["a"])
