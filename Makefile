@@ -7,7 +7,7 @@ PY        := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
-LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)
+LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
 .PHONY: setup test unit signoff lock clean
 

@@ -6,9 +6,11 @@ cp_match: pump up/down current match over out = 0.5-1.1 V
 * 100 ns (the pfet mirror starts from off). Each current is the mean of
 * its last 10 ns, and must agree with the 10 ns before within 0.5%.
 
+* pump and bias on supplies of their own, for their power
 Vdd  vdd  0 {vdd}
+Vdcp vcp  0 {vdd}
 Vdrv vdrv 0 {vdd}
-Ib   vdd ibias 50u
+Ib   vdrv ibias 50u
 Xb   ibias vdd nbias vdd 0 sololock_bias
 
 * gate drivers on the bench supply, inputs at the inverse levels
@@ -26,10 +28,12 @@ Xben   a_en  0 0 vdrv vdrv en  sky130_fd_sc_hd__clkbuf_4
 * out and vpreset forced to the same level
 Vo   out     0 0.8
 Vp   vpreset 0 0.8
-Xcp  up upb dn dnb en nbias vpreset out vdd 0 sololock_cp
+Xcp  up upb dn dnb en nbias vpreset out vcp 0 sololock_cp
 
 .control
-save vo#branch
+save vo#branch vdd#branch vdcp#branch vdd ibias
+let pump_power_mw = 0
+let bias_power_mw = 0
 let iupv = vector(7)*0
 let idnv = vector(7)*0
 let bad  = 0
@@ -38,7 +42,7 @@ foreach lev 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   alter vo dc = $lev
   alter vp dc = $lev
   tran 20p 100n
-  linearize vo#branch
+  linearize vo#branch vdd#branch vdcp#branch vdd ibias
   * charge into out, 20 ps grid: index = t / 20 ps
   let q = integ(vo#branch)
   let id1 = -(q[1500] - q[1000]) / 10n
@@ -57,6 +61,12 @@ foreach lev 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   if abs(id1 - id2) > 0.005*abs(id2)
     let bad = 1
   end
+  * supply power at 0.8 V, 2-100 ns: both switch states
+  if k = 3
+    let vs = v(vdd)[100]
+    let pump_power_mw = -1e3 * vs * mean(vdcp#branch[100,4999])
+    let bias_power_mw = 1e3 * (-vs * mean(vdd#branch[100,4999]) + 50u * mean(v(ibias)[100,4999]))
+  end
   let iupv[k] = iu2
   let idnv[k] = id2
   echo "level $lev V: Iup $&iu2 A, Idn $&id2 A, settled to $&iu1 and $&id1"
@@ -73,5 +83,7 @@ let idn_ua = idnv[3]*1e6
 echo "mismatch_pct = $&mismatch_pct"
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
+echo "pump_power_mw = $&pump_power_mw"
+echo "bias_power_mw = $&bias_power_mw"
 .endc
 .end

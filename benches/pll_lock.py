@@ -24,6 +24,9 @@ LOCK_SPAN = 600e-9
 TUNE_TOLERANCE = 1e-3
 FIRST_ERROR_AFTER = 3e-9
 RUNS = 8
+PLACE_RUNS = 3
+PLACE_STOP = ENABLE + FIRST_ERROR_AFTER + 5e-9
+PLACE_TOLERANCE = 5e-12
 KVCO_GUESS = 0.8e9
 FAILED = 9999.0
 
@@ -161,6 +164,32 @@ def reference_delay(data, vdd, start_phase):
     return (0.3e-9 + shift) % PERIOD
 
 
+def first_error(data, vdd):
+    start = enable_time(data, vdd)
+    errors = measure.phase_errors(edges(data, vdd, "ref"), edges(data, vdd), PERIOD)
+    later = [error for moment, error in errors if moment >= start + FIRST_ERROR_AFTER]
+    if not later:
+        raise MeasureError("no phase error after the VCO has settled")
+    return later[0]
+
+
+def place(folder, vdd, band, vpreset, delay, start_phase):
+    """Short free-running starts that correct the placement for the loop's own first moves.
+
+    The tuning runs hold vctrl, but from en the pump already acts on the
+    settling ring's first edges, so the first settled error differs by a
+    few tens of ps from the tuning runs' forecast.
+    """
+    wanted = start_phase * PERIOD
+    for attempt in range(PLACE_RUNS):
+        data = simulate(folder, f"place{attempt + 1}", deck(band, vpreset, delay, PLACE_STOP))
+        miss = measure.wrap(first_error(data, vdd) - wanted, PERIOD)
+        if abs(miss) <= PLACE_TOLERANCE:
+            break
+        delay = (delay + miss) % PERIOD
+    return delay
+
+
 # ---------------------------------------------------------------------------
 # lock
 # ---------------------------------------------------------------------------
@@ -183,7 +212,7 @@ def main():
                 "start_error_ps": 0, "band": -1, "vpreset": 0, "tune_runs_failed": 1})
         return
     band, vpreset, data, tuned_frequency = tuned
-    delay = reference_delay(data, vdd, start_phase)
+    delay = place(folder, vdd, band, vpreset, reference_delay(data, vdd, start_phase), start_phase)
 
     stop = ENABLE + LOCK_SPAN
     data = simulate(folder, "lock", deck(band, vpreset, delay, stop))

@@ -6,11 +6,14 @@ vco_tune: VCO frequency over 4 bands x 7 controls, buffers as load
 * vdd/2 crossings, from the 4th rising edge on (amplitude settled).
 * A point with fewer than 3 edges there reads 0 GHz, so its band fails.
 
+* VCO, buffers and bias on supplies of their own, for their power
 Vdd vdd 0 {vdd}
-* bench supply for the drivers
+Vdbf vbuf 0 {vdd}
+Vdbs vbias 0 {vdd}
+* bench supply for the drivers and loads
 Vdb vddb 0 {vdd}
-Ib vdd ibias 50u
-Xbias ibias en nbias vdd 0 sololock_bias
+Ib vddb ibias 50u
+Xbias ibias en nbias vbias 0 sololock_bias
 
 * enable through a kit clock buffer
 Ven enin 0 PWL(0 0 0.2n 0 0.24n {vdd})
@@ -21,17 +24,17 @@ Vb1 band1 0 0
 Vb0 band0 0 0
 
 Xvco vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd 0 sololock_vco
-Xb0 p0 n0 en clk0 vdd 0 sololock_buf
-Xb2 p2 n2 en clk120 vdd 0 sololock_buf
-Xb1 p1 n1 en clk240 vdd 0 sololock_buf
+Xb0 p0 n0 en clk0 vbuf 0 sololock_buf
+Xb2 p2 n2 en clk120 vbuf 0 sololock_buf
+Xb1 p1 n1 en clk240 vbuf 0 sololock_buf
 
 * clk0: detector input, clock buffer, wire
 Cpd clk0 0 10f
-Xl0 clk0 0 0 vdd vdd l0 sky130_fd_sc_hd__clkbuf_4
+Xl0 clk0 0 0 vddb vddb l0 sky130_fd_sc_hd__clkbuf_4
 Cw0 clk0 0 30f
-Xl2 clk120 0 0 vdd vdd l2 sky130_fd_sc_hd__clkbuf_4
+Xl2 clk120 0 0 vddb vddb l2 sky130_fd_sc_hd__clkbuf_4
 Cw2 clk120 0 30f
-Xl1 clk240 0 0 vdd vdd l1 sky130_fd_sc_hd__clkbuf_4
+Xl1 clk240 0 0 vddb vddb l1 sky130_fd_sc_hd__clkbuf_4
 Cw1 clk240 0 30f
 
 .control
@@ -39,6 +42,8 @@ set resplot = $curplot
 let vlist = vector(7) * 0.1 + 0.5
 let fq = vector(28) * 0
 let dq = vector(28) * 0
+let pq = vector(28) * 0
+let bq = vector(28) * 0
 let k = 0
 let vddv = @vdd[dc]
 foreach band 0 1 2 3
@@ -50,7 +55,7 @@ foreach band 0 1 2 3
   alter vb0 $&vb0
   foreach vc 0.5 0.6 0.7 0.8 0.9 1.0 1.1
     alter vc $vc
-    save v(clk0)
+    save v(clk0) vdd#branch vdbf#branch
     tran 2p 16n 0 4p
     let vh = {$resplot}.vddv / 2
     let n = length(time)
@@ -91,6 +96,16 @@ foreach band 0 1 2 3
       let f = 1e-9 * (nup - 1) / (tlast - tfirst)
       let d = 100 * thigh / (tlast - tfirst)
     end
+    * supply power from 4 ns to the end
+    let early = time le 4n
+    let qv = integ(vdd#branch)
+    let qb = integ(vdbf#branch)
+    let t4 = vecmax(time * early)
+    let span = time[n-1] - t4
+    let pv = -1e3 * {$resplot}.vddv * (qv[n-1] - vecmin(qv * early + (1 - early))) / span
+    let pb = -1e3 * {$resplot}.vddv * (qb[n-1] - vecmin(qb * early + (1 - early))) / span / 3
+    let {$resplot}.pq[{$resplot}.k] = pv
+    let {$resplot}.bq[{$resplot}.k] = pb
     let {$resplot}.fq[{$resplot}.k] = f
     let {$resplot}.dq[{$resplot}.k] = d
     echo "point band $band vctrl $vc f_ghz $&f duty $&d"
@@ -135,8 +150,10 @@ while i lt 6
   let i = i + 1
 end
 
-* duty at the point nearest 1 GHz
+* duty and power at the point nearest 1 GHz
 let dbest = 0
+let pvco = 0
+let pbuf = 0
 let err = 1e9
 let i = 0
 while i lt 7
@@ -144,6 +161,8 @@ while i lt 7
   if e lt err
     let err = e
     let dbest = dq[7 * best + i]
+    let pvco = pq[7 * best + i]
+    let pbuf = bq[7 * best + i]
   end
   let i = i + 1
 end
@@ -162,5 +181,7 @@ echo "best_band = $&best"
 echo "coverage_margin_pct = $&bestm"
 echo "kvco_mhz_per_v = $&kvco"
 echo "duty_pct = $&dbest"
+echo "vco_power_mw = $&pvco"
+echo "buf_power_mw = $&pbuf"
 .endc
 .end

@@ -1,0 +1,128 @@
+.. ==========================================================================
+.. design_review.rst : faults found in the SoloLock plan
+.. ==========================================================================
+
+SoloLock design review
+======================
+
+1. Scope
+--------
+
+The plan was read before any circuit existed, and again once the first
+transistor cut was in hand. Each entry below is a case that held for the plan,
+worked through by hand and, where a block existed, by the shortest simulation
+that shows it. The last column names the test or run that covers the case, or
+the part that will.
+
+2. Findings
+-----------
+
+The table below lists each case with its severity (high: the loop fails its
+function or a binding row; medium: a row can fail at some corner or condition;
+low: cost or reporting).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss, 1.62 V, -40 C and 1.1 V control, pfet loads biased straight
+       from ``vctrl`` reach threshold, so the ring stops or latches and Kvco
+       soars.
+     - high
+     - ``vctrl`` drives a degenerated nfet V-to-I with a current floor from
+       ``nbias``. Kvco is positive, so ``ref`` goes to the detector's ``a``.
+       A point that does not oscillate prints a failing value.
+     - ``vco_start`` and ``vco_tune`` at every corner
+   * - R2
+     - Near half a cycle of error the reset window (duty x T - e) closes, both
+       outputs stay high and the phase drifts.
+     - high
+     - Delay chains keep the delayed inputs high for about half a cycle so a
+       single reset window exists. The window is still too short at 490 ps
+       (see case 1 below).
+     - ``pdcp_gain`` at 400-490 ps, project row ``detector_sign_range``
+       (still failing, listed as pending)
+   * - R3
+     - Pump source drains parked at a rail swing at every edge and carry
+       several fC per cycle, which moves the offset with ``vctrl``.
+     - high
+     - Dummy switches steer each off-current into ``vpreset``.
+     - ``pdcp_zero`` and ``pdcp_gain`` at 0.5, 0.8 and 1.1 V
+   * - R4
+     - The detector and pump run before the ring does, so the first errors
+       and the +-0.45 starts are not what the rows claim.
+     - medium
+     - Held state with ``clk0`` and ``clk120`` high, deterministic start from
+       ``en``, reference placed from the settled phase of the tuning runs.
+     - project row ``start_error``. The ``en`` toggle and late-reference
+       records are not built yet and are listed as pending.
+   * - R5
+     - The margin budget counted R once, although the margin follows
+       Icp R^2 C1 Kvco.
+     - medium
+     - Loop values recomputed from the measured Kvco in the porting note.
+     - ``model_phase_margin`` (model not built yet, listed as pending)
+   * - R6
+     - Bands of +-20% with 20% spacing leave gaps in 0.85-1.15 GHz.
+     - medium
+     - Bands of at least +-25% and a coverage-margin row.
+     - project row ``vco_coverage_margin``
+   * - R7
+     - Whole-PLL runs of 800 ns at every corner overrun the CI time.
+     - low
+     - 600 ns runs, tuning in at most 8 short runs, faults on short benches.
+     - bench run times at ss and CI wall time in the README
+   * - R8
+     - The power budget summed to 11.8 mW against 12 mW once wires and
+       ``ibias`` were counted.
+     - medium
+     - Budget rebuilt at 9.8 mW. Each block's power is measured on its own
+       bench.
+     - locked row ``power``, block powers in the README
+   * - R9
+     - Gain "within 25% of typical" could not be measured across benches.
+     - medium
+     - One gain row per corner and two goals on their ratios.
+     - locked rows ``transfer_gain_*`` and their goals
+   * - R10
+     - The lock detector asserts on a stopped tap, and sooner than 512 ns
+       after lock.
+     - medium
+     - Activity check and hold-off from ``en``.
+     - ``lockdet_bench`` (not built yet, listed as pending)
+   * - 1
+     - With the plan's chains (d = 120 ps, x = 150 ps), at e = +450 ps the
+       delayed inputs overlap twice per cycle, so ``up`` and ``dn`` both last
+       about d and the net charge is near zero from about e = 350 ps.
+     - high
+     - The chains were sized with x near zero, so the delayed inputs overlap
+       once per cycle. Near T/2 the true window and the spurious one differ
+       by only 2 (T/2 - e), so sign holds to 450 ps at typical and not yet
+       to 490 ps.
+     - ``pdcp_gain.sign_range_ps`` (450 ps at typical)
+   * - 2
+     - After enable, a temperature drift moves ``vctrl`` away from the
+       fixed ``vpreset``, and the source drains carry C x dV between the two
+       at every edge, shifting the zero-charge crossing.
+     - high
+     - Still open. The shift measured about 11 ps per 100 mV at typical.
+       The fix considered is an on-chip follower of ``vctrl`` driving the
+       dummy node while ``en`` = 1, with its stability shown.
+     - project row ``drift_phase_offset`` on ``pdcp_drift`` (failing,
+       listed as pending)
+   * - 3
+     - Clock-tree delay on the divided clock and buffer delay on ``clk120``
+       can move the lock detector's first sampling flop onto a tap edge, so
+       ``lock`` never asserts or keeps dropping.
+     - medium
+     - The first sampling flop is clocked from the pin ahead of the tree,
+       and its clock-to-data arrival, with setup and hold, is constrained
+       inside the tap's stable window at every corner and checked after
+       routing.
+     - ``lockdet_flow`` (not built yet, listed as pending)
