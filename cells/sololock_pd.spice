@@ -79,14 +79,20 @@ XNTu  up   vdd  zu   vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348
 * strong nfet, leading edge kept fast
 XPId  yd   xd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XNId  yd   xd   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* strong pfet, drives output pair ~35 fF
+* nfet 4.5: ends the pulse early, sets the zero-charge skew near 0
 XPMd  zd   yd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNMd  zd   yd   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* dnb: inverter, strong pfet matches pass-gate rise
-XPOd  dnb  zd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XNOd  dnb  zd   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* dn: always-on pass gate, delay matches the inverter
-XPTd  dn   vss  zd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNTd  dn   vdd  zd   vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XNMd  zd   yd   vss  vss  sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* one more stage than UP, so the main switch gate dn comes from an
+* inverter as upb does. A pass-gate dn peaked at 1.62 V with 60 ps
+* edges, and the pump nfet, conducting only above nsnk + Vt (1.1-1.35 V,
+* rising with vctrl), cut its charge to 3.5-5.1 fC against UP's 5.7.
+XPOd  wd   zd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XNOd  wd   zd   vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* dn: inverter, full swing into the main switch
+XPQd  dn   wd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNQd  dn   wd   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dnb: always-on pass gate into the dummy, delay matches the inverter
+XPTd  dnb  vss  wd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNTd  dnb  vdd  wd   vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .ends sololock_pd
