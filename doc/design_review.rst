@@ -66,7 +66,8 @@ low: cost or reporting).
      - The margin budget counted R once, although the margin follows
        Icp R^2 C1 Kvco.
      - medium
-     - Loop values recomputed from the measured Kvco in the porting note.
+     - Loop values recomputed from the measured Kvco and detector gain in
+       the porting note. R was halved to 1 kOhm, since 2 kOhm gave 42 deg.
      - ``model_phase_margin`` (model not built yet, listed as pending)
    * - R6
      - Bands of +-20% with 20% spacing leave gaps in 0.85-1.15 GHz.
@@ -111,11 +112,14 @@ low: cost or reporting).
        fixed ``vpreset``, and the source drains carry C x dV between the two
        at every edge, shifting the zero-charge crossing.
      - high
-     - Still open. The shift measured about 11 ps per 100 mV at typical.
-       The fix considered is an on-chip follower of ``vctrl`` driving the
-       dummy node while ``en`` = 1, with its stability shown.
-     - project row ``drift_phase_offset`` on ``pdcp_drift`` (failing,
-       listed as pending)
+     - The first cut's crossing offset was removed at its cause, a runt
+       pulse on the down switch. With ``vctrl`` 100 mV either side of
+       ``vpreset`` the crossing now stays within 10.3, 9.2 and 19.5 ps at
+       tt, ss and ff. The sensitivity itself remains (10-18 ps per 100 mV),
+       so a larger drift would need a follower of ``vctrl`` on the dummy
+       node, with its stability shown.
+     - project row ``drift_phase_offset`` on ``pdcp_drift`` (at most 25 ps,
+       every corner)
    * - 3
      - Clock-tree delay on the divided clock and buffer delay on ``clk120``
        can move the lock detector's first sampling flop onto a tap edge, so

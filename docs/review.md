@@ -17,5 +17,5 @@ test or run of this project that covers each, or the part that will once it is b
 | R9 | Gain within 25% of typical was not measurable | locked rows `transfer_gain_typical`, `_slow`, `_fast` and their two goals | run in CI |
 | R10 | Lock detector asserts on a stopped tap, and early | `lockdet_bench` cases: stopped tap, `en` low, start inside the window, phase step after lock | lock detector not built yet (pending) |
 | 1 | Delayed pulses stretched by 150 ps give zero net charge near half a cycle | `pdcp_gain.sign_range_ps` and `monotonic` | run in CI |
-| 2 | Offset moves when `vctrl` drifts away from `vpreset` after enable | project row `drift_phase_offset` on `pdcp_drift` (at most 25 ps, every corner) | run in CI, failing, pending |
+| 2 | Offset moves when `vctrl` drifts away from `vpreset` after enable | project row `drift_phase_offset` on `pdcp_drift` (at most 25 ps, every corner) | run in CI |
 | 3 | Clock-tree delay moves the lock detector's sampling point onto a tap edge | `lockdet_flow`, with the first flop's clock-to-data arrival constrained and checked after routing | lock detector not built yet (pending) |
