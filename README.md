@@ -25,12 +25,35 @@ drives `b`, so a late output widens `up`, raises `vctrl` and speeds the VCO up.
 
 ## 2. Results
 
-The table below gives the figures of the first transistor cut, all on schematics with estimated
-wire loads. Each names its run: configuration `signoff/sololock.toml`, the corner, and the commit
-whose files were simulated. Only SIGNOFF PASS is signed off; the open items are in
+The figures are those of the first transistor cut, on schematics with estimated wire loads.
+`signoff run` ends in SIGNOFF OPEN: only SIGNOFF PASS is signed off, and the open items are in
 `signoff/pending`.
 
-RESULTS_TABLE
+The table gives the worst figure at each corner over both starts (`start_phase` -0.45 and
++0.45) where a row has them. Every figure is from the run of `signoff/sololock.toml` at commit
+b756a61, made by `.ci/run` on a clean clone.
+
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | State |
+|---|---|---|---|---|---|
+| Whole PLL locks from `en` | 1 | 1 | 1 | 1 | met |
+| Static phase offset (ps) | <= 25 | 6.5 | 12.6 | 2.5 | met |
+| Lock time (ns) | <= 400 (stretch 250 at tt) | 94.3 | 87.1 | 150.3 | met |
+| Power locked (mW) | <= 12 | 5.83 | | | met |
+| Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 10.6 | | | met |
+| Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | met |
+| Detector-plus-pump gain (fC/ps) | > 0, within 25% of tt | 0.0891 | 0.0813 (0.91) | 0.0820 (0.92) | met |
+| Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.58 | 3.72 | 3.14 | met |
+| VCO best band, f at 0.5 V (GHz) | <= 0.85 | 0.704 | 0.754 | 0.805 | met |
+| VCO best band, f at 1.1 V (GHz) | >= 1.15 | 1.381 | 1.301 | 1.653 | met |
+| VCO start-up from `en` (ns) | <= 20 | 0.70 | 2.57 | 0.44 | met |
+| Detector sign range (ps), project row | >= 490 | 450 | 450 | 470 | not met, pending |
+| VCO coverage margin (%), project row | >= 3 | 17.2 | 11.3 | 5.3 | met |
+| First error after `en` (ps), project row | 440-460 | 450.8 | 452.8 | 450.1 | met |
+| Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 10.3 | 9.2 | 19.5 | met |
+| Loop model: phase margin, lock time | >= 45 deg, within 20% | | | | model not built yet |
+| Lock detector: bench, reset, route, slack | 0 failures, >= 0 ns | | | | not built yet |
+
+Every figure is from schematics; the detector and pump are not drawn yet.
 
 ## 3. Block power
 
@@ -38,7 +61,21 @@ Each block's power at typical (tt, 1.8 V, 27 C) is measured on its own supply in
 against the plan's budget. The whole macro is measured on its `vdd` and `ibias` pins alone, in
 `pll_lock`.
 
-POWER_TABLE
+The table lists the power of each block at typical, from runs of commit b756a61: `pd_char` by
+`signoff sim`, the others in the CI run.
+
+| Block | Power (mW) | Budget (mW) | Run |
+|---|---|---|---|
+| `sololock_vco` at 1 GHz (band 1) | 1.82 | 4.5 | `vco_tune` |
+| `sololock_buf`, each of three | 0.87 | 1.0 | `vco_tune` |
+| `sololock_pd` | 0.96 | 1.2 | `pd_char` |
+| `sololock_cp` | 0.17 | 0.3 | `cp_match` |
+| `sololock_bias`, with its `ibias` input | 0.22 | 0.2 | `cp_match` |
+| `sololock_lf` | 0 | 0 | |
+| Whole macro, locked, `vdd` and `ibias` | 5.83 | 10 (limit 12) | `pll_lock` |
+
+The bias is 0.02 mW over its budget because it runs three 50 uA branches (input diode, pfet
+turn-around, output diode); the whole macro stays well inside its budget.
 
 ## 4. Use
 
@@ -69,7 +106,23 @@ repository. It judges every row of `signoff/sololock.toml`, which includes
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending` with its reason and best figure.
 
-RUNTIME_TABLE
+The table lists the run time of each bench at the slow corner, one ngspice thread each, from
+the same CI run. `pdcp_zero` runs only at typical, with 30 mismatch samples; `pd_char` and
+`lf_values` are design benches that no row uses, so `signoff run` leaves them out and
+`signoff sim` runs them.
+
+| Bench | Run time at ss_n40C_1v62 |
+|---|---|
+| `pll_lock`, each start | 6.4 min |
+| `pdcp_gain` | 3.9 min |
+| `vco_tune` | 2.4 min |
+| `vco_start` | 1.0 min |
+| `pdcp_drift` | 0.7 min |
+| `cp_match` | 7 s |
+| `pdcp_zero` (typical, one sample; 30 samples take 4.2 min on 8 cores) | 1.0 min |
+
+The whole of `.ci/run` took 12 min 44 s of wall time on 8 cores (93 min of CPU time), set-up
+included.
 
 ## 6. Repository
 

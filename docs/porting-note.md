@@ -15,7 +15,7 @@ of `res_high_po`) with a current floor of 150 uA per stage from `nbias`, so the 
 threshold over 0.5-1.1 V at 1.62 V. Kvco is therefore positive and the reference goes to the
 detector's `a` input. Four bands switch MIM capacitors onto the stage outputs.
 
-The table below gives the best band's range (`vco_tune`, commit PORT_COMMIT).
+The table below gives the best band's range (`vco_tune`, commit b756a61).
 
 | Corner | Best band | f at 0.5 V (GHz) | f at 1.1 V (GHz) | Coverage margin (%) | Kvco at 1 GHz (GHz/V) |
 |---|---|---|---|---|---|
@@ -28,14 +28,18 @@ least +-25% each. The loop values below were recomputed on it.
 
 ## 2. Delay chains
 
-The published detector stretches the delayed inputs by x of about 150 ps beyond half a cycle.
-At 1.0 GHz that makes `ad` and `bd` overlap twice per cycle for errors above about 350 ps, and
-the net charge falls to near zero there. The chains here are four stages each (inverter, NAND
+The published detector delays A and B through equal strings of inverters (section 3-2). At
+1.0 GHz the reset near half a cycle needs `ad` and `bd` high together, and a plain string keeps
+that window only at the input duty, so a stretch x of the delayed pulse was first planned at
+150 ps. That makes `ad` and `bd` overlap twice per cycle for errors above about 350 ps, and the
+net charge falls to near zero there. The chains here are four stages each (inverter, NAND
 with `en`, two inverters), sized so that `ad` and `bd` rise d after their inputs and stay high
-for about half a cycle (x of a few ps). The `pd_char` run gave d = 131 ps at typical, 189 ps
-at ss and 105 ps at ff. The A and B paths are mirror images, and both reset stacks put `ad` on
-top and `bd` at the bottom, because swapped stacks gave a sign-dependent offset of about 10 ps
-(design failures, entry 2).
+for about half a cycle (x of a few ps). `pd_char` (by `signoff sim`, commit b756a61) gave
+d = 131 ps at typical, 189 ps at ss and 105 ps at ff, with x of 2-5 ps. The A and B paths
+are mirror images, and both reset stacks put `ad` on top and `bd` at the bottom, because
+swapped stacks gave a sign-dependent offset of about 10 ps (design failures, entry 2). The down
+output has one inverter more than the up output, so that both main switches of the pump get a
+full-swing gate (design failures, entry 6).
 
 With a single overlap per cycle, the charge keeps its sign up to 450 ps of error at typical
 (`pdcp_gain`). Near half a cycle the true reset window and the next cycle's spurious one differ
@@ -43,27 +47,47 @@ by only 2 (T/2 - e), 20 ps at 490 ps, so the project's 490 ps row is still open.
 
 ## 3. Loop values
 
+The published loop (section 5, table 7) used Rp = 0.2 kOhm, Cp = 1 pF, C2 = 0.1 pF, Ip = 50 uA
+and Kvco = 588 MHz/V, for a 3.8 MHz bandwidth and about 35 degrees of margin. The specification
+starts instead from 50 uA, 2 kOhm, 30 pF and 3 pF, and this design recomputes R from the
+measured Kvco and detector gain.
+
 The open-loop gain is L(s) = Kpd Kvco Z(s) / s, with Z(s) = (1 + s R C1) / (s (C1 + C2)
 (1 + s R C1 C2 / (C1 + C2))). Kpd is the measured detector-plus-pump gain, charge per cycle over
 skew, which is an average current per second of error. At typical `pdcp_gain` gave
-0.082 fC/ps, that is 82 uA per second of error, 1.7 times the 48 uA pump current, because the
-reset moves with the error near the zero-charge crossing.
+0.0891 fC/ps, that is 89 uA per second of error, 1.9 times the 48 uA pump current. The cause of
+the excess over the pump current is not measured yet; the loop values use the measured gain.
 
 With the specification's starting values (R = 2 kOhm, C1 = 30 pF, C2 = 3 pF) and the measured
-Kvco and Kpd, the crossover is 25 MHz and the phase margin 43 degrees, below the 45 degree
+Kvco and Kpd, the crossover is 27 MHz and the phase margin 42 degrees, below the 45 degree
 limit. For C2 / C1 = 0.1 the margin peaks near R = 1 kOhm, so R was halved and C1, C2 kept.
+The table below gives the margin against R at typical, with C1 and C2 at their typical values.
 
 | R (kOhm) | 0.7 | 0.8 | 0.9 | 1.0 | 1.2 | 1.5 | 2.0 |
 |---|---|---|---|---|---|---|---|
-| Phase margin (deg), typical | 51.3 | 54.1 | 55.8 | 56.4 | 55.4 | 51.2 | 42.9 |
-| Crossover (MHz) | 13.3 | 14.4 | 15.6 | 16.8 | 19.1 | 22.1 | 25.3 |
+| Phase margin (deg) | 52.3 | 54.8 | 56.1 | 56.4 | 54.9 | 50.1 | 41.6 |
+| Crossover (MHz) | 14.2 | 15.5 | 16.8 | 18.1 | 20.5 | 23.5 | 26.8 |
 
 The filter is R = `res_high_po` w = 1 um, l = 1.9 um, C1 = four MIM plates of 61.2 x 61.2 um,
-C2 = one of 38.7 x 38.7 um. The table below gives their values at each corner (an ngspice
-operating point and a constant-current charge on the same corner's models) and the phase margin
-from the equation above with that corner's Kvco and Kpd.
+C2 = one of 38.7 x 38.7 um. The table below gives their values at each corner, read from the
+filter's admittance at 1 kHz and 1 GHz on the same corner's models, and the phase margin
+from the equation above with that corner's Kvco (`vco_tune`) and Kpd (`pdcp_gain`). R, C1 and
+C2 are from `lf_values` (by `signoff sim`), the others from the CI run, all at commit b756a61.
 
-PM_TABLE
+| Corner | R (Ohm) | C1 (pF) | C2 (pF) | Kvco (GHz/V) | Kpd (fC/ps) | Crossover (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 997 | 30.11 | 3.02 | 1.410 | 0.0891 | 18.1 | 56.4 |
+| ss_n40C_1v62 | 1097 | 33.68 | 3.38 | 1.309 | 0.0813 | 16.5 | 56.1 |
+| ff_085C_1v98 | 886 | 26.72 | 2.68 | 1.455 | 0.0820 | 16.2 | 55.1 |
 
-The crossover is about f_ref / 60, so the continuous-time equation is an approximation; the
+The crossover is about f_ref / 55, so the continuous-time equation is an approximation; the
 loop model will check it.
+
+## 4. Charge pump
+
+The pump has eight transistors instead of the published nine: nfet sink and mirror leg, pfet
+diode and source, two main and two dummy switches. The ninth, an enable device in the mirror
+leg, let the pfet gates float while `en` was low, and the up current then came up 25-30 ns after
+`en` (design failures, entry 1). The pump now stays biased, and while `en` is low both currents
+flow through the dummies into `vpreset`.
+
