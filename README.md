@@ -53,7 +53,11 @@ b756a61, made by `.ci/run` on a clean clone.
 | Loop model: phase margin, lock time | >= 45 deg, within 20% | | | | model not built yet |
 | Lock detector: bench, reset, route, slack | 0 failures, >= 0 ns | | | | not built yet |
 
-Every figure is from schematics; the detector and pump are not drawn yet.
+Every figure is from schematics; the detector and pump are not drawn yet. The plot shows the
+typical lock from a start of -0.45 of a cycle (same run, `pll_lock`, tt_027C_1v80): the phase
+error at each reference edge and `vctrl`.
+
+![Typical lock](docs/lock_typical.png)
 
 ## 3. Block power
 
