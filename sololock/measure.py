@@ -179,7 +179,7 @@ def lock_figures(errors, origin, stop, period, window=200e-9, tolerance=25e-12):
         "final": final,
         "steady": steady,
         "lock_time": settle_time(errors, final, tolerance, origin) if steady else math.inf,
-        "spo": abs(final),
+        "spo": static_phase_offset(errors, start, stop),
     }
 
 

@@ -17,7 +17,7 @@ def environment_path(name):
     return value
 
 
-def run(deck_text, folder, name, limit_lines=None):
+def run(deck_text, folder, name):
     """Write deck `name`.sp in `folder`, run ngspice in batch on one thread, return its output.
 
     Fails on a non-zero exit, on any ngspice error line and on a failed
@@ -38,10 +38,3 @@ def run(deck_text, folder, name, limit_lines=None):
         raise SimulationError(f"ngspice on {deck}: {bad[0].strip()}")
     return output
 
-
-def values(output):
-    """The `name = number` lines of an ngspice output."""
-    found = {}
-    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output):
-        found[name] = float(number)
-    return found

@@ -56,3 +56,7 @@ three levels against 5.7 fC up. `dn` now comes from an inverter, one stage more 
 and the pass gate drives the dummy's `dnb`. The stage before it ends the down pulse a little
 early, which balances the charge: the crossing moved to -1.2, +1.8 and -1.3 ps, and the net
 logic width at zero skew to +25.9 ps (`pd_char`, typical).
+The early end of the down pulse is a compensation, not a cure: about 1 fC of extra down charge
+per cycle, left once both switches had full-swing gates, has not been traced to its cause in
+the pump. Single-sample `pdcp_zero` runs by `signoff sim` on the files of commit 42f169d put
+the crossing at -0.9 to +6.6 ps at ss and -5.8 to +1.6 ps at ff over the three levels.
