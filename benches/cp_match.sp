@@ -2,33 +2,33 @@ cp_match: pump up/down current match over out = 0.5-1.1 V
 * ===========================================================================
 * cp_match.sp : pump up/down current match over out
 * ===========================================================================
-* Per level: en rises at 1 ns; dn on, up off to 40 ns; up on, dn off to
-* 100 ns (the pfet mirror starts from off). Each current is the mean of
-* its last 10 ns, and must agree with the 10 ns before within 0.5%.
+* The pump is driven by its own detector, in the cell that is drawn.
+* Per level: run rises at 1 ns and b at 2 ns, so dn is set and held (a
+* stays low, so no reset) with up off, to 40 ns; run then pulses low,
+* which resets both cores, and a rises at 42 ns, so up is held on with dn
+* off, to 100 ns. Each current is the mean of its last 10 ns, and must
+* agree with the 10 ns before within 0.5%.
 
-* pump and bias on supplies of their own, for their power
+* detector and pump, and bias, on supplies of their own; the held detector
+* draws only leakage, so the first is the pump's power
 Vdd  vdd  0 {vdd}
 Vdcp vcp  0 {vdd}
 Vdrv vdrv 0 {vdd}
 Ib   vdrv ibias 50u
 Xb   ibias vdd nbias vdd 0 sololock_bias
 
-* gate drivers on the bench supply, inputs at the inverse levels
-Va_up  a_up  0 pwl(0 {vdd} 41.96n {vdd} 42n 0)
-Va_upb a_upb 0 pwl(0 0     41.96n 0     42n {vdd})
-Va_dn  a_dn  0 pwl(0 {vdd} 1.96n {vdd} 2n 0     41.96n 0     42n {vdd})
-Va_dnb a_dnb 0 pwl(0 0     1.96n 0     2n {vdd} 41.96n {vdd} 42n 0)
-Xiup   a_up  0 0 vdrv vdrv up  sky130_fd_sc_hd__inv_2
-Xiupb  a_upb 0 0 vdrv vdrv upb sky130_fd_sc_hd__inv_2
-Xidn   a_dn  0 0 vdrv vdrv dn  sky130_fd_sc_hd__inv_2
-Xidnb  a_dnb 0 0 vdrv vdrv dnb sky130_fd_sc_hd__inv_2
-Va_en  a_en  0 pwl(0 0 1n 0 1.04n {vdd})
-Xben   a_en  0 0 vdrv vdrv en  sky130_fd_sc_hd__clkbuf_4
+* detector inputs through kit clock buffers on the bench supply
+Va_a   a_a   0 pwl(0 0 41.96n 0 42n {vdd})
+Va_b   a_b   0 pwl(0 0 1.96n 0 2n {vdd} 39.96n {vdd} 40n 0)
+Va_run a_run 0 pwl(0 0 1n 0 1.04n {vdd} 40.5n {vdd} 40.54n 0 41.5n 0 41.54n {vdd})
+Xba    a_a   0 0 vdrv vdrv a   sky130_fd_sc_hd__clkbuf_4
+Xbb    a_b   0 0 vdrv vdrv b   sky130_fd_sc_hd__clkbuf_4
+Xbrun  a_run 0 0 vdrv vdrv run sky130_fd_sc_hd__clkbuf_4
 
 * out and vpreset forced to the same level
 Vo   out     0 0.8
 Vp   vpreset 0 0.8
-Xcp  up upb dn dnb en nbias vpreset out vcp 0 sololock_cp
+Xpdcp a b run nbias vpreset out vcp 0 sololock_pdcp
 
 .control
 save vo#branch vdd#branch vdcp#branch vdd ibias

@@ -60,15 +60,10 @@ Xdb  bs  vss vss vbench vbench b  sky130_fd_sc_hd__clkbuf_4
 Vens ens vss PULSE(0 {vdd} 1.4n 40p 40p 1 2)
 Xden ens vss vss vbench vbench en sky130_fd_sc_hd__clkbuf_4
 
-* detector, pump, filter; wire estimates as in the top level
-Xpd  a b en up upb dn dnb vddm vss sololock_pd
-Xcp  up upb dn dnb en nbias vpreset cpout vddm vss sololock_cp
+* detector and pump, filter; wire estimates as in the top level
+Xpdcp a b en nbias vpreset cpout vddm vss sololock_pdcp
 Vmeas cpout vctrl 0
 Xlf  vctrl vpreset en vddm vss sololock_lf
-Cw_up  up    vss 10f
-Cw_upb upb   vss 10f
-Cw_dn  dn    vss 10f
-Cw_dnb dnb   vss 10f
 Cw_ctl vctrl vss 20f
 Cw_nb  nbias vss 30f
 * the VCO's b-side load on the feedback input is the bench driver here

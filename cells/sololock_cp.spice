@@ -4,13 +4,13 @@
 * up sources Icp into out, dn sinks it. While a main switch is off its
 * dummy carries the same current into vpreset, so the source drains
 * psrc and nsnk sit at the same voltage on and off.
-* The pump stays biased while en = 0: the detector then holds both main
-* switches off, so both currents flow through the dummies into vpreset
-* and cancel there. An enable device in the mirror leg let the pfet gates
-* (about 3 pF) float, and the up current came up 30 ns after en; en is
-* therefore not used inside the pump.
+* The pump has no enable and stays biased while the detector is held:
+* both main switches are then off, so both currents flow through the
+* dummies into vpreset and cancel there. An enable device in the mirror
+* leg let the pfet gates (about 3 pF) float, and the up current came up
+* 30 ns after enable.
 
-.subckt sololock_cp up upb dn dnb en nbias vpreset out vdd vss
+.subckt sololock_cp up upb dn dnb nbias vpreset out vdd vss
 
 * sink and mirror leg, the 50 uA unit of nbias
 XM1   nsnk    nbias vss  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

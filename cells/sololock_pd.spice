@@ -6,20 +6,20 @@
 * they stay high for the input's high time.  UP is set from a rising until
 * ad rises and reset while ad and bd are both high; DN is its mirror.  For
 * e = t(b) - t(a) > 0, up lasts d + e and dn lasts d (mirror for e < 0).
-* en low forces ad and bd high: both cores held in reset, outputs low.
+* run low forces ad and bd high: both cores held in reset, outputs low.
 
-.subckt sololock_pd a b en up upb dn dnb vdd vss
+.subckt sololock_pd a b run up upb dn dnb vdd vss
 
 * a delay chain, identical for a and b
 * drives set pfet and stage 2, p/n 1.5 sets x near zero
 XPa1  ab   a    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XNa1  ab   a    vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* en gate: en low forces this node high, chain output high
+* run gate: run low forces this node high, chain output high
 XPa2  a2   ab   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XPa5  a2   en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+XPa5  a2   run   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
 * series pair at twice the width
 XNa2  a2   ab   an   vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XNa5  an   en   vss  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XNa5  an   run   vss  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * taper toward the core load
 XPa3  a3   a2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.08 l=0.15 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 XNa3  a3   a2   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
@@ -31,12 +31,12 @@ XNa4  ad   a3   vss  vss  sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638
 * drives set pfet and stage 2, p/n 1.5 sets x near zero
 XPb1  bb   b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XNb1  bb   b    vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* en gate: en low forces this node high, chain output high
+* run gate: run low forces this node high, chain output high
 XPb2  b2   bb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XPb5  b2   en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+XPb5  b2   run   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
 * series pair at twice the width
 XNb2  b2   bb   bn   vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XNb5  bn   en   vss  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XNb5  bn   run   vss  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * taper toward the core load
 XPb3  b3   b2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.08 l=0.15 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 XNb3  b3   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38

@@ -4,12 +4,9 @@
 
 .subckt sololock_pll ref en band1 band0 vpreset ibias clk0 clk120 vdd vss
 
-* bias and detector
+* bias, detector and pump, filter
 Xbias ibias en nbias vdd vss sololock_bias
-Xpd   ref clk0 en up upb dn dnb vdd vss sololock_pd
-
-* pump and filter
-Xcp   up upb dn dnb en nbias vpreset vctrl vdd vss sololock_cp
+Xpdcp ref clk0 en nbias vpreset vctrl vdd vss sololock_pdcp
 Xlf   vctrl vpreset en vdd vss sololock_lf
 
 * oscillator and output buffers
@@ -18,11 +15,7 @@ Xbuf0 p0 n0 en clk0   vdd vss sololock_buf
 Xbuf1 p1 n1 en load1  vdd vss sololock_buf
 Xbuf2 p2 n2 en clk120 vdd vss sololock_buf
 
-* wire estimates, replaced by extraction once drawn
-Cw_up   up     vss 10f
-Cw_upb  upb    vss 10f
-Cw_dn   dn     vss 10f
-Cw_dnb  dnb    vss 10f
+* wire estimates on nets between undrawn blocks
 Cw_clk0 clk0   vss 30f
 Cw_c120 clk120 vss 30f
 Cw_ld1  load1  vss 30f
