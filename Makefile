@@ -42,7 +42,7 @@ signoff: setup
 # ---------------------------------------------------------------------------
 lock: setup
 	signoff sim signoff/sololock.toml pll_lock --corner $(TT) --at start_phase=-0.45
-	$(PY) -m sololock.plot_lock $(LOCKDIR) docs/lock_typical.png
+	$(PY) -m sololock.plot_lock $(LOCKDIR) doc/lock_typical.png
 
 clean:
 	rm -rf build

@@ -235,6 +235,32 @@ def zero_crossing(x, y):
     return min(found, key=abs)
 
 
+def sign_range(points, centre):
+    """Reach of correct sign on each side of the zero-charge crossing.
+
+    points are (skew, charge) pairs. On the late side (skew above centre)
+    the charge must be positive, on the early side negative. Returns
+    {"late": s1, "early": s2}: the largest |skew| on that side up to which
+    every point, taken outwards from the crossing, has the right sign.
+    """
+    points = list(points)
+    if not points:
+        raise MeasureError("no points for a sign range")
+    reach = {}
+    for side, name in ((1, "late"), (-1, "early")):
+        found = 0.0
+        ordered = sorted((point for point in points if (point[0] - centre) * side > 0),
+                         key=lambda point: abs(point[0] - centre))
+        if not ordered:
+            raise MeasureError(f"no points on the {name} side of the crossing")
+        for skew, charge in ordered:
+            if not (charge * side > 0):
+                break
+            found = abs(skew)
+        reach[name] = found
+    return reach
+
+
 def worst(values, key=abs):
     """The value whose key is largest; ties keep the first."""
     values = list(values)

@@ -144,6 +144,31 @@ def test_zero_crossing_missing_fails():
         measure.zero_crossing([0, 10, 20], [1, 2, 3])
 
 
+def test_sign_range_stops_at_the_first_wrong_sign_each_side():
+    points = [(100, 5.0), (300, 12.0), (470, 3.0), (490, -0.5), (499, 2.0),
+              (-100, -5.0), (-300, -12.0), (-450, -4.0), (-470, 1.0)]
+    reach = measure.sign_range(points, 2.0)
+    assert reach == {"late": 470, "early": 450}
+    assert measure.sign_range(list(reversed(points)), 2.0) == reach
+
+
+def test_sign_range_swapped_sign_gives_no_reach():
+    points = [(100, -5.0), (300, -12.0), (-100, 5.0), (-300, 12.0)]
+    assert measure.sign_range(points, 0.0) == {"late": 0.0, "early": 0.0}
+
+
+def test_sign_range_counts_from_the_crossing():
+    points = [(-10, 1.0), (20, 2.0), (-30, -1.0), (-60, -2.0)]
+    assert measure.sign_range(points, -20.0) == {"late": 20, "early": 60}
+
+
+def test_sign_range_needs_both_sides():
+    with pytest.raises(MeasureError):
+        measure.sign_range([(100, 1.0), (200, 2.0)], 0.0)
+    with pytest.raises(MeasureError):
+        measure.sign_range([], 0.0)
+
+
 def test_worst_takes_largest_magnitude_in_either_order():
     assert measure.worst([3.0, -7.5, 5.0]) == -7.5
     assert measure.worst([-7.5, 5.0, 3.0]) == -7.5

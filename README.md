@@ -57,7 +57,7 @@ Every figure is from schematics; the detector and pump are not drawn yet. The pl
 typical lock from a start of -0.45 of a cycle (same run, `pll_lock`, tt_027C_1v80): the phase
 error at each reference edge and `vctrl`.
 
-![Typical lock](docs/lock_typical.png)
+![Typical lock](doc/lock_typical.png)
 
 ## 3. Block power
 
@@ -90,7 +90,7 @@ under `PDK_ROOT`):
     make setup
 
 The main job runs the whole PLL at typical from `en`, starting 0.45 of a cycle early, prints
-lock time, static phase offset and power, and writes `docs/lock_typical.png` (phase error and
+lock time, static phase offset and power, and writes `doc/lock_typical.png` (phase error and
 `vctrl`):
 
     make lock
@@ -137,4 +137,4 @@ included.
 | `sololock/` | measurement code (edges, phase error, lock time, offset, charge, crossings) |
 | `tests/` | unit tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/`, `docs/` | design review, porting note, design failures, review table, plots |
+| `doc/` | design review table, porting note, design failures, plots |
