@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
-.PHONY: setup test unit signoff lock clean
+.PHONY: setup test unit signoff lock layout clean
 
 # ---------------------------------------------------------------------------
 # set-up
@@ -43,6 +43,13 @@ signoff: setup
 lock: setup
 	signoff sim signoff/sololock.toml pll_lock --corner $(TT) --at start_phase=-0.45
 	$(PY) -m sololock.plot_lock $(LOCKDIR) docs/lock_typical.png
+
+# ---------------------------------------------------------------------------
+# layout of the detector and pump: build/gds/sololock_pdcp.gds and its PNG
+# ---------------------------------------------------------------------------
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
+	$(PYTHON_EXE) layout/pdcp.py
 
 clean:
 	rm -rf build
