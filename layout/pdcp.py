@@ -38,13 +38,13 @@ SIZE = {
     "POd": (9.0, 0.15),  "NOd": (2.5, 0.15),
     "PQd": (4.0, 0.15),  "NQd": (2.0, 0.15),
     "PTd": (4.0, 0.15),  "NTd": (1.2, 0.15),
-    # pump: M4 and M5 are PUMP_UNITS devices each
+    # pump: M4 and M5 are 8 devices each, one finger a device
     "M1":  (8.0, 1.0),   "M2":  (8.0, 1.0),
     "M4":  (12.0, 2.0),  "M5":  (12.0, 2.0),
     "M6":  (5.0, 0.15),  "M7":  (5.0, 0.15),
     "M8":  (1.0, 0.15),  "M9":  (1.0, 0.15),
 }
-PUMP_UNITS = 8
+PUMP_UNITS = 8       # two-finger units on one drain, diode and source alternating
 WMAX = 2.5           # finger width limit in the detector rows
 
 # ---------------------------------------------------------------------------
