@@ -31,7 +31,7 @@ test: setup unit signoff
 unit: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "---- signoff run $$config ----"; \
 	  signoff run $$config || status=1; \

@@ -12,9 +12,12 @@
 
 .subckt sololock_cp up upb dn dnb nbias vpreset out vdd vss
 
-* sink and mirror leg, the 50 uA unit of nbias
-XM1   nsnk    nbias vss  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2   pg      nbias vss  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sink and mirror leg, the 50 uA unit of nbias, each as two 4/1 halves
+* drawn ABBA; two 4/1 carry about 6% less than one 8/1 at one gate voltage
+XM1a  nsnk    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1b  nsnk    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2a  pg      nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2b  pg      nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pfet diode, 8 x 12/2: long for output resistance, wide for low Vsg
 XM4a  pg      pg    vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58

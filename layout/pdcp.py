@@ -19,30 +19,31 @@ PNG = os.path.join(ROOT, "doc", "layout_pdcp.png")
 # ---------------------------------------------------------------------------
 SIZE = {
     # delay chain, the same for a and b
-    "P1":  (2.2, 0.15),  "N1":  (1.5, 0.15),
-    "P2":  (1.76, 0.15), "P5":  (1.76, 0.15),
-    "N2":  (1.6, 0.15),  "N5":  (1.6, 0.15),
-    "P3":  (3.08, 0.15), "N3":  (1.4, 0.15),
-    "P4":  (4.84, 0.15), "N4":  (2.2, 0.15),
+    "P1": (2.2, 0.15),      "N1": (1.5, 0.15),
+    "P2": (1.76, 0.15),     "P5": (1.76, 0.15),
+    "N2": (1.6, 0.15),      "N5": (1.6, 0.15),
+    "P3": (1, 0.15),        "N3": (0.8, 0.15),
+    "P4": (4.84, 0.15),     "N4": (2.2, 0.15),
     # cores: set pair and reset stack, the same for UP and DN
-    "PS1": (4.0, 0.15),  "PS2": (4.0, 0.15),
-    "NR1": (2.5, 0.15),  "NR2": (2.5, 0.15),
+    "PS1": (4.0, 0.15),     "PS2": (4.0, 0.15),
+    "NR1": (2.5, 0.15),     "NR2": (2.5, 0.15),
     # UP output stage
-    "PIu": (1.6, 0.15),  "NIu": (1.2, 0.15),
-    "PMu": (8.0, 0.15),  "NMu": (2.5, 0.15),
-    "POu": (9.0, 0.15),  "NOu": (2.5, 0.15),
-    "PTu": (4.0, 0.15),  "NTu": (1.2, 0.15),
+    "PIu": (2.56, 0.15),    "NIu": (1.92, 0.15),
+    "PMu": (12.8, 0.15),    "NMu": (4, 0.15),
+    "POu": (18, 0.15),      "NOu": (5, 0.15),
+    "PTu": (8, 0.15),       "NTu": (2.4, 0.15),
     # DN output stage
-    "PId": (1.6, 0.15),  "NId": (1.2, 0.15),
-    "PMd": (8.0, 0.15),  "NMd": (4.5, 0.15),
-    "POd": (9.0, 0.15),  "NOd": (2.5, 0.15),
-    "PQd": (4.0, 0.15),  "NQd": (2.0, 0.15),
-    "PTd": (4.0, 0.15),  "NTd": (1.2, 0.15),
-    # pump: M4 and M5 are 8 devices each, one finger a device
-    "M1":  (8.0, 1.0),   "M2":  (8.0, 1.0),
-    "M4":  (12.0, 2.0),  "M5":  (12.0, 2.0),
-    "M6":  (5.0, 0.15),  "M7":  (5.0, 0.15),
-    "M8":  (1.0, 0.15),  "M9":  (1.0, 0.15),
+    "PId": (2.56, 0.15),    "NId": (1.92, 0.15),
+    "PMd": (12.8, 0.15),    "NMd": (4, 0.15),
+    "POd": (18, 0.15),      "NOd": (5, 0.15),
+    "PQd": (8, 0.15),       "NQd": (4, 0.15),
+    "PTd": (8, 0.15),       "NTd": (0.84, 0.15),
+    # pump: M4 and M5 are 8 devices each, one finger a device; M1 and M2
+    # are drawn as two halves each
+    "M1": (8.0, 1.0),       "M2": (8.0, 1.0),
+    "M4": (12.0, 2.0),      "M5": (12.0, 2.0),
+    "M6": (5.0, 0.15),      "M7": (5.0, 0.15),
+    "M8": (1.0, 0.15),      "M9": (1.0, 0.15),
 }
 PUMP_UNITS = 8       # two-finger units on one drain, diode and source alternating
 WMAX = 2.5           # finger width limit in the detector rows
@@ -353,7 +354,7 @@ DN = chain_and_core("b", "bb", "b2", "bn", "b3", "bd", "sd", "rd", "xd") + [
     inverter("PMd", "NMd", "zd", "yd"),
     inverter("POd", "NOd", "wd", "zd"),
     inverter("PQd", "NQd", "dn", "wd"),
-    (device("PTd", "dnb", "vss", "wd"), device("NTd", "dnb", "vdd", "wd")),
+    inverter("PTd", "NTd", "dnb", "zd"),
 ]
 DET_TRACKS = [
     "a b su sd", "ab bb vss", "a2 b2 xu xd zd", "a3 b3 yu yd up dnb", "zu wd",
