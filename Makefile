@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
-.PHONY: setup test unit signoff lock layout clean
+.PHONY: setup test unit signoff lock layout records crossings mismatch clean
 
 # ---------------------------------------------------------------------------
 # set-up
@@ -50,6 +50,44 @@ lock: setup
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
 	$(PYTHON_EXE) layout/pdcp.py
+
+# ---------------------------------------------------------------------------
+# recorded runs, too long for CI: each appends what signoff sim printed,
+# failures too, to runs/NAME.txt with the commit and the command
+# ---------------------------------------------------------------------------
+RECORD = record() { \
+	  log=$$1; shift; \
+	  { echo "==== $$(date -u +%Y-%m-%dT%H:%MZ) commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo '+changes')"; \
+	    echo "$$ $$*"; "$$@" 2>&1; echo "exit status $$?"; } >> $$log; }
+XS        := ss_n40C_1v62
+XF        := ff_085C_1v98
+CROSSINGS := "--corner $(XS) --at temp=85" "--corner $(XF) --at temp=-40" "--corner $(XF) --at vdd=1.62" \
+             "--corner tt_027C_1v80_rc_high" "--corner tt_027C_1v80_rc_low"
+BLOCK_BENCHES := cp_match pd_char pdcp_zero vco_start vco_tune vco_step lf_values qual_check
+RELOCK_PS := -490 -470 -400 -300 -200 -100 -50 0 50 100 200 300 400 450 470 490
+
+records: setup layout
+	@$(RECORD); for ps in $(RELOCK_PS); do \
+	  record runs/records_toggle.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
+	    --at record=toggle --at relock_ps=$$ps --out build/records/toggle_$$ps & \
+	  while [ $$(jobs -r | wc -l) -ge 4 ]; do sleep 5; done; done; wait
+	@$(RECORD); for r in late runt stop; do \
+	  record runs/records_$$r.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
+	    --at record=$$r --out build/records/$$r & done; wait
+	@$(RECORD); for duty in "0.49 0.49" "0.49 0.51" "0.51 0.49" "0.51 0.51"; do set -- $$duty; \
+	  record runs/records_sign_duty.txt signoff sim signoff/sololock.toml pdcp_sign --corner $(TT) \
+	    --at duty_a=$$1 --at duty_b=$$2 --out build/records/sign_$$1_$$2 & done; wait
+
+crossings: setup layout
+	@$(RECORD); mkdir -p runs/crossings; for case in $(CROSSINGS); do \
+	  name=$$(echo $$case | sed 's/--corner //; s/ --at /_/; s/=//'); \
+	  ( for bench in $(BLOCK_BENCHES); do \
+	      record runs/crossings/$$name.txt signoff sim runs/crossings.toml $$bench $$case --samples 0 \
+	        --out build/crossings/$$name/$$bench; done ) & done; wait
+
+mismatch: setup layout
+	@$(RECORD); record runs/mismatch.txt signoff sim runs/mismatch.toml pll_lock --corner $(TT) \
+	  --samples 8 --at start_phase=-0.45 --out build/mismatch
 
 clean:
 	rm -rf build

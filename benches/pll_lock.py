@@ -4,7 +4,10 @@
 # ===========================================================================
 """Tunes band and preset for 1.000 GHz, places the reference, then locks.
 
-Prints locked, lock_ns, spo_ps, power_mw, start_error_ps, band, vpreset.
+Prints locked, lock_ns, spo_ps, power_mw, start_error_ps, band, vpreset and
+both inputs' duty at the detector. With SIGNOFF_REF_LATE_NS the reference
+is held low until that long after en and nothing is placed; it then prints
+late_locked and late_lock_ns, the lock time from the first reference edge.
 """
 
 import math
@@ -34,17 +37,65 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
 # ---------------------------------------------------------------------------
+# stimuli
+# ---------------------------------------------------------------------------
+
+EDGE = 40e-12
+REF_HIGH = [PERIOD / 2 - 40e-12]
+
+
+class Stimulus:
+    """Reference and enable as the bench drives them.
+
+    ref_delay places the first reference edge in (0, T]; the reference is
+    held low before ref_start and over each (start, stop) of gaps; runts
+    lists times of single 100 ps pulses; enable lists (rise, fall) pairs.
+    """
+
+    def __init__(self, ref_delay, stop, ref_start=0.0, gaps=(), runts=(), enable=((ENABLE, None),)):
+        self.ref_delay, self.stop, self.ref_start = ref_delay, stop, ref_start
+        self.gaps, self.runts, self.enable = list(gaps), list(runts), list(enable)
+
+    def reference(self, vdd):
+        high = REF_HIGH[0]
+        points, moment = [(0.0, 0.0)], self.ref_delay
+        pulses = []
+        while moment < self.stop:
+            held = moment < self.ref_start or any(a <= moment < b for a, b in self.gaps)
+            if not held:
+                pulses.append((moment, high))
+            moment += PERIOD
+        pulses += [(moment, 100e-12 - EDGE) for moment in self.runts]
+        for rise, width in sorted(pulses):
+            points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + width, vdd), (rise + 2 * EDGE + width, 0.0)]
+        return pwl(points)
+
+    def enable_source(self, vdd):
+        points = [(0.0, 0.0)]
+        for rise, fall in self.enable:
+            points += [(rise - 60e-12, 0.0), (rise - 60e-12 + EDGE, vdd)]
+            if fall is not None:
+                points += [(fall, vdd), (fall + EDGE, 0.0)]
+        return pwl(points)
+
+
+def pwl(points):
+    words = " ".join(f"{moment:.12e} {value:.4f}" for moment, value in points)
+    return f"PWL({words})"
+
+
+# ---------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------
 
-def deck(band, vpreset, ref_delay, stop, tune_volts=None):
+def deck(band, vpreset, stimulus, tune_volts=None):
     """The macro with its bench: drivers, supplies, bias, loads."""
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     vdd = float(environment_path("SIGNOFF_VDD"))
     band1, band0 = (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
     forced = f"Vtune xpll.vctrl vss {tune_volts:.6f}" if tune_volts is not None else "* vctrl free"
-    high = PERIOD / 2 - 40e-12
+    stop = stimulus.stop
     return f"""* sololock pll_lock
 .include "{header}"
 .include "{netlist}"
@@ -61,9 +112,9 @@ Vpre  vpsrc  vss {vpreset:.6f}
 Rpre  vpsrc  vpreset 1k
 
 * reference and enable through kit clock buffers
-Vrefs refs vss PULSE(0 {vdd} {ref_delay:.15e} 40p 40p {high:.15e} {PERIOD:.15e})
+Vrefs refs vss {stimulus.reference(vdd)}
 Xdref refs vss vss vbench vbench ref sky130_fd_sc_hd__clkbuf_4
-Vens  ens  vss PULSE(0 {vdd} {ENABLE - 60e-12:.15e} 40p 40p 1 2)
+Vens  ens  vss {stimulus.enable_source(vdd)}
 Xden  ens  vss vss vbench vbench en  sky130_fd_sc_hd__clkbuf_4
 Vb1   band1 vss {band1}
 Vb0   band0 vss {band0}
@@ -120,8 +171,10 @@ def tune(folder, vdd):
     def frequency_at(band, volts):
         nonlocal runs
         runs += 1
-        data = simulate(folder, f"tune{runs}", deck(band, volts, 0.3e-9, TUNE_STOP, tune_volts=volts))
+        data = simulate(folder, f"tune{runs}", deck(band, volts, Stimulus(0.3e-9, TUNE_STOP), tune_volts=volts))
         start = enable_time(data, vdd)
+        if runs <= 2:
+            calibrate_reference(data, vdd, start)
         try:
             value = measure.frequency(edges(data, vdd), start + 10e-9, TUNE_STOP)
         except MeasureError:
@@ -150,6 +203,22 @@ def tune(folder, vdd):
             slope = KVCO_GUESS
         volts = min(1.1, max(0.5, v2 + (1e9 - f2) / slope))
     return None
+
+
+def duty(data, vdd, node, start, stop):
+    rises = measure.crossings(data["time"], data[node], vdd / 2, "rise")
+    falls = measure.crossings(data["time"], data[node], vdd / 2, "fall")
+    return measure.duty_cycle(rises, falls, start, stop)
+
+
+def calibrate_reference(data, vdd, start):
+    """Source high time for a 50% reference at the macro's ref pin.
+
+    The kit clock buffer delays its edges unequally, so a 50% source
+    reached the detector at 52%; the first two tuning runs correct it.
+    """
+    measured = duty(data, vdd, "ref", start, TUNE_STOP)
+    REF_HIGH[0] -= (measured - 0.5) * PERIOD
 
 
 def reference_delay(data, vdd, start_phase):
@@ -182,7 +251,7 @@ def place(folder, vdd, band, vpreset, delay, start_phase):
     """
     wanted = start_phase * PERIOD
     for attempt in range(PLACE_RUNS):
-        data = simulate(folder, f"place{attempt + 1}", deck(band, vpreset, delay, PLACE_STOP))
+        data = simulate(folder, f"place{attempt + 1}", deck(band, vpreset, Stimulus(delay, PLACE_STOP)))
         miss = measure.wrap(first_error(data, vdd) - wanted, PERIOD)
         if abs(miss) <= PLACE_TOLERANCE:
             break
@@ -199,48 +268,76 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main():
-    folder = environment_path("SIGNOFF_DIR")
-    vdd = float(environment_path("SIGNOFF_VDD"))
-    start_phase = float(environment_path("SIGNOFF_START_PHASE"))
-    if not -0.5 < start_phase <= 0.5:
-        raise SystemExit(f"start_phase {start_phase} outside (-0.5, 0.5]")
-
-    tuned = tune(folder, vdd)
-    if tuned is None:
-        report({"locked": 0, "lock_ns": FAILED, "spo_ps": FAILED, "power_mw": FAILED,
-                "start_error_ps": 0, "band": -1, "vpreset": 0, "tune_runs_failed": 1})
-        return
-    band, vpreset, data, tuned_frequency = tuned
-    delay = place(folder, vdd, band, vpreset, reference_delay(data, vdd, start_phase), start_phase)
-
-    stop = ENABLE + LOCK_SPAN
-    data = simulate(folder, "lock", deck(band, vpreset, delay, stop))
+def lock_report(data, vdd, origin, stop, start_phase=None):
+    """Figures of one lock run; origin is where lock time counts from."""
     start = enable_time(data, vdd)
     reference = [edge for edge in edges(data, vdd, "ref") if edge >= start]
     feedback = edges(data, vdd)
-
-    figures = {"band": band, "vpreset": vpreset, "tuned_ghz": tuned_frequency / 1e9}
+    figures = {}
     window = stop - 200e-9
     time = data["time"]
     power = [-(current * vdd) + 50e-6 * bias for current, bias in zip(data["ivdd"], data["vibias"])]
     figures["power_mw"] = measure.integrate(time, power, window, stop) / (stop - window) * 1e3
-
+    try:
+        figures["ref_duty_pct"] = duty(data, vdd, "ref", window, stop) * 100
+        figures["clk0_duty_pct"] = duty(data, vdd, "clk0", window, stop) * 100
+    except MeasureError:
+        figures["ref_duty_pct"] = figures["clk0_duty_pct"] = FAILED
     try:
         errors = measure.phase_errors(reference, feedback, PERIOD)
-        first = [error for moment, error in errors if moment >= start + FIRST_ERROR_AFTER][0]
-        figures["start_error_ps"] = abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12
-        lock = measure.lock_figures(errors, start, stop, PERIOD)
+        if start_phase is not None:
+            first = [error for moment, error in errors if moment >= start + FIRST_ERROR_AFTER][0]
+            figures["start_error_ps"] = abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12
+        lock = measure.lock_figures(errors, origin, stop, PERIOD)
         output_frequency = measure.frequency(feedback, window, stop)
         locked = lock["steady"] and abs(output_frequency / 1e9 - 1) <= 1e-3
         figures["f_ghz"] = output_frequency / 1e9
         figures["final_error_ps"] = lock["final"] * 1e12
     except (MeasureError, IndexError):
         locked, lock = False, None
-        figures.setdefault("start_error_ps", 0)
+        if start_phase is not None:
+            figures.setdefault("start_error_ps", 0)
     figures["locked"] = 1 if locked else 0
     figures["lock_ns"] = lock["lock_time"] * 1e9 if locked else FAILED
     figures["spo_ps"] = lock["spo"] * 1e12 if locked else FAILED
+    return figures
+
+
+def main():
+    folder = environment_path("SIGNOFF_DIR")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    late = os.environ.get("SIGNOFF_REF_LATE_NS")
+    if late is None:
+        start_phase = float(environment_path("SIGNOFF_START_PHASE"))
+        if not -0.5 < start_phase <= 0.5:
+            raise SystemExit(f"start_phase {start_phase} outside (-0.5, 0.5]")
+
+    tuned = tune(folder, vdd)
+    if tuned is None:
+        failed = {"late_locked": 0, "late_lock_ns": FAILED} if late is not None else {
+            "locked": 0, "lock_ns": FAILED, "spo_ps": FAILED, "power_mw": FAILED, "start_error_ps": 0}
+        report({**failed, "band": -1, "vpreset": 0, "tune_runs_failed": 1})
+        return
+    band, vpreset, data, tuned_frequency = tuned
+    figures = {"band": band, "vpreset": vpreset, "tuned_ghz": tuned_frequency / 1e9}
+
+    if late is not None:
+        # reference from en + late; lock time from its first edge
+        first_edge = ENABLE + float(late) * 1e-9
+        stop = first_edge + LOCK_SPAN
+        data = simulate(folder, "lock", deck(band, vpreset, Stimulus(0.3e-9, stop, ref_start=first_edge)))
+        arrivals = [edge for edge in edges(data, vdd, "ref") if edge >= ENABLE]
+        if not arrivals:
+            raise MeasureError("no reference edge after en")
+        late_figures = lock_report(data, vdd, arrivals[0], stop)
+        figures.update({f"late_{name}": value for name, value in late_figures.items()})
+        report(figures)
+        return
+
+    delay = place(folder, vdd, band, vpreset, reference_delay(data, vdd, start_phase), start_phase)
+    stop = ENABLE + LOCK_SPAN
+    data = simulate(folder, "lock", deck(band, vpreset, Stimulus(delay, stop)))
+    figures.update(lock_report(data, vdd, enable_time(data, vdd), stop, start_phase))
     report(figures)
 
 

@@ -183,6 +183,41 @@ def lock_figures(errors, origin, stop, period, window=200e-9, tolerance=25e-12):
     }
 
 
+def ringing(errors, final, threshold=3e-12):
+    """Half-cycles of a settling phase record.
+
+    errors are (time, e) pairs from the start of the transient. A half-cycle
+    is a run of errors on one side of `final`, counted only once the error
+    is more than `threshold` beyond it, so ripple near final does not split
+    one. Returns the extremes [(time, e - final), ...] and, where there are
+    enough of them, undershoot (the second extreme), period (twice the mean
+    spacing of the extremes) and ratio (mean of each extreme's magnitude
+    over the one before, while both exceed 2 threshold).
+    """
+    if not errors:
+        raise MeasureError("no phase errors for a ringing record")
+    extremes, side = [], 0
+    for moment, error in errors:
+        offset = error - final
+        now = 1 if offset > threshold else -1 if offset < -threshold else 0
+        if now and now != side:
+            extremes.append((moment, offset))
+            side = now
+        elif now and abs(offset) > abs(extremes[-1][1]):
+            extremes[-1] = (moment, offset)
+    figures = {"extremes": extremes, "undershoot": None, "period": None, "ratio": None}
+    if len(extremes) >= 2:
+        figures["undershoot"] = extremes[1][1]
+    if len(extremes) >= 3:
+        spacing = [b[0] - a[0] for a, b in zip(extremes, extremes[1:])]
+        figures["period"] = 2 * sum(spacing) / len(spacing)
+        ratios = [abs(b[1] / a[1]) for a, b in zip(extremes, extremes[1:])
+                  if abs(a[1]) > 2 * threshold and abs(b[1]) > 2 * threshold]
+        if ratios:
+            figures["ratio"] = sum(ratios) / len(ratios)
+    return figures
+
+
 # ---------------------------------------------------------------------------
 # charge and zero crossing
 # ---------------------------------------------------------------------------

@@ -181,6 +181,46 @@ def test_worst_of_nothing_fails():
         measure.worst([])
 
 
+def damped(amplitude, period, ratio, stop, final=0.0, step=1e-9):
+    """Phase record of a ringing settle: each half-cycle `ratio` of the last."""
+    decay = -2 * math.log(ratio) / period
+    return [(k * step, final + amplitude * math.exp(-decay * k * step) * math.cos(2 * math.pi * k * step / period))
+            for k in range(int(stop / step))]
+
+
+def test_ringing_of_a_known_damped_record():
+    errors = damped(400e-12, 46e-9, 0.68, 400e-9)
+    ring = measure.ringing(errors, 0.0)
+    assert ring["period"] == pytest.approx(46e-9, rel=0.05)
+    assert ring["ratio"] == pytest.approx(0.68, abs=0.03)
+    assert ring["undershoot"] == pytest.approx(-400e-12 * 0.68, rel=0.05)
+
+
+def test_ringing_tells_period_and_decay_apart():
+    fast = measure.ringing(damped(400e-12, 23e-9, 0.68, 400e-9), 0.0)
+    damped_more = measure.ringing(damped(400e-12, 46e-9, 0.34, 400e-9), 0.0)
+    assert fast["period"] == pytest.approx(23e-9, rel=0.08)
+    assert damped_more["ratio"] == pytest.approx(0.34, abs=0.04)
+
+
+def test_ringing_about_a_final_offset_and_negative_start():
+    errors = damped(-300e-12, 46e-9, 0.5, 400e-9, final=7e-12)
+    ring = measure.ringing(errors, 7e-12)
+    assert ring["undershoot"] > 0
+    assert ring["extremes"][0][1] == pytest.approx(-300e-12, rel=0.01)
+
+
+def test_ringing_of_a_plain_decay_has_no_undershoot():
+    errors = [(k * 1e-9, 400e-12 * math.exp(-k / 20)) for k in range(300)]
+    ring = measure.ringing(errors, 0.0)
+    assert ring["undershoot"] is None and ring["period"] is None
+
+
+def test_ringing_needs_a_record():
+    with pytest.raises(MeasureError):
+        measure.ringing([], 0.0)
+
+
 # waveform files
 
 def test_reads_a_written_file():
