@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# benches/vco_step.py : VCO control-to-frequency lag, one corner
+# ===========================================================================
+"""Tunes the VCO to 1.000 GHz, steps vctrl both ways and times the answer.
+
+Prints lag_ns, lag63_ns (worst of both signs), kvco_mhz_per_v, band,
+vctrl, f_ghz, vco_power_mw, buf_power_mw, clk0_duty_pct and
+clk0_duty_error_pct.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from sololock import measure                          # noqa: E402
+from sololock.measure import MeasureError             # noqa: E402
+from sololock.spice import SimulationError, environment_path, run  # noqa: E402
+
+ENABLE = 1e-9
+TUNE_STOP = 14e-9
+TUNE_FROM = 6e-9
+TUNE_RUNS = 8
+TUNE_TOLERANCE = 2e-3
+KVCO_GUESS = 1.4e9
+STEP_AT = 15e-9
+STEP_STOP = 35e-9
+STEP_VOLTS = 0.02
+STEP_EDGE = 20e-12
+# the filter's C2 (3 pF) holds vctrl above the loop's crossover: it is
+# 180 Ohm at 300 MHz, where a 0.5 ns lag costs 54 degrees, and less above,
+# so the VCO's gate is driven from about 100 Ohm
+SOURCE_OHMS = 100
+FIT_AFTER = 4e-9
+FIT_TAUS = 6
+FIT_SPAN = 5e-9
+STAGES = ["0", "1", "2"]
+FAILED = 9999.0
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+
+# ---------------------------------------------------------------------------
+# lag measurement
+# ---------------------------------------------------------------------------
+
+def ring_crossings(data):
+    """Zero crossings of the three differential stage outputs, merged in time.
+
+    Returns a list of (time, label), six per cycle, label naming the stage
+    and direction so that two runs can be checked edge for edge.
+    """
+    found = []
+    for stage in STAGES:
+        difference = [p - n for p, n in zip(data[f"p{stage}"], data[f"n{stage}"])]
+        for direction in ("rise", "fall"):
+            found += [(moment, stage + direction) for moment in measure.crossings(data["time"], difference, 0.0, direction)]
+    return sorted(found)
+
+
+def excess_phase(base, stepped, frequency):
+    """Excess phase in cycles of the stepped run, at each of its crossings.
+
+    Crossing k of both runs is the same point of the cycle, so the stepped
+    run leads by frequency x (t_base[k] - t_stepped[k]).
+    """
+    count = min(len(base), len(stepped))
+    if count < 12:
+        raise MeasureError(f"only {count} ring crossings to compare")
+    if [label for _, label in base[:count]] != [label for _, label in stepped[:count]]:
+        raise MeasureError("the two runs' ring crossings do not follow the same order")
+    return [(stepped[k][0], frequency * (base[k][0] - stepped[k][0])) for k in range(count)]
+
+
+def fit_line(points):
+    """Least-squares slope and intercept of (x, y) points."""
+    if len(points) < 3:
+        raise MeasureError("fewer than three points to fit")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise MeasureError("points to fit share one x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def frequency_steps(base, stepped, frequency):
+    """Instantaneous frequency difference per crossing interval: (t, df).
+
+    An interval covers the same phase in both runs, frequency x its base
+    length, so unequal spacing of the six crossings cancels.
+    """
+    count = min(len(base), len(stepped))
+    steps = []
+    for k in range(count - 1):
+        stepped_span = stepped[k + 1][0] - stepped[k][0]
+        base_span = base[k + 1][0] - base[k][0]
+        if stepped_span <= 0 or base_span <= 0:
+            raise MeasureError("ring crossings out of order")
+        steps.append(((stepped[k][0] + stepped[k + 1][0]) / 2,
+                      frequency * (base_span / stepped_span - 1)))
+    return steps
+
+
+def step_lag(base, stepped, frequency, step_time, stop):
+    """Lag, 63% time and frequency step of a control step at step_time.
+
+    For a first-order lag the excess phase tends to df (t - step_time - lag):
+    the late part is fitted and its time intercept gives the lag. The 63%
+    time is where the per-interval frequency difference first reaches 0.63
+    df. The fit starts FIT_TAUS 63% times (at least FIT_AFTER) after the
+    step and must span FIT_SPAN, or the lag is not measured.
+    """
+    phase = excess_phase(base, stepped, frequency)
+    steps = frequency_steps(base, stepped, frequency)
+
+    # coarse frequency step from the last half of the record, for the 63% point
+    late = [(t, df) for t, df in steps if t >= (step_time + stop) / 2]
+    if len(late) < 6:
+        raise MeasureError("too few crossings after the step")
+    coarse = sum(df for _, df in late) / len(late)
+    if coarse == 0:
+        raise MeasureError("no frequency step")
+    after = [(t, df / coarse) for t, df in steps if t > step_time]
+    reach = None
+    for (t1, r1), (t2, r2) in zip([(step_time, 0.0)] + after, after):
+        if r2 >= 0.63:
+            reach = t1 + (0.63 - r1) * (t2 - t1) / (r2 - r1) if r2 != r1 else t2
+            break
+    if reach is None:
+        raise MeasureError("the frequency never reaches 63% of its step")
+    lag63 = reach - step_time
+
+    start = step_time + max(FIT_AFTER, FIT_TAUS * lag63)
+    if stop - start < FIT_SPAN:
+        raise MeasureError(f"63% time {lag63 * 1e9:.3f} ns leaves too short a record to fit")
+    slope, intercept = fit_line([(t, p) for t, p in phase if start <= t <= stop])
+    if slope * coarse <= 0:
+        raise MeasureError("fitted frequency step of the wrong sign")
+    return {"lag": -intercept / slope - step_time, "lag63": lag63, "df": slope}
+
+
+# ---------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------
+
+def deck(band, volts, step, stop):
+    """VCO, buffers and bias with the top level's loads; vctrl from a PWL through SOURCE_OHMS."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    band1, band0 = (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
+    return f"""* sololock vco_step
+.include "{header}"
+.include "{netlist}"
+
+* VCO, buffers and bias on supplies of their own, for their power
+Vdd   vdd    0 {vdd}
+Vdbf  vbuf   0 {vdd}
+Vdbs  vbias  0 {vdd}
+Vdb   vddb   0 {vdd}
+Ib    vddb   ibias 50u
+Xbias ibias en nbias vbias 0 sololock_bias
+
+* enable through a kit clock buffer
+Ven   enin   0 PWL(0 0 {ENABLE - 20e-12:.6e} 0 {ENABLE + 20e-12:.6e} {vdd})
+Xen   enin 0 0 vddb vddb en sky130_fd_sc_hd__clkbuf_4
+Vb1   band1  0 {band1}
+Vb0   band0  0 {band0}
+
+* control: the edge is in every run, of size zero when unstepped
+Vc    vsrc   0 PWL(0 {volts:.6f} {STEP_AT:.6e} {volts:.6f} {STEP_AT + STEP_EDGE:.6e} {volts + step:.6f})
+Rc    vsrc   vctrl {SOURCE_OHMS}
+
+Xvco  vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd 0 sololock_vco
+Xbuf0 p0 n0 en clk0   vbuf 0 sololock_buf
+Xbuf1 p1 n1 en load1  vbuf 0 sololock_buf
+Xbuf2 p2 n2 en clk120 vbuf 0 sololock_buf
+
+* top level's wire estimates
+Cw_clk0 clk0   0 30f
+Cw_c120 clk120 0 30f
+Cw_ld1  load1  0 30f
+Cw_ctl  vctrl  0 20f
+Cw_nb   nbias  0 30f
+
+* clk0 into the detector's b chain (reference input held low) and a kit buffer
+Xpd   0 clk0 en up upb dn dnb vddb 0 sololock_pd
+Xl0   clk0   0 0 vddb vddb out0   sky130_fd_sc_hd__clkbuf_4
+Xl2   clk120 0 0 vddb vddb out120 sky130_fd_sc_hd__clkbuf_4
+
+.control
+set num_threads=1
+set wr_singlescale
+save p0 n0 p1 n1 p2 n2 clk0 vctrl en vdd#branch vdbf#branch
+tran 1p {stop:.6e} 0 2p
+wrdata wave.txt v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(clk0) v(vctrl) v(en) i(vdd) i(vdbf)
+.endc
+.end
+"""
+
+
+COLUMNS = ["p0", "n0", "p1", "n1", "p2", "n2", "clk0", "vctrl", "en", "ivdd", "ivbuf"]
+
+
+def simulate(folder, name, text):
+    run(text, folder, name)
+    path = os.path.join(folder, f"{name}.txt")
+    os.replace(os.path.join(folder, "wave.txt"), path)
+    return measure.read_wrdata(path, COLUMNS)
+
+
+def enable_time(data, vdd):
+    rises = measure.crossings(data["time"], data["en"], vdd / 2, "rise")
+    if not rises:
+        raise MeasureError("en never rises")
+    return rises[0]
+
+
+def clock_frequency(data, vdd, start, stop):
+    """clk0's mean frequency in [start, stop]; 0 when it does not run."""
+    try:
+        return measure.frequency(measure.crossings(data["time"], data["clk0"], vdd / 2, "rise"), start, stop)
+    except MeasureError:
+        return 0.0
+
+
+# ---------------------------------------------------------------------------
+# tuning: band and vctrl for 1.000 GHz
+# ---------------------------------------------------------------------------
+
+def tune(folder, vdd):
+    runs = 0
+
+    def frequency_at(band, volts):
+        nonlocal runs
+        runs += 1
+        data = simulate(folder, f"tune{runs}", deck(band, volts, 0.0, TUNE_STOP))
+        return clock_frequency(data, vdd, enable_time(data, vdd) + TUNE_FROM, TUNE_STOP)
+
+    # band whose 0.8 V frequency lies nearest 1 GHz
+    centre = {band: frequency_at(band, 0.8) for band in range(4)}
+    running = {band: value for band, value in centre.items() if value > 0}
+    if not running:
+        return None
+    band = min(running, key=lambda key: abs(math.log(running[key] / 1e9)))
+
+    # secant on vctrl inside 0.5-1.1 V
+    points = [(0.8, running[band])]
+    if abs(running[band] / 1e9 - 1) <= TUNE_TOLERANCE:
+        return band, 0.8
+    volts = min(1.1, max(0.5, 0.8 + (1e9 - running[band]) / KVCO_GUESS))
+    while runs < TUNE_RUNS:
+        value = frequency_at(band, volts)
+        points.append((volts, value))
+        if value > 0 and abs(value / 1e9 - 1) <= TUNE_TOLERANCE:
+            return band, volts
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        slope = (f2 - f1) / (v2 - v1) if v2 != v1 and f2 > 0 and f1 > 0 else KVCO_GUESS
+        if slope <= 0:
+            slope = KVCO_GUESS
+        volts = min(1.1, max(0.5, v2 + (1e9 - f2) / slope))
+    return None
+
+
+# ---------------------------------------------------------------------------
+# step runs
+# ---------------------------------------------------------------------------
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def failed(reason, **known):
+    print(f"vco_step: {reason}", file=sys.stderr)
+    figures = {"lag_ns": FAILED, "lag63_ns": FAILED, "kvco_mhz_per_v": 0, "f_ghz": 0,
+               "vco_power_mw": FAILED, "buf_power_mw": FAILED, "clk0_duty_pct": 0,
+               "clk0_duty_error_pct": FAILED, "band": -1, "vctrl": 0}
+    figures.update(known)
+    report(figures)
+
+
+def mean_power(data, column, vdd, start, stop):
+    current = measure.integrate(data["time"], data[column], start, stop) / (stop - start)
+    return -current * vdd * 1e3
+
+
+def step_time(data, volts, step):
+    """vctrl's 50% point of the step, at the VCO's gate."""
+    direction = "rise" if step > 0 else "fall"
+    found = [t for t in measure.crossings(data["time"], data["vctrl"], volts + step / 2, direction) if t >= STEP_AT - 1e-12]
+    if not found:
+        raise MeasureError("vctrl never steps")
+    return found[0]
+
+
+def main():
+    folder = environment_path("SIGNOFF_DIR")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+
+    tuned = tune(folder, vdd)
+    if tuned is None:
+        failed("no band reaches 1.000 GHz inside 0.5-1.1 V")
+        return
+    band, volts = tuned
+
+    base = simulate(folder, "base", deck(band, volts, 0.0, STEP_STOP))
+    start = enable_time(base, vdd)
+    frequency = clock_frequency(base, vdd, start + TUNE_FROM, STEP_AT)
+    figures = {"band": band, "vctrl": volts, "f_ghz": frequency / 1e9}
+    if frequency <= 0:
+        failed("the tuned point does not oscillate", band=band, vctrl=volts)
+        return
+
+    # power before the step, duty over the whole settled record
+    figures["vco_power_mw"] = mean_power(base, "ivdd", vdd, STEP_AT - 5e-9, STEP_AT)
+    figures["buf_power_mw"] = mean_power(base, "ivbuf", vdd, STEP_AT - 5e-9, STEP_AT) / 3
+    rises = measure.crossings(base["time"], base["clk0"], vdd / 2, "rise")
+    falls = measure.crossings(base["time"], base["clk0"], vdd / 2, "fall")
+    duty = 100 * measure.duty_cycle(rises, falls, start + TUNE_FROM, STEP_STOP)
+    figures["clk0_duty_pct"] = duty
+    figures["clk0_duty_error_pct"] = abs(duty - 50)
+
+    base_crossings = ring_crossings(base)
+    settled = [t for t, _ in base_crossings if t >= start + TUNE_FROM]
+    if len(settled) < 12:
+        failed("the tuned point's ring does not run", **figures)
+        return
+    ring_frequency = (len(settled) - 1) / 6 / (settled[-1] - settled[0])
+    results = {}
+    for sign, step in (("up", STEP_VOLTS), ("down", -STEP_VOLTS)):
+        stepped = simulate(folder, f"step_{sign}", deck(band, volts, step, STEP_STOP))
+        try:
+            results[sign] = step_lag(base_crossings, ring_crossings(stepped), ring_frequency,
+                                     step_time(stepped, volts, step), STEP_STOP)
+        except MeasureError as error:
+            failed(f"{sign} step: {error}", **figures)
+            return
+        figures[f"lag_{sign}_ns"] = results[sign]["lag"] * 1e9
+        figures[f"lag63_{sign}_ns"] = results[sign]["lag63"] * 1e9
+        figures[f"df_{sign}_mhz"] = results[sign]["df"] / 1e6
+
+    figures["kvco_mhz_per_v"] = (results["up"]["df"] - results["down"]["df"]) / (2 * STEP_VOLTS) / 1e6
+    figures["lag_ns"] = measure.worst([figures["lag_up_ns"], figures["lag_down_ns"]], key=lambda x: x)
+    figures["lag63_ns"] = measure.worst([figures["lag63_up_ns"], figures["lag63_down_ns"]], key=lambda x: x)
+    report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"vco_step: {error}", file=sys.stderr)
+        sys.exit(1)
