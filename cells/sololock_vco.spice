@@ -2,7 +2,8 @@
 * sololock_vco.spice : three-stage differential ring VCO with bands
 * ===========================================================================
 * vctrl sees only a gate. Kvco > 0. band = 0 slowest, 3 fastest.
-* Tail current = 150 uA from nbias (floor) + 3 x I(V-to-I), per stage.
+* Load replica vp carries 100 uA from nbias (floor) + I(V-to-I); each
+* stage's tail carries 1.5 x that, so the swing stays put as it tunes.
 * en = 0 steers stage 0's tail into n0 with the tails running: the ring
 * rests fully switched at its normal levels and restarts the same way.
 * Ring: (p2,n2) -> stage 0 -> (p0,n0) -> stage 1 -> (p1,n1) -> stage 2.
@@ -15,95 +16,81 @@
 XMe1   enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe2   enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- V-to-I ---------------------------------------------------------------
-* off below ~0.55-0.75 V; above, I = (vctrl - Vgs) / 3.6 kOhm
-XMv    pm    vctrl vr    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- V-to-I and load gate --------------------------------------------------
+* vctrl reaches the load gate vp through one node and the tails through
+* two, each with a floor current: about 0.2 ns in all.
+* off below ~0.55-0.75 V; above, I = (vctrl - Vgs) / 2.4 kOhm into vp
+XMv    vp    vctrl vr    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * degeneration, sets Kvco
-XRv    vr    vss   vss  sky130_fd_pr__res_high_po w=1 l=10
-* pfet mirror 1:1 to vn; short L for headroom at ss, 1.1 V
-XMpa1  pm    pm    vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpa2  pm    pm    vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpb1  vn    pm    vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpb2  vn    pm    vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* tail diode, unit size
-XMnd   vn    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRv1   vr    vss   vss  sky130_fd_pr__res_high_po w=1 l=10
+XRv2   vr    vss   vss  sky130_fd_pr__res_high_po w=1 l=20
+* floor, 2 units from nbias: keeps vp and vn fast at low control
+XMnm1  vp    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnm2  vp    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* load replica: loads copy its Vsg, same L as the loads
+XMpd   vp    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- load gate ------------------------------------------------------------
-* pfet diode fed with 50 uA + I(V-to-I); loads copy its Vsg, so they stay
-* above threshold at every control
-XMnm   vp    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMnv   vp    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* same L as the loads, W/L 1/3.25 of them
-XMpd   vp    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- tail gate --------------------------------------------------------------
+* half the replica current into the tail diode; short devices keep vn fast
+XMpb   vn    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnd   vn    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- stage 0: in (p2,n2), out (p0,n0) ----------------------------------------
 * input pair
 XMa0   p0    p2    t0    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb0   n0    n2    t0    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* triode loads, 2 x 13/0.3; swing ~0.6 V
-XMla0  p0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMlc0  p0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMlb0  n0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMld0  n0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* triode loads, 2 x 6.5/0.15: short, for a small gate on vp; swing ~0.6 V
+XMla0  p0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMlc0  p0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMlb0  n0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMld0  n0    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * cross-coupled pair on 1/4 of the current: never latches
 XMxa0  p0    n0    x0    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMxb0  n0    p0    x0    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail: 3 units from nbias (floor), 3 from vn (control)
-XMtm00 t0    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtm01 t0    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtm02 t0    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv00 t0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv01 t0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv02 t0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cross-pair tail, 1 + 1 units
-XMxm0  x0    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMxv0  x0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail: 3 units of the tail diode
+XMtv00 t0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtv01 t0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtv02 t0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-pair tail, 1 unit
+XMxv0  x0    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- stage 1: in (p0,n0), out (p1,n1) ----------------------------------------
 * input pair
 XMa1   p1    p0    t1    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb1   n1    n0    t1    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* triode loads, 2 x 13/0.3; swing ~0.6 V
-XMla1  p1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMlc1  p1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMlb1  n1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMld1  n1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* triode loads, 2 x 6.5/0.15: short, for a small gate on vp; swing ~0.6 V
+XMla1  p1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMlc1  p1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMlb1  n1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMld1  n1    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * cross-coupled pair on 1/4 of the current: never latches
 XMxa1  p1    n1    x1    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMxb1  n1    p1    x1    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail: 3 units from nbias (floor), 3 from vn (control)
-XMtm10 t1    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtm11 t1    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtm12 t1    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv10 t1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv11 t1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv12 t1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cross-pair tail, 1 + 1 units
-XMxm1  x1    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMxv1  x1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail: 3 units of the tail diode
+XMtv10 t1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtv11 t1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtv12 t1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-pair tail, 1 unit
+XMxv1  x1    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- stage 2: in (p1,n1), out (p2,n2) ----------------------------------------
 * input pair
 XMa2   p2    p1    t2    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb2   n2    n1    t2    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* triode loads, 2 x 13/0.3; swing ~0.6 V
-XMla2  p2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMlc2  p2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMlb2  n2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMld2  n2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* triode loads, 2 x 6.5/0.15: short, for a small gate on vp; swing ~0.6 V
+XMla2  p2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMlc2  p2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMlb2  n2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMld2  n2    vp    vdd   vdd  sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * cross-coupled pair on 1/4 of the current: never latches
 XMxa2  p2    n2    x2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMxb2  n2    p2    x2    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail: 3 units from nbias (floor), 3 from vn (control)
-XMtm20 t2    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtm21 t2    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtm22 t2    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv20 t2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv21 t2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtv22 t2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cross-pair tail, 1 + 1 units
-XMxm2  x2    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMxv2  x2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail: 3 units of the tail diode
+XMtv20 t2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtv21 t2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtv22 t2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-pair tail, 1 unit
+XMxv2  x2    vn    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- hold -----------------------------------------------------------------
 * while en = 0, steals stage 0's tail from its input pair: n0 at its
@@ -117,13 +104,13 @@ XMh4   p2    vss   t2    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 XMh5   n2    vss   t2    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- fixed and band capacitance ---------------------------------------------
-* fixed, ~16 fF nfet gate cap: tracks the devices, not the MIM corner
-XMf0   vss   p0    vss   vss  sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XMf1   vss   n0    vss   vss  sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XMf2   vss   p1    vss   vss  sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XMf3   vss   n1    vss   vss  sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XMf4   vss   p2    vss   vss  sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XMf5   vss   n2    vss   vss  sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* fixed, ~19 fF nfet gate cap: tracks the devices, not the MIM corner
+XMf0   vss   p0    vss   vss  sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMf1   vss   n0    vss   vss  sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMf2   vss   p1    vss   vss  sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMf3   vss   n1    vss   vss  sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMf4   vss   p2    vss   vss  sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMf5   vss   n2    vss   vss  sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * band0 = 0: ~8 fF in, through a pfet to vdd
 XCa0   p0    sa0   sky130_fd_pr__cap_mim_m3_1 w=1.74 l=1.74
 XMsa0  sa0   band0 vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
