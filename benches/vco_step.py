@@ -177,9 +177,9 @@ Vc    vsrc   0 PWL(0 {volts:.6f} {STEP_AT:.6e} {volts:.6f} {STEP_AT + STEP_EDGE:
 Rc    vsrc   vctrl {SOURCE_OHMS}
 
 Xvco  vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd 0 sololock_vco
-Xbuf0 p0 n0 en clk0   vbuf 0 sololock_buf
-Xbuf1 p1 n1 en load1  vbuf 0 sololock_buf
-Xbuf2 p2 n2 en clk120 vbuf 0 sololock_buf
+Xbuf0 p0 n0 en nbias clk0   vbuf 0 sololock_buf
+Xbuf1 p1 n1 en nbias load1  vbuf 0 sololock_buf
+Xbuf2 p2 n2 en nbias clk120 vbuf 0 sololock_buf
 
 * top level's wire estimates
 Cw_clk0 clk0   0 30f

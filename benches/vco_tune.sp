@@ -24,9 +24,9 @@ Vb1 band1 0 0
 Vb0 band0 0 0
 
 Xvco vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd 0 sololock_vco
-Xb0 p0 n0 en clk0 vbuf 0 sololock_buf
-Xb2 p2 n2 en clk120 vbuf 0 sololock_buf
-Xb1 p1 n1 en clk240 vbuf 0 sololock_buf
+Xb0 p0 n0 en nbias clk0 vbuf 0 sololock_buf
+Xb2 p2 n2 en nbias clk120 vbuf 0 sololock_buf
+Xb1 p1 n1 en nbias clk240 vbuf 0 sololock_buf
 
 * clk0: detector input, clock buffer, wire
 Cpd clk0 0 10f

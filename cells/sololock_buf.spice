@@ -6,22 +6,30 @@
 * cancels the comparators' rise/fall skew in the duty cycle.
 * out is high when inn > inp, and high while en = 0.
 
-.subckt sololock_buf inp inn en out vdd vss
+.subckt sololock_buf inp inn en nbias out vdd vss
 
 * ---- comparator A: a high when inp > inn ---------------------------------
 XMa1   da    inp   ta    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa2   a     inn   ta    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa3   da    da    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa4   a     da    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail, also the enable: ~100 uA, swing to the inverters near rail
-XMa5   ta    en    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail: 3 units from nbias, 150 uA whatever the supply; sets the duty
+* with the first inverters. The series switch opens it while en = 0.
+XMa5   ta    en    sa    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa6   sa    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMa7   sa    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMa8   sa    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- comparator B: b high when inn > inp ---------------------------------
 XMb1   db    inn   tb    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb2   b     inp   tb    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb3   db    db    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb4   b     db    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb5   tb    en    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail as in A
+XMb5   tb    en    sb    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb6   sb    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMb7   sb    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMb8   sb    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- first inverters ------------------------------------------------------
 * strong pfet: centres the duty against the comparators' slow rise
