@@ -11,9 +11,9 @@ Xlf   vctrl vpreset en vdd vss sololock_lf
 
 * oscillator and output buffers
 Xvco  vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd vss sololock_vco
-Xbuf0 p0 n0 en clk0   vdd vss sololock_buf
-Xbuf1 p1 n1 en load1  vdd vss sololock_buf
-Xbuf2 p2 n2 en clk120 vdd vss sololock_buf
+Xbuf0 p0 n0 en nbias clk0   vdd vss sololock_buf
+Xbuf1 p1 n1 en nbias load1  vdd vss sololock_buf
+Xbuf2 p2 n2 en nbias clk120 vdd vss sololock_buf
 
 * wire estimates on nets between undrawn blocks
 Cw_clk0 clk0   vss 30f
