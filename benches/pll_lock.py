@@ -30,7 +30,7 @@ RUNS = 8
 PLACE_RUNS = 3
 PLACE_STOP = ENABLE + FIRST_ERROR_AFTER + 5e-9
 PLACE_TOLERANCE = 5e-12
-KVCO_GUESS = 0.8e9
+KVCO_GUESS = 1.5e9
 FAILED = 9999.0
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")

@@ -26,9 +26,10 @@ XNa5  an   run   vss  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.46
 XPa3  a3   a2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak nfet: sets d
 XNa3  a3   a2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* drives one set pfet and two reset nfets
-XPa4  ad   a3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4036 as=1.4036 pd=10.26 ps=10.26
-XNa4  ad   a3   vss  vss  sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* drives one set pfet, two reset nfets and about 20 fF of wire across the
+* cell; 1.5x the first cut, so the wire adds little to d at ss
+XPa4  ad   a3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.105 as=2.105 pd=15.1 ps=15.1
+XNa4  ad   a3   vss  vss  sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 
 * b delay chain, identical for a and b
 * drives set pfet and stage 2
@@ -45,9 +46,10 @@ XNb5  bn   run   vss  vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.46
 XPb3  b3   b2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak nfet: sets d
 XNb3  b3   b2   vss  vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* drives one set pfet and two reset nfets
-XPb4  bd   b3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 ad=1.4036 as=1.4036 pd=10.26 ps=10.26
-XNb4  bd   b3   vss  vss  sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* drives one set pfet, two reset nfets and about 20 fF of wire across the
+* cell; 1.5x the first cut, so the wire adds little to d at ss
+XPb4  bd   b3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.26 l=0.15 ad=2.105 as=2.105 pd=15.1 ps=15.1
+XNb4  bd   b3   vss  vss  sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 
 * UP core: set from a rising until ad rises
 * late-arriving ab next to xu for a fast set
@@ -94,9 +96,11 @@ XNMd  zd   yd   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * edges, and the pump nfet, conducting only above nsnk + Vt (1.1-1.35 V,
 * rising with vctrl), cut its charge to 3.5-5.1 fC against UP's 5.7.
 XPOd  wd   zd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XNOd  wd   zd   vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* dn: inverter, full swing into the main switch
-XPQd  dn   wd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNOd  wd   zd   vss  vss  sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* dn: inverter, full swing into the main switch; strong pfet and a
+* strong nfet before it start dn early, because the down path has one
+* stage more than the up path and lost about 10 ps of pulse width at ss
+XPQd  dn   wd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNQd  dn   wd   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dnb: inverter from zd, one stage ahead of dn, into the dummy. The
 * weak nfet makes the dummy turn off only after the main switch is on,

@@ -60,3 +60,59 @@ The early end of the down pulse is a compensation, not a cure: about 1 fC of ext
 per cycle, left once both switches had full-swing gates, has not been traced to its cause in
 the pump. Single-sample `pdcp_zero` runs by `signoff sim` on the files of commit 42f169d put
 the crossing at -0.9 to +6.6 ps at ss and -5.8 to +1.6 ps at ff over the three levels.
+
+## 7. Excess down current in short pulses
+
+With the gate-wire estimates removed, the first cut's zero-charge crossing moved from +1.9 to
+-7.5 ps, and the balance rested on the down pulse ending 26 ps early (entry 6). A probe deck with
+ammeters on the four switch drains (typical, `vctrl` = `vpreset` = 0.8 V, zero skew, not kept in
+the repository) showed the cause. The dummy's gate `dnb`, a pass-gate copy of the node before the
+`dn` inverter, fell 12 ps before `dn` rose. In that gap neither down switch conducted, the sink
+pulled `nsnk` down, and the main switch then took the charge back from `out`: 5.79 fC in a 97 ps
+pulse, 60 uA against 48 uA static. `dnb` now comes from its own inverter on the node two stages
+ahead of `dn`, with a weak nfet (0.84 um) and a strong pfet (8 um), so the dummy turns off only
+after the main switch is on and turns on again before it is off. The down switch then carried
+5.87 fC in a 123 ps pulse (47.6 uA), and the early end was removed (the stage before `dn` has the
+same nfet as the up path's).
+
+## 8. Crossing moved by the switch-gate load
+
+A bench that adds 10 fF to one switch gate at a time (`pdcp_gatenet`, detector and pump as
+separate schematics) holds the crossing's move to 5 ps (second review S3). Three attempts:
+
+| Attempt | Output stages | Largest move per 10 fF (ps) |
+|---|---|---|
+| 1 | first cut | 9.1 on `dn`, 7.9 on `up` (probe deck, typical) |
+| 2 | last two stages 2x, the one before 1.6x | 4.63 (tt), 6.58 (ss), 4.00 (ff), on `up` (`pdcp_gatenet`) |
+| 3 | as 2, with the `up` pass gate 3x and its driver 2.6x | 0.79 (ss), but at typical the up pulse shrank to 23 ps at zero skew and vanished at -20 ps |
+
+The third attempt loaded the node that drives both `upb` and `up` so much that pulses under about
+100 ps no longer reached the switch: a dead zone, so it was dropped. The design keeps attempt 2,
+and the row stays open at the slow corner, where the `up` pass gate is weakest.
+
+## 9. Sign near half a cycle, attempts two and three
+
+Entry 4 left the sign range at 450 ps. The reset near half a cycle needs the true window (h + x -
+e) to outlast the reset time while the previous cycle's spurious window (h + x + e - T) stays
+shorter, so the delayed inputs were stretched by x of about the reset time.
+
+| Attempt | Chain's third stage (pfet / nfet, um) | d / x at typical (ps) | Result |
+|---|---|---|---|
+| 1 | 3.08 / 1.4 | 131 / 2-5 | sign to 450 ps (`pdcp_gain`, first cut) |
+| 2 | 1.54 / 1.4 | 118 / 35 | sign to 490 ps in a probe deck, but d fell and up pulses vanished at -20 ps of skew (a dead zone), so it was dropped |
+| 3 | 1.0 / 0.8 | 127 / 43 | sign to 490 ps at tt, ss and ff at every level (`pdcp_gain`) |
+
+With attempt 3 the charge changes sign between 490 and 499 ps of error (at 0.8 V: -17.0 fC at
++499 ps at tt, +9.0 fC at -499 ps at ss). That point repels the phase, so it is not a false lock,
+but strictly it leaves a few ps next to T/2 of the wrong sign.
+
+## 10. VCO control lag
+
+The relock rang at 46 ns with each half-cycle 0.68 of the one before (second review S2). The new
+`vco_step` bench measured the first cut's control-to-frequency lag as 5.55, 4.99 and 6.56 ns to 63%
+of the step at tt, ss and ff (its intercept figure failed, the lag outlasting the record). The
+V-to-I fed the load replica and the tails through a pfet mirror of 64 um of gate and a tail node
+with 14 gates of 8/1 um. `vctrl` now drives the load replica directly through a 20/0.5 um nfet with
+2.4 kOhm, the tails copy half of the replica current through one mirror of 4/0.25 um devices, and
+the loads are 6.5/0.15 um. The lag is 0.29 ns to 63% at every corner, with intercepts of 0.13,
+0.05 and 0.17 ns. Kvco moved to 1.50, 2.04 and 1.21 GHz/V at tt, ss and ff (`vco_tune`).

@@ -85,9 +85,16 @@ loop model will check it.
 
 ## 4. Charge pump
 
-The pump has eight transistors instead of the published nine: nfet sink and mirror leg, pfet
-diode and source, two main and two dummy switches. The ninth, an enable device in the mirror
-leg, let the pfet gates float while `en` was low, and the up current then came up 25-30 ns after
-`en` (design failures, entry 1). The pump now stays biased, and while `en` is low both currents
-flow through the dummies into `vpreset`.
+The published pump has nine transistors, four switches and five mirror devices (section 3-3,
+figure 12). Here the pump cell holds eight of them: the nfet sink and its mirror leg, the pfet
+diode and source, and the two main and two dummy switches. The ninth, the reference diode that
+the published mirror takes its current from, is the output diode of `sololock_bias`, which every
+block mirrors. The pump has no enable device: one in the mirror leg let the pfet gates float while
+`en` was low, and the up current then came up 25-30 ns after `en` (design failures, entry 1). The
+pump stays biased, and while the detector is held both currents flow through the dummies into
+`vpreset`.
 
+The down dummy's gate comes from its own skewed inverter, so the dummy turns off only after the
+main switch is on (design failures, entry 7). The sink and the mirror leg are written as two
+4/1 um halves each, as they are drawn (ABBA); two 4/1 um devices carry about 6% less than one
+8/1 um device at the same gate voltage, so the pump current is about 46 uA.
