@@ -4,10 +4,11 @@
 
 .subckt sololock_pll ref en band1 band0 vpreset ibias clk0 clk120 vdd vss
 
-* bias, detector and pump, filter
+* bias, reference qualifier, detector and pump, filter
 Xbias ibias en nbias vdd vss sololock_bias
-Xpdcp ref clk0 en nbias vpreset vctrl vdd vss sololock_pdcp
-Xlf   vctrl vpreset en vdd vss sololock_lf
+Xqual ref clk0 en run vdd vss sololock_qual
+Xpdcp ref clk0 run nbias vpreset vctrl vdd vss sololock_pdcp
+Xlf   vctrl vpreset run vdd vss sololock_lf
 
 * oscillator and output buffers
 Xvco  vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd vss sololock_vco
@@ -20,6 +21,7 @@ Cw_clk0 clk0   vss 30f
 Cw_c120 clk120 vss 30f
 Cw_ld1  load1  vss 30f
 Cw_ctl  vctrl  vss 20f
+Cw_run  run    vss 20f
 Cw_nb   nbias  vss 30f
 
 .ends sololock_pll
