@@ -195,7 +195,10 @@ def gatenet(folder):
     for net, shift in shifts.items():
         print(f"gate_shift_{net}_ps = {shift * 1e12:.4f}")
     print(f"gate_shift_all_per10_ps = {(found['all20'] - found['none']) / 2 * 1e12:.4f}")
-    print(f"gate_shift_max_ps = {abs(measure.worst(shifts.values())) * 1e12:.4f}")
+    # a case with no crossing has no shift to give: print a failing value
+    missing = any(value == NO_CROSSING * 1e-12 for value in found.values())
+    worst = NO_CROSSING if missing else abs(measure.worst(shifts.values())) * 1e12
+    print(f"gate_shift_max_ps = {worst:.4f}")
 
 
 def sign(folder):
