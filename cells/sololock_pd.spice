@@ -106,8 +106,10 @@ XNQd  dn   wd   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * weak nfet makes the dummy turn off only after the main switch is on,
 * and the strong pfet turns it on again before the main switch is off:
 * with the dummy off first, the sink drew nsnk down in the gap and the
-* main switch then took about 1 fC a pulse back from out.
+* main switch then took about 1 fC a pulse back from out. 1.5 um keeps
+* the overlap short once drawn; at 0.84 um the drawn cell's overlap
+* took 0.8-1.4 fC a pulse from the down current at 0.5-0.8 V.
 XPTd  dnb  zd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNTd  dnb  zd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNTd  dnb  zd   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends sololock_pd

@@ -43,11 +43,11 @@ low: cost or reporting).
      - Near half a cycle of error the reset window (duty x T - e) closes, both
        outputs stay high and the phase drifts.
      - high
-     - Delay chains keep the delayed inputs high for about half a cycle so a
-       single reset window exists. The window is still too short at 490 ps
-       (see case 1 below).
-     - ``pdcp_gain`` at 400-490 ps, project row ``detector_sign_range``
-       (still failing, listed as pending)
+     - Delay chains keep the delayed inputs high for half a cycle plus a
+       stretch x of about the reset time (43 ps at typical), so a single
+       reset window exists up to 490 ps (design failures, entry 9).
+     - ``pdcp_gain`` at 400-499 ps on both sides, project row
+       ``detector_sign_range`` (at least 490 ps, every corner)
    * - R3
      - Pump source drains parked at a rail swing at every edge and carry
        several fC per cycle, which moves the offset with ``vctrl``.
@@ -60,8 +60,8 @@ low: cost or reporting).
      - medium
      - Held state with ``clk0`` and ``clk120`` high, deterministic start from
        ``en``, reference placed from the settled phase of the tuning runs.
-     - project row ``start_error``. The ``en`` toggle and late-reference
-       records are not built yet and are listed as pending.
+     - project row ``start_error``; ``make records`` (``en`` toggle at 16
+       relock phases, late reference, runt, stopped reference)
    * - R5
      - The margin budget counted R once, although the margin follows
        Icp R^2 C1 Kvco.
@@ -102,11 +102,11 @@ low: cost or reporting).
        delayed inputs overlap twice per cycle, so ``up`` and ``dn`` both last
        about d and the net charge is near zero from about e = 350 ps.
      - high
-     - The chains were sized with x near zero, so the delayed inputs overlap
-       once per cycle. Near T/2 the true window and the spurious one differ
-       by only 2 (T/2 - e), so sign holds to 450 ps at typical and not yet
-       to 490 ps.
-     - ``pdcp_gain.sign_range_ps`` (450 ps at typical)
+     - The chains were first sized with x near zero, so the delayed inputs
+       overlap once per cycle. A stretch of about the reset time then let
+       the true window outlast the reset while the spurious one, 2 (T/2 - e)
+       shorter, does not.
+     - ``pdcp_gain.sign_range_ps`` and ``monotonic``
    * - 2
      - After enable, a temperature drift moves ``vctrl`` away from the
        fixed ``vpreset``, and the source drains carry C x dV between the two
@@ -130,3 +130,79 @@ low: cost or reporting).
        inside the tap's stable window at every corner and checked after
        routing.
      - ``lockdet_flow`` (not built yet, listed as pending)
+
+3. Second revision
+------------------
+
+The first transistor cut was run outside its own benches (a detector-plus-pump
+bench with ammeters on the switch drains, the whole PLL through mode changes)
+and the revised plan was read again. The table below keeps those cases in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Reference held low until 50 ns after ``en``: ``dn`` stays set,
+       ``vctrl`` falls from 0.815 to 0.703 V and the loop had not locked
+       950 ns after the first reference edge.
+     - high
+     - Reference-present qualifier ``sololock_qual``: ``run`` rises on the
+       fifth reference edge and holds detector and filter until then.
+     - project rows ``late_reference_lock`` (every corner), ``qual_set_edges``,
+       ``qual_clear``, ``qual_glitch``; ``make records`` (late reference)
+   * - S2
+     - A relock after an ``en`` toggle rang at 46 ns, each half-cycle 0.68 of
+       the one before, while the hand calculation gave 56 deg.
+     - high
+     - The VCO's control lag was 5-6.6 ns (``vco_step``), not the estimated
+       1.4 ns. The control path was rebuilt: 0.29 ns to 63% at every corner.
+     - project row ``vco_control_lag``; ``make records`` (``en`` toggle);
+       ``model_phase_margin`` once the model is built (pending)
+   * - S3
+     - The down switch carried 58-61 uA in short pulses against 50 uA
+       static, and the crossing moved 9 ps for 10 fF on one switch gate.
+     - high
+     - The down dummy turned off before the main switch turned on; it now
+       has its own skewed inverter (design failures, entry 7). Output
+       stages were strengthened (entry 8).
+     - project row ``gate_net_sensitivity`` on ``pdcp_gatenet`` (open at
+       ss, listed as pending)
+   * - S4
+     - ``clk0`` at 53% duty ends the sign range below the 440-460 ps starts;
+       the reference reached the detector at 52%.
+     - medium
+     - Buffer tails biased from ``nbias``; ``pll_lock`` calibrates the
+       reference to 50% at the pin and prints both duties.
+     - project row ``clk0_duty`` on ``vco_step``; ``pdcp_sign`` with each
+       input at 49 and 51% (``make records``)
+   * - S5
+     - Wrong-sign charge on both sides of T/2 makes half a cycle a stable
+       false lock.
+     - high
+     - Stretched delayed inputs keep the sign to 490 ps on both sides; the
+       charge changes sign between 490 and 499 ps, a point that repels the
+       phase.
+     - ``detector_sign_range``; ``pdcp_gain`` prints the charge at 470-499 ps
+       on both sides; ``make records`` (relock at +-470 and +-490 ps)
+   * - S6
+     - Drawn as two cells, the switch-gate nets would never be extracted.
+     - medium
+     - Detector and pump drawn as one cell, ``sololock_pdcp``, with the
+       switch gates routed inside it as matched pairs.
+     - ``signoff/sololock_pdcp.toml`` (DRC, LVS, row); every pump and
+       detector row of ``signoff/sololock.toml`` runs on the extracted cell
+   * - S7
+     - A one-shot qualifier is set by one runt and kept when the reference
+       stops.
+     - high
+     - ``run`` needs five consecutive reference edges and clears after about
+       four ``clk0`` cycles without one.
+     - project rows ``qual_runt``, ``qual_clear``; ``make records`` (runt,
+       stopped reference)

@@ -37,7 +37,7 @@ SIZE = {
     "PMd": (12.8, 0.15),    "NMd": (4, 0.15),
     "POd": (18, 0.15),      "NOd": (6.5, 0.15),
     "PQd": (12, 0.15),      "NQd": (4, 0.15),
-    "PTd": (8, 0.15),       "NTd": (0.84, 0.15),
+    "PTd": (8, 0.15),       "NTd": (1.5, 0.15),
     # pump: M4 and M5 are 8 devices each, one finger a device; M1 and M2
     # are drawn as two halves each
     "M1": (8.0, 1.0),       "M2": (8.0, 1.0),
