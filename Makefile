@@ -69,11 +69,11 @@ RELOCK_PS := -490 -470 -400 -300 -200 -100 -50 0 50 100 200 300 400 450 470 490
 records: setup layout
 	@$(RECORD); for ps in $(RELOCK_PS); do \
 	  record runs/records_toggle.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
-	    --at record=toggle --at relock_ps=$$ps --out build/records/toggle_$$ps & \
+	    --at record=1 --at relock_ps=$$ps --out build/records/toggle_$$ps & \
 	  while [ $$(jobs -r | wc -l) -ge 4 ]; do sleep 5; done; done; wait
-	@$(RECORD); for r in late runt stop; do \
-	  record runs/records_$$r.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
-	    --at record=$$r --out build/records/$$r & done; wait
+	@$(RECORD); for r in 2:late 3:runt 4:stop; do \
+	  record runs/records_$${r#*:}.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
+	    --at record=$${r%%:*} --out build/records/$${r#*:} & done; wait
 	@$(RECORD); for duty in "0.49 0.49" "0.49 0.51" "0.51 0.49" "0.51 0.51"; do set -- $$duty; \
 	  record runs/records_sign_duty.txt signoff sim signoff/sololock.toml pdcp_sign --corner $(TT) \
 	    --at duty_a=$$1 --at duty_b=$$2 --out build/records/sign_$$1_$$2 & done; wait

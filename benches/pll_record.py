@@ -2,13 +2,13 @@
 # ===========================================================================
 # benches/pll_record.py : whole-PLL mode-change records, one corner
 # ===========================================================================
-"""SIGNOFF_RECORD names the record:
+"""SIGNOFF_RECORD numbers the record (ngspice takes every parameter as a number):
 
-toggle: lock from a start of -0.45, en low for 20 ns at 500 ns, then a relock
+1, toggle: lock from a start of -0.45, en low for 20 ns at 500 ns, then a relock
     whose first error is SIGNOFF_RELOCK_PS.
-late: the reference starts 50 ns after en.
-runt: a 100 ps runt on ref 10 ns after en, then the reference 50 ns late.
-stop: lock from -0.45, the reference stopped for 200 ns at 500 ns, restarted.
+2, late: the reference starts 50 ns after en.
+3, runt: a 100 ps runt on ref 10 ns after en, then the reference 50 ns late.
+4, stop: lock from -0.45, the reference stopped for 200 ns at 500 ns, restarted.
 
 Prints lock before the event, relock time from the event's end, the first
 error after it, vctrl's excursion, the offsets before and after, and the
@@ -36,6 +36,7 @@ RUNT_AT = 10e-9
 STOPPED = 200e-9
 AFTER = 600e-9
 BEFORE_WINDOW = 150e-9
+RECORDS = {"1": "toggle", "2": "late", "3": "runt", "4": "stop"}
 
 
 def placed(folder, vdd, band, vpreset, data, start_phase):
@@ -75,7 +76,10 @@ def report(figures):
 def main():
     folder = environment_path("SIGNOFF_DIR")
     vdd = float(environment_path("SIGNOFF_VDD"))
-    record = environment_path("SIGNOFF_RECORD")
+    number = environment_path("SIGNOFF_RECORD")
+    record = RECORDS.get(number.split(".")[0])
+    if record is None:
+        raise SystemExit(f"unknown record {number!r}: 1 toggle, 2 late, 3 runt, 4 stop")
     tuned = bench.tune(folder, vdd)
     if tuned is None:
         report({"tune_runs_failed": 1})
