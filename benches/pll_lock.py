@@ -10,13 +10,12 @@ is held low until that long after en and nothing is placed; it then prints
 late_locked and late_lock_ns, the lock time from the first reference edge.
 """
 
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from sololock import measure                          # noqa: E402
+from sololock import measure, tuning                  # noqa: E402
 from sololock.measure import MeasureError             # noqa: E402
 from sololock.spice import SimulationError, environment_path, run  # noqa: E402
 
@@ -179,30 +178,14 @@ def tune(folder, vdd):
             value = measure.frequency(edges(data, vdd), start + 10e-9, TUNE_STOP)
         except MeasureError:
             value = 0.0
-        results[(band, round(volts, 6))] = (value, data)
+        results[(band, volts)] = data
         return value
 
-    # band whose 0.8 V frequency lies nearest 1 GHz
-    centre = {band: frequency_at(band, 0.8) for band in range(4)}
-    running = {band: value for band, value in centre.items() if value > 0}
-    if not running:
+    found = tuning.search(frequency_at, RUNS, tolerance=TUNE_TOLERANCE, kvco_guess=KVCO_GUESS)
+    if found is None:
         return None
-    band = min(running, key=lambda key: abs(math.log(running[key] / 1e9)))
-
-    # secant on vctrl inside 0.5-1.1 V
-    points = [(0.8, running[band])]
-    volts = min(1.1, max(0.5, 0.8 + (1e9 - running[band]) / KVCO_GUESS))
-    while runs < RUNS:
-        value = frequency_at(band, volts)
-        points.append((volts, value))
-        if value > 0 and abs(value / 1e9 - 1) <= TUNE_TOLERANCE:
-            return band, volts, results[(band, round(volts, 6))][1], value
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        slope = (f2 - f1) / (v2 - v1) if v2 != v1 and f2 > 0 and f1 > 0 else KVCO_GUESS
-        if slope <= 0:
-            slope = KVCO_GUESS
-        volts = min(1.1, max(0.5, v2 + (1e9 - f2) / slope))
-    return None
+    band, volts, value = found
+    return band, volts, results[(band, volts)], value
 
 
 def duty(data, vdd, node, start, stop):

@@ -9,13 +9,12 @@ vctrl, f_ghz, vco_power_mw, buf_power_mw, clk0_duty_pct and
 clk0_duty_error_pct.
 """
 
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from sololock import measure                          # noqa: E402
+from sololock import measure, tuning                  # noqa: E402
 from sololock.measure import MeasureError             # noqa: E402
 from sololock.spice import SimulationError, environment_path, run  # noqa: E402
 
@@ -242,29 +241,8 @@ def tune(folder, vdd):
         data = simulate(folder, f"tune{runs}", deck(band, volts, 0.0, TUNE_STOP))
         return clock_frequency(data, vdd, enable_time(data, vdd) + TUNE_FROM, TUNE_STOP)
 
-    # band whose 0.8 V frequency lies nearest 1 GHz
-    centre = {band: frequency_at(band, 0.8) for band in range(4)}
-    running = {band: value for band, value in centre.items() if value > 0}
-    if not running:
-        return None
-    band = min(running, key=lambda key: abs(math.log(running[key] / 1e9)))
-
-    # secant on vctrl inside 0.5-1.1 V
-    points = [(0.8, running[band])]
-    if abs(running[band] / 1e9 - 1) <= TUNE_TOLERANCE:
-        return band, 0.8
-    volts = min(1.1, max(0.5, 0.8 + (1e9 - running[band]) / KVCO_GUESS))
-    while runs < TUNE_RUNS:
-        value = frequency_at(band, volts)
-        points.append((volts, value))
-        if value > 0 and abs(value / 1e9 - 1) <= TUNE_TOLERANCE:
-            return band, volts
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        slope = (f2 - f1) / (v2 - v1) if v2 != v1 and f2 > 0 and f1 > 0 else KVCO_GUESS
-        if slope <= 0:
-            slope = KVCO_GUESS
-        volts = min(1.1, max(0.5, v2 + (1e9 - f2) / slope))
-    return None
+    found = tuning.search(frequency_at, TUNE_RUNS, tolerance=TUNE_TOLERANCE, kvco_guess=KVCO_GUESS)
+    return None if found is None else found[:2]
 
 
 # ---------------------------------------------------------------------------

@@ -116,3 +116,17 @@ with 14 gates of 8/1 um. `vctrl` now drives the load replica directly through a 
 2.4 kOhm, the tails copy half of the replica current through one mirror of 4/0.25 um devices, and
 the loads are 6.5/0.15 um. The lag is 0.29 ns to 63% at every corner, with intercepts of 0.13,
 0.05 and 0.17 ns. Kvco moved to 1.50, 2.04 and 1.21 GHz/V at tt, ss and ff (`vco_tune`).
+
+## 11. Crossing moved by the drawn cell
+
+The first extraction of `sololock_pdcp` moved the zero-charge crossing from -7.2, -0.8 and -2.4 ps
+(schematic, typical, 0.5, 0.8 and 1.1 V) to -28.0, -7.8 and -7.3 ps, and at ss to -27.7, -16.3 and
+-8.4 ps (`pdcp_zero`, one sample each). The whole PLL locked 39.7 ps early at ss (`pll_lock`). The
+drawn cell adds 10-23 fF of wire on the delayed inputs and output-stage nodes, and its junctions are
+larger than the schematic's estimates (0.35-0.70 um of diffusion beside each gate against 0.29 um).
+The down path, one stage longer, lost pulse width, and the down dummy's weak nfet stayed on longer
+into each down pulse, taking 0.8-1.4 fC from the down current. The last chain stage was made 1.5x
+stronger, the down path's last two stages stronger, and the dummy's nfet 1.5 um instead of 0.84 um.
+Extracted, the crossing then sat at -10.5, +2.8 and +3.5 ps at typical and -14.6, -4.2 and +4.0 ps
+at ss, and the PLL locked 1.8, 10.9 and 4.2 ps from the reference at tt, ss and ff (`pll_lock`,
+start -0.45, all on commit 0466201).
