@@ -34,3 +34,50 @@ Every block kept working at every crossing. The buffer missed the `clk0_duty` ro
 and is listed in `signoff/pending` until it is mended. At fast and cold the VCO's Kvco fell to
 0.9-1.0 GHz/V, against 1.2-2.0 GHz/V at the three corners, which lowers the loop's crossover there.
 
+## 2. Mismatch
+
+`make mismatch` runs the whole PLL at typical from a start of -0.45 of a cycle over 8 seeded
+mismatch samples (`runs/mismatch.toml`, `runs/mismatch.txt`, commit 7a519c6). The static phase
+offset was 14.08 ps at worst, 9.15 ps on average, with a sigma of 3.15 ps, against 25 ps. Over
+the same samples `clk0`'s duty at the detector spread from 47.7% to 51.2%. The pump's own
+mismatch over 30 seeded samples is the project row `pump_mismatch_seeded` in CI.
+
+## 3. Relock after an `en` toggle
+
+`make records` locks the whole PLL at typical from -0.45 of a cycle, holds `en` low for 20 ns at
+500 ns and lets it rise again at a time chosen for a relock phase (`runs/records_toggle.txt`).
+The ring restarts the same way after every `en` rise, but 20 ns of preset do not bring `vctrl`
+fully back to `vpreset` (the preset switches and C1 have a time constant of about 33 ns), and the
+detector waits five reference edges, so the first error after the relock differs from the one
+asked. Each row gives the first error measured, the relock time to within 25 ps of the final
+error, `vctrl`'s largest excursion, the second extreme of the error, the ringing period, the mean
+ratio of successive half-cycle extremes and the settling to 25, 5 and 2 ps. The offset before
+every toggle was 1.6 ps. Twelve of the sixteen phases were recorded before the session ended
+(commits 7a519c6 and bbbf60c, the latter with uncommitted documents only); +400, +450, +470 and
++490 ps, and the late-reference, runt and stopped-reference records and the sign range at 49 and
+51% duty, were not run to the end and stay in `signoff/pending`.
+
+| Asked (ps) | First error (ps) | Relock (ns) | vctrl excursion (mV) | Second extreme (ps) | Period (ns) | Half-cycle ratio | Settle 25 / 5 / 2 ps (ns) | Offset after (ps) |
+|---|---|---|---|---|---|---|---|---|
+| -490 | 395 | 39.7 | 10.1 | 393 | 40.7 | 0.48 | 40 / 103 / 114 | 2.1 |
+| -470 | 415 | 40.7 | 10.9 | 413 | 41.3 | 0.50 | 41 / 103 / 114 | 2.1 |
+| -400 | -427 | 45.6 | 12.0 | 412 | 48.7 | 0.42 | 46 / 99 / 114 | 2.1 |
+| -300 | -327 | 61.5 | 14.0 | 452 | 29.0 | 0.61 | 62 / 79 / 120 | 2.1 |
+| -200 | -227 | 81.4 | 16.6 | -448 | 32.0 | 3.09 | 81 / 98 / 142 | 2.1 |
+| -100 | -127 | 95.3 | 23.0 | -461 | 86.7 | 1.66 | 95 / 133 / 161 | 2.1 |
+| -50 | -77 | 94.3 | 21.3 | -420 | 86.7 | 1.20 | 94 / 106 / 159 | 2.1 |
+| 0 | -27 | 93.2 | 19.6 | -380 | 87.3 | 0.92 | 93 / 106 / 158 | 2.1 |
+| 50 | 23 | 92.2 | 17.9 | -341 | 88.0 | 0.74 | 92 / 106 / 155 | 2.1 |
+| 100 | 72 | 91.1 | 16.4 | -304 | 87.3 | 0.61 | 91 / 105 / 152 | 2.1 |
+| 200 | 172 | 88.0 | 13.5 | -238 | 53.0 | 0.44 | 88 / 105 / 143 | 2.1 |
+| 300 | 185 | 83.9 | 10.5 | 372 | 35.3 | 0.56 | 84 / 105 / 111 | 2.1 |
+
+Every relock locked, within 96 ns. Starting near zero error, the phase still swung out to
+-300 to -460 ps before it settled: `vctrl` restarts up to 23 mV from its locked value, which is
+a frequency error of about 3%, so the record measures the recovery from that error more than
+the loop's own damping, and its ratio figures above 1 come from that swing, not from growing
+ringing. The same record on the first cut's cells (commit d16a703 with this revision's
+benches, relock asked at +491 ps, first error +495 ps) gave a period of 48.3 ns, a half-cycle
+ratio of 0.61 and settling to 25, 5 and 2 ps in 103, 175 and 204 ns; from similar starts
+(+395 to +415 ps) the present design settles in 40, 103 and 114 ns with ratios of 0.48-0.50.
+That run was made in a separate work tree; its output is `runs/records_toggle_first_cut.txt`.
