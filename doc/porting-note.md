@@ -10,21 +10,21 @@ corner, and the commit whose files were simulated.
 
 The loop runs at 1.0 GHz instead of 2.5 GHz, with no divider. The VCO is a three-stage
 differential ring on `nfet_01v8` and `pfet_01v8` with pfet triode loads and a cross-coupled
-nfet pair, as published, but its control is a degenerated nfet V-to-I (10/0.5 um with 3.6 kOhm
-of `res_high_po`) with a current floor of 150 uA per stage from `nbias`, so the loads stay above
-threshold over 0.5-1.1 V at 1.62 V. Kvco is therefore positive and the reference goes to the
-detector's `a` input. Four bands switch MIM capacitors onto the stage outputs.
+nfet pair, as published, but its control is a degenerated nfet V-to-I (20/0.5 um with 2.4 kOhm
+of `res_high_po`) that feeds the load replica directly, with a floor of two 50 uA units from
+`nbias`, and the tails copy half of the replica current through one short mirror. The first
+cut's V-to-I fed the loads and tails through a wide pfet mirror and lagged the control by
+5-6.6 ns (design failures, entry 10); this one lags it by 0.29 ns to 63% of a step at every
+corner (`vco_step`). Kvco is positive and the reference goes to the detector's `a` input. Four
+bands switch MIM capacitors onto the stage outputs.
 
-The table below gives the best band's range (`vco_tune`, commit b756a61).
+The table below gives the best band's range from the CI run of commit 300b584 (`vco_tune`).
 
 | Corner | Best band | f at 0.5 V (GHz) | f at 1.1 V (GHz) | Coverage margin (%) | Kvco at 1 GHz (GHz/V) |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 1 | 0.704 | 1.381 | 17.2 | 1.41 |
-| ss_n40C_1v62 | 3 | 0.754 | 1.301 | 11.3 | 1.31 |
-| ff_085C_1v98 | 0 | 0.805 | 1.653 | 5.3 | 1.46 |
-
-Kvco came out near 1.4 GHz/V, above the plan's 0.8 GHz/V, because the bands were sized for at
-least +-25% each. The loop values below were recomputed on it.
+| tt_027C_1v80 | 3 | 0.724 | 1.466 | 14.8 | 1.50 |
+| ss_n40C_1v62 | 3 | 0.616 | 1.403 | 22.0 | 2.04 |
+| ff_085C_1v98 | 0 | 0.712 | 1.334 | 16.0 | 1.21 |
 
 ## 2. Delay chains
 
@@ -41,9 +41,13 @@ swapped stacks gave a sign-dependent offset of about 10 ps (design failures, ent
 output has one inverter more than the up output, so that both main switches of the pump get a
 full-swing gate (design failures, entry 6).
 
-With a single overlap per cycle, the charge keeps its sign up to 450 ps of error at typical
-(`pdcp_gain`). Near half a cycle the true reset window and the next cycle's spurious one differ
-by only 2 (T/2 - e), 20 ps at 490 ps, so the project's 490 ps row is still open.
+With a single overlap per cycle, the first cut kept the charge's sign up to 450 ps of error at
+typical. Near half a cycle the true reset window and the previous cycle's spurious one differ by
+only 2 (T/2 - e), so the third stage of each chain now has a weak pfet that stretches the
+delayed input's high time by x of about the reset time: d = 138 ps and x = 56 ps at typical
+(`pd_char`, commit f5dc746). On the schematic that kept the sign to 490 ps at every corner; on
+the extracted cell it holds to 490 ps at tt and ff and to 400 ps at ss, where x has grown enough
+for the spurious window to reset too (design failures, entries 9 and 11).
 
 ## 3. Loop values
 
@@ -54,9 +58,9 @@ measured Kvco and detector gain.
 
 The open-loop gain is L(s) = Kpd Kvco Z(s) / s, with Z(s) = (1 + s R C1) / (s (C1 + C2)
 (1 + s R C1 C2 / (C1 + C2))). Kpd is the measured detector-plus-pump gain, charge per cycle over
-skew, which is an average current per second of error. At typical `pdcp_gain` gave
-0.0891 fC/ps, that is 89 uA per second of error, 1.9 times the 48 uA pump current. The cause of
-the excess over the pump current is not measured yet; the loop values use the measured gain.
+skew, which is an average current per second of error. The first cut's `pdcp_gain` gave
+0.0891 fC/ps at typical, 1.9 times the 48 uA pump current; part of the excess was the down
+switch's extra current in short pulses (design failures, entry 7).
 
 With the specification's starting values (R = 2 kOhm, C1 = 30 pF, C2 = 3 pF) and the measured
 Kvco and Kpd, the crossover is 27 MHz and the phase margin 42 degrees, below the 45 degree
@@ -82,6 +86,25 @@ C2 are from `lf_values` (by `signoff sim`), the others from the CI run, all at c
 
 The crossover is about f_ref / 55, so the continuous-time equation is an approximation; the
 loop model will check it.
+
+The second revision adds to L(s) the VCO's control lag, 1 / (1 + s tau) with tau = 0.29 ns
+(`vco_step`, time to 63%), and the sampling delay of half a period, exp(-s T / 2). The table
+below uses the extracted cell's gain near the crossing (`pdcp_gain`), Kvco (`vco_tune`), both from
+the CI run of commit 300b584, and the filter values above. The crossover and margin are found
+numerically on |L| = 1; without the lag and the delay the margin would be the figure in
+brackets.
+
+| Corner | Kpd (fC/ps) | Kvco (GHz/V) | Crossover (MHz) | Phase margin (deg) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 0.0548 | 1.50 | 12.6 | 51.4 (54.9) |
+| ss_n40C_1v62 | 0.0587 | 2.04 | 18.2 | 50.4 (55.6) |
+| ff_085C_1v98 | 0.0564 | 1.21 | 10.3 | 46.0 (48.9) |
+
+With the first cut's lag of 5.5 ns at typical the same equation loses about 30 degrees at the
+crossover, which is the ringing the first relock records showed (design review, section 3, S2).
+The relock records of this revision settle faster but are dominated by the frequency error left
+by a 20 ns preset (SoloLock recorded runs, section 3), so they do not yet confirm the margin;
+that comparison is the loop model's.
 
 ## 4. Charge pump
 
