@@ -45,7 +45,8 @@ low: cost or reporting).
      - high
      - Delay chains keep the delayed inputs high for half a cycle plus a
        stretch x of about the reset time (43 ps at typical), so a single
-       reset window exists up to 490 ps (design failures, entry 9).
+       reset window exists up to 490 ps (design failures, entry 9); the
+       extracted cell misses it at ss (400 ps), listed as pending.
      - ``pdcp_gain`` at 400-499 ps on both sides, project row
        ``detector_sign_range`` (at least 490 ps, every corner)
    * - R3
@@ -114,8 +115,9 @@ low: cost or reporting).
      - high
      - The first cut's crossing offset was removed at its cause, a runt
        pulse on the down switch. With ``vctrl`` 100 mV either side of
-       ``vpreset`` the crossing now stays within 10.3, 9.2 and 19.5 ps at
-       tt, ss and ff. The sensitivity itself remains (10-18 ps per 100 mV),
+       ``vpreset`` the first cut's crossing stayed within 10.3, 9.2 and
+       19.5 ps at tt, ss and ff; the extracted second revision misses it
+       (32.7, 18.1 and 63.7 ps), listed as pending. The sensitivity itself remains (10-18 ps per 100 mV),
        so a larger drift would need a follower of ``vctrl`` on the dummy
        node, with its stability shown.
      - project row ``drift_phase_offset`` on ``pdcp_drift`` (at most 25 ps,
@@ -186,9 +188,10 @@ same form.
      - Wrong-sign charge on both sides of T/2 makes half a cycle a stable
        false lock.
      - high
-     - Stretched delayed inputs keep the sign to 490 ps on both sides; the
-       charge changes sign between 490 and 499 ps, a point that repels the
-       phase.
+     - Stretched delayed inputs keep the sign to 490 ps on both sides on the
+       schematic, with the sign change between 490 and 499 ps repelling the
+       phase. On the extracted cell this holds at tt and ff; at ss the early
+       side has the wrong sign beyond 450 ps (open, design failures, entry 11).
      - ``detector_sign_range``; ``pdcp_gain`` prints the charge at 470-499 ps
        on both sides; ``make records`` (relock at +-470 and +-490 ps)
    * - S6
