@@ -41,8 +41,8 @@ corner in `vco_step`) where it then read the fitted intercept. Source "extracted
 the bench simulated the extracted `sololock_pdcp` (capacitance only) with the other blocks as
 schematics; `signoff` labels these figures "schematic", and each run's `cells.spice` was read to
 confirm the extracted cell. `signoff run` ended in SIGNOFF FAIL on that commit because three
-rows it had not been told of missed (listed since); the present pending list makes it OPEN. Only
-SIGNOFF PASS is signed off. The table gives the worst of both starts (`start_phase` -0.45 and
+rows missed that were not yet in `signoff/pending`; they are listed there now, with their
+figures, and the whole run has not been repeated since. Only SIGNOFF PASS is signed off. The table gives the worst of both starts (`start_phase` -0.45 and
 +0.45) where a row has them.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | State |
