@@ -149,7 +149,7 @@ an otherwise idle machine, and it was not measured so.
 `make crossings` kept every block working at the crossings of the ranges; the buffer's `clk0`
 duty missed its 1% at ss 1.62 V 85 C (2.73%) and ff 1.98 V -40 C (1.06%), which is pending.
 `make mismatch` gave a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps,
-sigma 3.2 ps). `make records` relocked after an `en` toggle within 96 ns at each of 12 phases.
+sigma 3.2 ps). `make records` relocked after an `en` toggle within 96 ns at each of 16 phases, which began between -427 and +415 ps.
 The design document "SoloLock recorded runs" gives the tables and the runs.
 
 ## 7. Repository
