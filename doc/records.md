@@ -85,3 +85,12 @@ benches, relock asked at +491 ps, first error +495 ps) gave a period of 48.3 ns,
 ratio of 0.61 and settling to 25, 5 and 2 ps in 103, 175 and 204 ns; from similar starts
 (+395 to +415 ps) the present design settles in 40, 103 and 114 ns with ratios of 0.48-0.50.
 That run was made in a separate work tree; its output is `runs/records_toggle_first_cut.txt`.
+
+## 4. Late reference and runt
+
+The same target records the reference starting 50 ns after `en`, and a 100 ps runt on `ref`
+10 ns after `en` before that late reference (`runs/records_late.txt`, `runs/records_runt.txt`,
+commit bbbf60c with uncommitted documents only). Both locked 81.4 ns after the first reference
+edge, from a first error of -374 ps, with `vctrl` moving at most 14.6 mV and an offset of 1.9 ps
+after; the two records are the same to the printed digits, so the runt left no trace. The
+stopped-reference record and the sign range at 49 and 51% input duty were not run to the end.
