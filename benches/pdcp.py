@@ -45,10 +45,10 @@ def deck(level, skews_ps, name, high, drift=0.0, gate_loads=None):
     words = " ".join(f"{skew * 1e-12:.6e}" for skew in skews_ps)
     high_a, high_b = high if isinstance(high, tuple) else (high, high)
     if gate_loads is None:
-        core = "Xpdcp a b en nbias vpreset cpout vddm vss sololock_pdcp"
+        core = "Xpdcp a b en nbias vdum cpout vddm vss sololock_pdcp"
     else:
         core = "\n".join(["Xpd a b en up upb dn dnb vddm vss sololock_pd",
-                          "Xcp up upb dn dnb nbias vpreset cpout vddm vss sololock_cp"]
+                          "Xcp up upb dn dnb nbias vdum cpout vddm vss sololock_cp"]
                          + [f"Cg_{net} {net} vss {gate_loads.get(net, 0.0) * 1e-15:.4e}" for net in GATE_NETS])
     return f"""* sololock pdcp
 .include "{header}"
@@ -74,8 +74,10 @@ Xdb  bs  vss vss vbench vbench b  sky130_fd_sc_hd__clkbuf_4
 Vens ens vss PULSE(0 {vdd} 1.4n 40p 40p 1 2)
 Xden ens vss vss vbench vbench en sky130_fd_sc_hd__clkbuf_4
 
-* detector and pump, filter; wire estimates as in the top level
+* detector and pump, the follower on the dummy node, filter; wire
+* estimates as in the top level
 {core}
+Xfol vctrl vdum nbias vddm vss sololock_fol
 Vmeas cpout vctrl 0
 Xlf  vctrl vpreset en vddm vss sololock_lf
 Cw_ctl vctrl vss 20f

@@ -2,15 +2,16 @@
 * sololock_cp.spice : current-mirror charge pump with dummy switches
 * ===========================================================================
 * up sources Icp into out, dn sinks it. While a main switch is off its
-* dummy carries the same current into vpreset, so the source drains
-* psrc and nsnk sit at the same voltage on and off.
+* dummy carries the same current into vdum, which sololock_fol holds on
+* out, so the source drains psrc and nsnk sit at the same voltage on and
+* off whatever out drifts to.
 * The pump has no enable and stays biased while the detector is held:
 * both main switches are then off, so both currents flow through the
-* dummies into vpreset and cancel there. An enable device in the mirror
+* dummies into vdum and cancel there. An enable device in the mirror
 * leg let the pfet gates (about 3 pF) float, and the up current came up
 * 30 ns after enable.
 
-.subckt sololock_cp up upb dn dnb nbias vpreset out vdd vss
+.subckt sololock_cp up upb dn dnb nbias vdum out vdd vss
 
 * sink and mirror leg, the 50 uA unit of nbias, each as two 4/1 halves
 * drawn ABBA; two 4/1 carry about 6% less than one 8/1 at one gate voltage
@@ -40,9 +41,9 @@ XM5h  psrc    pg    vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd
 
 * up main and dummy: width sets the edge charge balance
 XM6   out     upb   psrc vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM7   vpreset up    psrc vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM7   vdum    up    psrc vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * down main and dummy, narrow: they cascode the sink
 XM8   out     dn    nsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9   vpreset dnb   nsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9   vdum    dnb   nsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sololock_cp

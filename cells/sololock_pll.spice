@@ -4,10 +4,12 @@
 
 .subckt sololock_pll ref en band1 band0 vpreset ibias clk0 clk120 vdd vss
 
-* bias, reference qualifier, detector and pump, filter
+* bias, reference qualifier, detector and pump with the follower of
+* vctrl on the dummy node, filter
 Xbias ibias en nbias vdd vss sololock_bias
 Xqual ref clk0 en run vdd vss sololock_qual
-Xpdcp ref clk0 run nbias vpreset vctrl vdd vss sololock_pdcp
+Xpdcp ref clk0 run nbias vdum vctrl vdd vss sololock_pdcp
+Xfol  vctrl vdum nbias vdd vss sololock_fol
 Xlf   vctrl vpreset run vdd vss sololock_lf
 
 * oscillator and output buffers

@@ -389,14 +389,14 @@ def detector(prow, nrow):
 # ---------------------------------------------------------------------------
 # pump: switches on the axis, pfet mirror to the left, nfet mirror right
 # ---------------------------------------------------------------------------
-PUMP_TRACKS = ["dnb", "dn", "upb", "up", "nsnk", "out vpreset", "pg", "psrc nbias"]
+PUMP_TRACKS = ["dnb", "dn", "upb", "up", "nsnk", "out vdum", "pg", "psrc nbias"]
 
 
 def pump(nrow, prow):
     assert SIZE["M6"] == SIZE["M7"] and SIZE["M8"] == SIZE["M9"]
-    # main and dummy switch share their source, out and vpreset either side
-    sw_p = (["out", "psrc", "vpreset"], ["upb", "up"]) + SIZE["M6"]
-    sw_n = (["out", "nsnk", "vpreset"], ["dn", "dnb"]) + SIZE["M8"]
+    # main and dummy switch share their source, out and vdum either side
+    sw_p = (["out", "psrc", "vdum"], ["upb", "up"]) + SIZE["M6"]
+    sw_n = (["out", "nsnk", "vdum"], ["dn", "dnb"]) + SIZE["M8"]
     strip(prow, -strip_width(sw_p[1], sw_p[3]) / 2, *sw_p)
     strip(nrow, -strip_width(sw_n[1], sw_n[3]) / 2, *sw_n)
     left = -strip_width(sw_p[1], sw_p[3]) / 2 - 1.0
@@ -484,7 +484,7 @@ def build():
         port(net, "met2", lo if net != "b" else hi, d_ys[net])
     port("nbias", "met2", p_spans["nbias"][1], p_ys["nbias"])
     port("out", "met2", p_spans["out"][0], p_ys["out"])
-    port("vpreset", "met2", p_spans["vpreset"][0], p_ys["vpreset"])
+    port("vdum", "met2", p_spans["vdum"][0], p_ys["vdum"])
     port("vdd", "met1", prow_d["rail_span"][0] + 0.2, prow_d["rail_y"])
     port("vss", "met1", nrow_p["rail_span"][0] + 0.2, nrow_p["rail_y"])
 

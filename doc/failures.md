@@ -130,3 +130,23 @@ stronger, the down path's last two stages stronger, and the dummy's nfet 1.5 um 
 Extracted, the crossing then sat at -10.5, +2.8 and +3.5 ps at typical and -14.6, -4.2 and +4.0 ps
 at ss, and the PLL locked 1.8, 10.9 and 4.2 ps from the reference at tt, ss and ff (`pll_lock`,
 start -0.45, all on commit 0466201).
+
+## 12. Crossing moved by a drift of vctrl from vpreset
+
+With `vctrl` held at 0.8 V and `vpreset` moved 100 mV either way after `en` (`pdcp_drift`, the drift
+of a locked loop with temperature), the extracted cell's crossing moved to 32.7, 18.1 and 63.7 ps
+at tt, ss and ff (CI run of commit 300b584), against 10.3, 9.2 and 19.5 ps for the first cut's
+schematic. Cause: each source drain (`psrc`, 8 x 12/2 um of pfet drain and gate overlap, and
+`nsnk`) sits at `vpreset` while its dummy conducts and at `vctrl` while its main switch does, so
+every switch edge moves C x (vctrl - vpreset) into the filter: about 36 fC/V, or 3.6 fC per
+100 mV. The first cut hid half of it behind a detector-plus-pump gain of 0.089 fC/ps; once the
+short-pulse current was mended (entry 7) the gain is 0.055 fC/ps, the pump current, and the same
+charge is 65 ps. Sizing can't remove it (the sources must be long and wide). Fix: the dummies
+now steer into `vdum`, which a new block, `sololock_fol`, holds on `vctrl`: two single-stage
+amplifiers with lvt nfet and pfet input pairs in parallel, so that one of them works from 0.5 to
+1.1 V at 1.62 V (the pfet mirror of the first try, regular devices, left the nfet pair in triode
+above 0.9 V at ss, -40 C: 48 mV of offset at 1.1 V), 1 pF on `vdum`, 0.10 mW. `vpreset` now only
+presets the filter. `fol_dc` at tt: offset 6.5, 1.4 and -3.3 mV at 0.5, 0.8 and 1.1 V (1/A of the
+single stage; input pairs at L = 0.5 um gave 11 and -7.5 mV and moved the mean crossing at 0.5 V
+by -9 ps over 30 samples), transconductance 284 uS, so the pumps' 1-2 uA of mismatch adds
+3-7 mV. `pdcp_drift` then gave 0.00 ps at tt and 1.35 ps at ff (input pairs at L = 0.5 um).
