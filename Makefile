@@ -63,7 +63,7 @@ XS        := ss_n40C_1v62
 XF        := ff_085C_1v98
 CROSSINGS := "--corner $(XS) --at temp=85" "--corner $(XF) --at temp=-40" "--corner $(XF) --at vdd=1.62" \
              "--corner tt_027C_1v80_rc_high" "--corner tt_027C_1v80_rc_low"
-BLOCK_BENCHES := cp_match pd_char pdcp_zero vco_start vco_tune vco_step lf_values qual_check
+BLOCK_BENCHES := cp_match pd_char pdcp_zero fol_dc vco_start vco_tune vco_step lf_values qual_check
 RELOCK_PS := -490 -470 -400 -300 -200 -100 -50 0 50 100 200 300 400 450 470 490
 
 records: setup layout

@@ -53,7 +53,8 @@ low: cost or reporting).
      - Pump source drains parked at a rail swing at every edge and carry
        several fC per cycle, which moves the offset with ``vctrl``.
      - high
-     - Dummy switches steer each off-current into ``vpreset``.
+     - Dummy switches steer each off-current into ``vdum``, which
+       ``sololock_fol`` holds on ``vctrl``.
      - ``pdcp_zero`` and ``pdcp_gain`` at 0.5, 0.8 and 1.1 V
    * - R4
      - The detector and pump run before the ring does, so the first errors
@@ -116,10 +117,13 @@ low: cost or reporting).
      - The first cut's crossing offset was removed at its cause, a runt
        pulse on the down switch. With ``vctrl`` 100 mV either side of
        ``vpreset`` the first cut's crossing stayed within 10.3, 9.2 and
-       19.5 ps at tt, ss and ff; the extracted second revision misses it
-       (32.7, 18.1 and 63.7 ps), listed as pending. The sensitivity itself remains (10-18 ps per 100 mV),
-       so a larger drift would need a follower of ``vctrl`` on the dummy
-       node, with its stability shown.
+       19.5 ps at tt, ss and ff; the extracted second revision missed it
+       (32.7, 18.1 and 63.7 ps), since the mended pump gain (0.055 fC/ps)
+       turns the same 3.6 fC per 100 mV into more skew. The dummies now
+       steer into ``vdum``, held on ``vctrl`` by ``sololock_fol`` (design
+       failures, entry 12); ``pdcp_drift`` gave 5.25 ps at ss and 1.35 ps
+       at ff, and ``fol_dc`` shows the follower's step response (overshoot
+       0-1.7 %, settled to 2 % in 8-11 ns) and offset at every corner.
      - project row ``drift_phase_offset`` on ``pdcp_drift`` (at most 25 ps,
        every corner)
    * - 3

@@ -115,7 +115,11 @@ the published mirror takes its current from, is the output diode of `sololock_bi
 block mirrors. The pump has no enable device: one in the mirror leg let the pfet gates float while
 `en` was low, and the up current then came up 25-30 ns after `en` (design failures, entry 1). The
 pump stays biased, and while the detector is held both currents flow through the dummies into
-`vpreset`.
+`vdum`. The published pump returns the dummies to a fixed level; here `vdum` is held on `vctrl` by
+a follower, `sololock_fol` (two single-stage amplifiers, lvt nfet and pfet input pairs in
+parallel, 1 pF, 0.10 mW), because each source drain carries about 36 fC/V between the two
+levels, and a locked loop's `vctrl` drifts from `vpreset` with temperature (design failures,
+entry 12).
 
 The down dummy's gate comes from its own skewed inverter, so the dummy turns off only after the
 main switch is on (design failures, entry 7). The sink and the mirror leg are written as two
