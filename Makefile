@@ -57,7 +57,7 @@ layout:
 # ---------------------------------------------------------------------------
 RECORD = record() { \
 	  log=$$1; shift; \
-	  { echo "==== $$(date -u +%Y-%m-%dT%H:%MZ) commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo '+changes')"; \
+	  { echo "==== $$(date -u +%Y-%m-%dT%H:%MZ) commit $$(git rev-parse --short HEAD)$$(git update-index -q --refresh; git diff --quiet HEAD || echo '+changes')"; \
 	    echo "$$ $$*"; "$$@" 2>&1; echo "exit status $$?"; } >> $$log; }
 XS        := ss_n40C_1v62
 XF        := ff_085C_1v98
