@@ -24,13 +24,19 @@ reference edges have arrived in a row, and again whenever the reference misses f
        |      |  sololock_pd --up/upb, dn/dnb--> sololock_cp --------+--+--------> sololock_vco ==p0,n0==> buf --> clk0 --+--> out
  clk0 -|-+--->[b]  (delay chains,                (dummies steer      |  |        (V-to-I, 3 CML       ==p2,n2==> buf --> clk120
        | |      |   4T cores)                     off-current to      |  |         stages, 4 bands)   ==p1,n1==> buf (load only)
-       | |      +------------------- run ---------vpreset) -----------+  |
-       v v                          ^                                   |
+       | |      +------------------- run ---------vdum) --------------+  |
+       | |                          ^               ^                   |
+       | |                          |               +-- sololock_fol <--+ (follower, vdum = vctrl)
+       v v                          |                                   |
   sololock_qual --------------------+---------------------------> sololock_lf (R, C1, C2, preset while run = 0)
   (en, 5 edges to set,                                                  ^
    ~4 clk0 cycles to clear)                 vpreset --------------------+
- ibias ---> sololock_bias --> nbias (pump, VCO floor, buffer tails)     en, band[1:0] --> VCO, buffers
+ ibias ---> sololock_bias --> nbias (pump, follower, VCO floor, buffer tails)     en, band[1:0] --> VCO, buffers
 ```
+
+The pump's dummy switches steer each source's off-current into `vdum`, which the follower
+`sololock_fol` holds on `vctrl`, so the source drains see the same voltage on and off however far
+the locked `vctrl` drifts from `vpreset` (design failures, entry 12).
 
 ## 2. Results
 
