@@ -146,8 +146,8 @@ which centred tt, over-corrected where the comparators were symmetric (+13 ps at
 drift with temperature either. The mirror loads are now 4 um (the mirror node 0.07-0.17 V
 higher, `a` to the rail at every corner, skew -4 ps at ss 85 C), the cross-coupled inverters
 half the first inverters (0.8/0.6 um against 1.8/0.5 um), and the driver 2/0.8 um, at the NAND's
-delay. The comparators' own skew still spans -47 to +32 ps over the points; it no longer
-reaches the duty. On commit 5b693a2 `clk0` is at 49.76, 49.57 and 49.81% at tt, ss and ff, 50.23%
+delay. The comparators' own skew still spans -47 to +32 ps over the points; the averaging
+keeps it out of the duty. On commit 5b693a2 `clk0` is at 49.76, 49.57 and 49.81% at tt, ss and ff, 50.23%
 at ss 85 C, 49.64% at ff -40 C, 50.31% at ff 1.62 V and 49.75-49.76% at the typical passive
 crossings, with 0.78 mW a buffer at tt (was 0.80) and the 63% lag unchanged at 0.18-0.34 ns
 (`vco_step`, `signoff sim ... --samples 0`, run folders `build/final/{tt,ss,ff,ss85,ffm40,ff162,
