@@ -136,19 +136,19 @@ start -0.45, all on commit 0466201).
 `make crossings` put `clk0`'s duty at the detector at 52.73% at ss 1.62 V 85 C and 48.94% at ff
 1.98 V -40 C (`vco_step`), against 50.02, 50.94 and 49.25% at the three corners. The VCO was not
 the cause: the zero crossings of `p0 - n0` in the same runs gave 49.87 and 49.98%. Probing the
-buffer's nodes showed it. The comparators' 2 um mirror loads needed a Vsg of 0.9-1.36 V, so at
-1.62 V, slow and hot, the mirror node sat at 0.38-0.68 V under inputs at 1.06-1.61 V: the input
-pair ran in triode, `a` stopped at 1.56 V, and its rise through the mirror trailed its fall by
-64 ps (12 ps at tt, 0.6 ps at ff -40 C). The cross-coupled inverters, a quarter of the first
-inverters, averaged little of it (-25 ps left at `x`), and the first inverters' strong pfet,
-which centred tt, over-corrected where the comparators were symmetric (+13 ps at `x` at ff
--40 C). The driver, lighter loaded than the output NAND, did not cancel the NAND's rise/fall
-drift with temperature either. The mirror loads are now 4 um (the mirror node 0.07-0.17 V
-higher, `a` to the rail at every corner, skew -4 ps at ss 85 C), the cross-coupled inverters
-half the first inverters (0.8/0.6 um against 1.8/0.5 um), and the driver 2/0.8 um, at the NAND's
-delay. The comparators' own skew still spans -47 to +32 ps over the points; the averaging
-keeps it out of the duty. On commit 5b693a2 `clk0` is at 49.76, 49.57 and 49.81% at tt, ss and ff, 50.23%
-at ss 85 C, 49.64% at ff -40 C, 50.31% at ff 1.62 V and 49.75-49.76% at the typical passive
-crossings, with 0.78 mW a buffer at tt (was 0.80) and the 63% lag unchanged at 0.18-0.34 ns
-(`vco_step`, `signoff sim ... --samples 0`, run folders `build/final/{tt,ss,ff,ss85,ffm40,ff162,
-rc_high,rc_low}`; before: `build/r0/`). `vco_tune` at tt kept a coverage margin of 14.6%.
+buffer's nodes showed it. The comparators' 2 um mirror loads needed a Vsg of 0.9-1.36 V, so at 1.62
+V, slow and hot, the mirror node sat at 0.38-0.68 V under inputs at 1.06-1.61 V: the input pair ran
+in triode, `a` stopped at 1.56 V, and its rise through the mirror trailed its fall by 64 ps (12 ps
+at tt, 0.6 ps at ff -40 C). The cross-coupled inverters, a quarter of the first inverters, averaged
+little of it (-25 ps left at `x`), and the first inverters' strong pfet, which centred tt,
+over-corrected where the comparators were symmetric (+13 ps at `x` at ff -40 C). The driver,
+lighter loaded than the output NAND, did not cancel the NAND's rise/fall drift with temperature
+either. The mirror loads are now 4 um (the mirror node 0.07-0.17 V higher, `a` to the rail at every
+corner, skew -4 ps at ss 85 C), the cross-coupled inverters half the first inverters (0.8/0.6 um
+against 1.8/0.5 um), and the driver 2/0.8 um, at the NAND's delay. The comparators' own skew still
+spans -47 to +32 ps over the points; the averaging keeps it out of the duty. On commit 5b693a2
+`clk0` is at 49.76, 49.57 and 49.81% at tt, ss and ff, 50.23% at ss 85 C, 49.64% at ff -40 C,
+50.31% at ff 1.62 V and 49.75-49.76% at the typical passive crossings, with 0.78 mW a buffer at tt
+(was 0.80) and the 63% lag unchanged at 0.18-0.34 ns (`vco_step`, `signoff sim ... --samples 0`,
+run folders `build/final/{tt,ss,ff,ss85,ffm40,ff162, rc_high,rc_low}`; before: `build/r0/`).
+`vco_tune` at tt kept a coverage margin of 14.6%.
