@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
-.PHONY: setup test unit signoff lock layout records crossings mismatch clean
+.PHONY: setup test unit signoff lock layout records toggle events sign crossings mismatch clean
 
 # ---------------------------------------------------------------------------
 # set-up
@@ -53,33 +53,48 @@ layout:
 
 # ---------------------------------------------------------------------------
 # recorded runs, too long for CI: each appends what signoff sim printed,
-# failures too, to runs/NAME.txt with the commit and the command
+# failures too, to runs/NAME.txt with the commit and the command. A run's
+# lines are gathered first and appended whole, so parallel runs do not
+# interleave; +changes marks edits outside runs/ when the run started.
 # ---------------------------------------------------------------------------
 RECORD = record() { \
-	  log=$$1; shift; \
-	  { echo "==== $$(date -u +%Y-%m-%dT%H:%MZ) commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo '+changes')"; \
-	    echo "$$ $$*"; "$$@" 2>&1; echo "exit status $$?"; } >> $$log; }
+	  log=$$1; shift; lines=$$(mktemp); \
+	  { echo "==== $$(date -u +%Y-%m-%dT%H:%MZ) commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo '+changes')"; \
+	    echo "$$ $$*"; "$$@" 2>&1; echo "exit status $$?"; } > $$lines; \
+	  cat $$lines >> $$log; rm -f $$lines; }
+# at most JOBS runs at once; wait for a free one before starting the next
+JOBS      := 3
+SLOT      = while [ $$(jobs -r | wc -l) -ge $(JOBS) ]; do sleep 5; done
 XS        := ss_n40C_1v62
 XF        := ff_085C_1v98
 CROSSINGS := "--corner $(XS) --at temp=85" "--corner $(XF) --at temp=-40" "--corner $(XF) --at vdd=1.62" \
              "--corner tt_027C_1v80_rc_high" "--corner tt_027C_1v80_rc_low"
 BLOCK_BENCHES := cp_match pd_char pdcp_zero vco_start vco_tune vco_step lf_values qual_check
+# first error asked after the en toggle (ps); record number and name of the other events
 RELOCK_PS := -490 -470 -400 -300 -200 -100 -50 0 50 100 200 300 400 450 470 490
+EVENTS    := 2:late 3:runt 4:stop
+# detector input duty a and b: each input at 49 and 51% with the other at 50%
+SIGN_DUTY := 0.49:0.50 0.51:0.50 0.50:0.49 0.50:0.51
 
-records: setup layout
-	@$(RECORD); for ps in $(RELOCK_PS); do \
+records: toggle events sign
+
+toggle: setup layout
+	@$(RECORD); for ps in $(RELOCK_PS); do $(SLOT); \
 	  record runs/records_toggle.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
-	    --at record=1 --at relock_ps=$$ps --out build/records/toggle_$$ps & \
-	  while [ $$(jobs -r | wc -l) -ge 4 ]; do sleep 5; done; done; wait
-	@$(RECORD); for r in 2:late 3:runt 4:stop; do \
+	    --at record=1 --at relock_ps=$$ps --out build/records/toggle_$$ps & done; wait
+
+events: setup layout
+	@$(RECORD); for r in $(EVENTS); do $(SLOT); \
 	  record runs/records_$${r#*:}.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
 	    --at record=$${r%%:*} --out build/records/$${r#*:} & done; wait
-	@$(RECORD); for duty in "0.49 0.49" "0.49 0.51" "0.51 0.49" "0.51 0.51"; do set -- $$duty; \
-	  record runs/records_sign_duty.txt signoff sim signoff/sololock.toml pdcp_sign --corner $(TT) \
-	    --at duty_a=$$1 --at duty_b=$$2 --out build/records/sign_$$1_$$2 & done; wait
+
+sign: setup layout
+	@$(RECORD); for duty in $(SIGN_DUTY); do $(SLOT); \
+	  record runs/records_sign.txt signoff sim signoff/sololock.toml pdcp_sign --corner $(TT) \
+	    --at duty_a=$${duty%%:*} --at duty_b=$${duty#*:} --out build/records/sign_a$${duty%%:*}_b$${duty#*:} & done; wait
 
 crossings: setup layout
-	@$(RECORD); mkdir -p runs/crossings; for case in $(CROSSINGS); do \
+	@$(RECORD); mkdir -p runs/crossings; for case in $(CROSSINGS); do $(SLOT); \
 	  name=$$(echo $$case | sed 's/--corner //; s/ --at /_/; s/=//'); \
 	  ( for bench in $(BLOCK_BENCHES); do \
 	      record runs/crossings/$$name.txt signoff sim runs/crossings.toml $$bench $$case --samples 0 \
