@@ -87,13 +87,21 @@ def pwl(points):
 # decks
 # ---------------------------------------------------------------------------
 
-def deck(band, vpreset, stimulus, tune_volts=None):
-    """The macro with its bench: drivers, supplies, bias, loads."""
+def deck(band, vpreset, stimulus, tune_volts=None, initial=None, state=()):
+    """The macro with its bench: drivers, supplies, bias, loads.
+
+    initial maps nodes to volts held while the operating point is found
+    (a run that continues another); state lists nodes written to state.txt.
+    """
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     vdd = float(environment_path("SIGNOFF_VDD"))
     band1, band0 = (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
     forced = f"Vtune xpll.vctrl vss {tune_volts:.6f}" if tune_volts is not None else "* vctrl free"
+    held = " ".join(f"v({node})={volts:.9f}" for node, volts in (initial or {}).items())
+    held = f".ic {held}" if held else "* no initial conditions"
+    saved = " ".join(state)
+    written = f"wrdata state.txt {' '.join(f'v({node})' for node in state)}" if state else ""
     stop = stimulus.stop
     return f"""* sololock pll_lock
 .include "{header}"
@@ -120,6 +128,7 @@ Vb0   band0 vss {band0}
 
 Xpll ref en band1 band0 vpreset ibias clk0 clk120 vddm vss sololock_pll
 {forced}
+{held}
 
 * clock loads outside the macro
 Xl0  clk0   vss vss vbench vbench out0   sky130_fd_sc_hd__clkbuf_4
@@ -128,9 +137,10 @@ Xl1  clk120 vss vss vbench vbench out120 sky130_fd_sc_hd__clkbuf_4
 .control
 set num_threads=1
 set wr_singlescale
-save ref clk0 xpll.vctrl vdd#branch ibias en
+save ref clk0 xpll.vctrl vdd#branch ibias en {saved}
 tran 2p {stop:.15e} 0 5p
 wrdata wave.txt v(ref) v(clk0) v(xpll.vctrl) i(vdd) v(ibias) v(en)
+{written}
 .endc
 .end
 """

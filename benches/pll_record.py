@@ -5,7 +5,7 @@
 """SIGNOFF_RECORD numbers the record (ngspice takes every parameter as a number):
 
 1, toggle: lock from a start of -0.45, en low for 20 ns at 500 ns, then a relock
-    whose first error is SIGNOFF_RELOCK_PS.
+    whose first error is SIGNOFF_RELOCK_PS, to within 10 ps.
 2, late: the reference starts 50 ns after en.
 3, runt: a 100 ps runt on ref 10 ns after en, then the reference 50 ns late.
 4, stop: lock from -0.45, the reference stopped for 200 ns at 500 ns, restarted.
@@ -13,7 +13,19 @@
 Prints lock before the event, relock time from the event's end, the first
 error after it, vctrl's excursion, the offsets before and after, and the
 relock's ringing (undershoot, period, half-cycle ratio, settling to 25, 5
-and 2 ps).
+and 2 ps). The toggle record adds en's low time and the placement runs it
+took; it exits non-zero if no en rise within three runs gives the first
+error asked.
+
+The toggle record runs in two parts. While en is low the ring is stopped,
+the buffers are off, the qualifier is cleared and the detector is held, so
+only the filter's charge (vctrl and C1's plate), the preset node and nbias
+carry across the low time. The lock runs until 2-3 ns before en may rise,
+then short runs continue from that state, each with its own en rise, and the
+rise is corrected from the first error each gives: the 20 ns preset leaves
+vctrl away from vpreset, so the ring's restart differs from the tuning run
+that the first forecast assumes. The relock record continues from the same
+state with the rise found.
 """
 
 import os
@@ -38,23 +50,116 @@ AFTER = 600e-9
 BEFORE_WINDOW = 150e-9
 RECORDS = {"1": "toggle", "2": "late", "3": "runt", "4": "stop"}
 
+# en toggle: continuation from the held state, en rise placed by count
+STATE = ("xpll.vctrl", "xpll.xlf.nzero", "vpreset", "xpll.nbias")
+RESTART_MARGIN = 2e-9      # continuation starts at least this long before en may rise
+RESTART_LEAD = 0.2e-9      # and this long before a reference source rise: ref low and settled
+TRIAL_AFTER = bench.FIRST_ERROR_AFTER + 3e-9   # first error's edge and its nearest clk0 edge
+TOGGLE_RUNS = 3
+TOGGLE_TOLERANCE = 10e-12
+
+
+class PlacementError(MeasureError):
+    pass
+
 
 def placed(folder, vdd, band, vpreset, data, start_phase):
     delay = bench.reference_delay(data, vdd, start_phase)
     return bench.place(folder, vdd, band, vpreset, delay, start_phase)
 
 
+# ---------------------------------------------------------------------------
+# records of one run, times moved by offset for a continuation
+# ---------------------------------------------------------------------------
+
+def phase_record(data, vdd, offset=0.0):
+    start = bench.enable_time(data, vdd)
+    reference = [edge for edge in bench.edges(data, vdd, "ref") if edge >= start]
+    errors = measure.phase_errors(reference, bench.edges(data, vdd), PERIOD)
+    return [(moment + offset, error) for moment, error in errors]
+
+
+def control_record(data, offset=0.0):
+    return [(moment + offset, volts) for moment, volts in zip(data["time"], data["vctrl"])]
+
+
+def first_error(errors, resume):
+    later = [error for moment, error in errors if moment >= resume + bench.FIRST_ERROR_AFTER]
+    if not later:
+        raise MeasureError("no phase error after the VCO has settled")
+    return later[0]
+
+
+# ---------------------------------------------------------------------------
+# en toggle
+# ---------------------------------------------------------------------------
+
+def restart_time(delay, latest):
+    """Latest time no later than `latest` that lies RESTART_LEAD before a reference source rise."""
+    count = int((latest + RESTART_LEAD - delay) // PERIOD)
+    return delay + count * PERIOD - RESTART_LEAD
+
+
+def continuation(folder, vdd, band, vpreset, state, restart, back_on, stop, name):
+    """Run from `restart` with the held state, en rising at back_on; times as in the lock."""
+    stimulus = Stimulus(RESTART_LEAD, stop - restart, enable=((back_on - restart, None),))
+    data = bench.simulate(folder, name, bench.deck(band, vpreset, stimulus, initial=state))
+    return data, phase_record(data, vdd, restart)
+
+
+def toggle(folder, vdd, band, vpreset, data, figures):
+    """The lock's and the relock's records: (errors, vctrl, event, resume, stop)."""
+    wanted = float(environment_path("SIGNOFF_RELOCK_PS")) * 1e-12
+    if not -PERIOD / 2 < wanted <= PERIOD / 2:
+        raise SystemExit(f"relock_ps {wanted * 1e12:g} outside (-500, 500]")
+    delay = placed(folder, vdd, band, vpreset, data, -0.45)
+    earliest = EVENT + ENABLE_LOW
+    restart = restart_time(delay, earliest - RESTART_MARGIN)
+
+    # lock, en falling at EVENT, up to the restart
+    lock = Stimulus(delay, restart, enable=((ENABLE, EVENT),))
+    locked = bench.simulate(folder, "lock", bench.deck(band, vpreset, lock, state=STATE))
+    os.replace(os.path.join(folder, "state.txt"), os.path.join(folder, "lock_state.txt"))
+    held = measure.read_wrdata(os.path.join(folder, "lock_state.txt"), list(STATE))
+    state = {node: held[node][-1] for node in STATE}
+
+    # forecast from the tuning run, then correct the rise by the miss; the
+    # rise stays within one period of the earliest, so en is low 20-21 ns
+    back_on = earliest + measure.wrap(wanted + 0.45 * PERIOD, PERIOD) % PERIOD
+    misses = []
+    for attempt in range(TOGGLE_RUNS):
+        _, errors = continuation(folder, vdd, band, vpreset, state, restart, back_on,
+                                 back_on + TRIAL_AFTER, f"place_relock{attempt + 1}")
+        miss = measure.wrap(first_error(errors, back_on) - wanted, PERIOD)
+        misses.append(miss)
+        if abs(miss) <= TOGGLE_TOLERANCE:
+            break
+        back_on = earliest + (back_on - miss - earliest) % PERIOD
+    else:
+        achieved = ", ".join(f"{(wanted + miss) * 1e12:+.1f}" for miss in misses)
+        raise PlacementError(f"no en rise within {TOGGLE_RUNS} runs gives a first error of "
+                             f"{wanted * 1e12:+.1f} ps within {TOGGLE_TOLERANCE * 1e12:.0f} ps: "
+                             f"first errors {achieved} ps")
+    figures["en_low_ns"] = (back_on - EVENT) * 1e9
+    figures["placement_runs"] = len(misses)
+
+    stop = back_on + AFTER
+    relock, errors = continuation(folder, vdd, band, vpreset, state, restart, back_on, stop, "record")
+    achieved = first_error(errors, back_on)
+    if abs(measure.wrap(achieved - wanted, PERIOD)) > TOGGLE_TOLERANCE:
+        raise PlacementError(f"the relock record's first error {achieved * 1e12:+.1f} ps differs from "
+                             f"its placement run's, asked {wanted * 1e12:+.1f} ps")
+    all_errors = phase_record(locked, vdd) + [(moment, error) for moment, error in errors if moment >= back_on]
+    vctrl = control_record(locked) + control_record(relock, restart)
+    return all_errors, vctrl, EVENT, back_on, stop
+
+
+# ---------------------------------------------------------------------------
+# late reference, runt, stopped reference: one run each
+# ---------------------------------------------------------------------------
+
 def stimulus_for(record, folder, vdd, band, vpreset, data):
     """The stimulus, the event's end (relock counts from it) and the event's start."""
-    if record == "toggle":
-        wanted = float(environment_path("SIGNOFF_RELOCK_PS")) * 1e-12
-        delay = placed(folder, vdd, band, vpreset, data, -0.45)
-        # the ring restarts the same way after each en rise, so moving the
-        # second rise by shift moves the first error after it by shift
-        shift = measure.wrap(wanted - (-0.45 * PERIOD), PERIOD) % PERIOD
-        back_on = EVENT + ENABLE_LOW + shift
-        stop = back_on + AFTER
-        return Stimulus(delay, stop, enable=((ENABLE, EVENT), (back_on, None))), back_on, EVENT
     if record == "late":
         start = ENABLE + REF_LATE
         return Stimulus(0.3e-9, start + AFTER, ref_start=start), start, ENABLE
@@ -68,31 +173,22 @@ def stimulus_for(record, folder, vdd, band, vpreset, data):
     raise SystemExit(f"unknown record {record!r}: toggle, late, runt or stop")
 
 
+def single(record, folder, vdd, band, vpreset, data):
+    stimulus, resume, event = stimulus_for(record, folder, vdd, band, vpreset, data)
+    data = bench.simulate(folder, "record", bench.deck(band, vpreset, stimulus))
+    return phase_record(data, vdd), control_record(data), event, resume, stimulus.stop
+
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {FAILED if value is None else value:.6g}")
 
 
-def main():
-    folder = environment_path("SIGNOFF_DIR")
-    vdd = float(environment_path("SIGNOFF_VDD"))
-    number = environment_path("SIGNOFF_RECORD")
-    record = RECORDS.get(number.split(".")[0])
-    if record is None:
-        raise SystemExit(f"unknown record {number!r}: 1 toggle, 2 late, 3 runt, 4 stop")
-    tuned = bench.tune(folder, vdd)
-    if tuned is None:
-        report({"tune_runs_failed": 1})
-        return
-    band, vpreset, data, _ = tuned
-    stimulus, resume, event = stimulus_for(record, folder, vdd, band, vpreset, data)
-    data = bench.simulate(folder, "record", bench.deck(band, vpreset, stimulus))
-
-    start = bench.enable_time(data, vdd)
-    reference = [edge for edge in bench.edges(data, vdd, "ref") if edge >= start]
-    errors = measure.phase_errors(reference, bench.edges(data, vdd), PERIOD)
-    figures = {"band": band, "vpreset": vpreset}
-
+def relock_figures(errors, vctrl, event, resume, stop, vpreset, figures):
     # before the event, for the records that lock first
     if event > ENABLE:
         before = [error for moment, error in errors if event - BEFORE_WINDOW <= moment <= event]
@@ -101,20 +197,18 @@ def main():
         mean_before = sum(before) / len(before)
         figures["locked_before"] = 1 if all(abs(e - mean_before) <= 25e-12 for e in before) else 0
         figures["offset_before_ps"] = mean_before * 1e12
-        locked_vctrl = [v for t, v in zip(data["time"], data["vctrl"]) if event - BEFORE_WINDOW <= t <= event]
+        locked_vctrl = [v for t, v in vctrl if event - BEFORE_WINDOW <= t <= event]
         reference_vctrl = sum(locked_vctrl) / len(locked_vctrl)
     else:
         reference_vctrl = vpreset
 
     # relock after it
-    stop = stimulus.stop
     after = [(moment, error) for moment, error in errors if moment >= resume]
     if not after:
         raise MeasureError("no phase error after the event")
     settled = [error for moment, error in after if moment >= resume + bench.FIRST_ERROR_AFTER]
     figures["first_error_ps"] = settled[0] * 1e12 if settled else FAILED
-    excursion = max(abs(v - reference_vctrl) for t, v in zip(data["time"], data["vctrl"]) if t >= event)
-    figures["vctrl_excursion_mv"] = excursion * 1e3
+    figures["vctrl_excursion_mv"] = max(abs(v - reference_vctrl) for t, v in vctrl if t >= event) * 1e3
     try:
         lock = measure.lock_figures(errors, resume, stop, PERIOD)
         locked = lock["steady"]
@@ -134,7 +228,27 @@ def main():
             except MeasureError:
                 settle = None
             figures[f"settle_{tolerance}ps_ns"] = settle
-    report(figures)
+    return figures
+
+
+def main():
+    folder = environment_path("SIGNOFF_DIR")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    number = environment_path("SIGNOFF_RECORD")
+    record = RECORDS.get(number.split(".")[0])
+    if record is None:
+        raise SystemExit(f"unknown record {number!r}: 1 toggle, 2 late, 3 runt, 4 stop")
+    tuned = bench.tune(folder, vdd)
+    if tuned is None:
+        report({"tune_runs_failed": 1})
+        return
+    band, vpreset, data, _ = tuned
+    figures = {"band": band, "vpreset": vpreset}
+    if record == "toggle":
+        errors, vctrl, event, resume, stop = toggle(folder, vdd, band, vpreset, data, figures)
+    else:
+        errors, vctrl, event, resume, stop = single(record, folder, vdd, band, vpreset, data)
+    report(relock_figures(errors, vctrl, event, resume, stop, vpreset, figures))
 
 
 if __name__ == "__main__":
