@@ -87,11 +87,13 @@ def pwl(points):
 # decks
 # ---------------------------------------------------------------------------
 
-def deck(band, vpreset, stimulus, tune_volts=None, initial=None, state=()):
+def deck(band, vpreset, stimulus, tune_volts=None, initial=None, snapshot=None):
     """The macro with its bench: drivers, supplies, bias, loads.
 
-    initial maps nodes to volts held while the operating point is found
-    (a run that continues another); state lists nodes written to state.txt.
+    initial maps nodes to volts held while the operating point is found, for
+    a run that continues another. snapshot = (kept_from, cut_from, cut_to)
+    keeps every vector from kept_from on and writes all of them between
+    cut_from and cut_to, with their names, to state.txt.
     """
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
@@ -100,9 +102,13 @@ def deck(band, vpreset, stimulus, tune_volts=None, initial=None, state=()):
     forced = f"Vtune xpll.vctrl vss {tune_volts:.6f}" if tune_volts is not None else "* vctrl free"
     held = " ".join(f"v({node})={volts:.9f}" for node, volts in (initial or {}).items())
     held = f".ic {held}" if held else "* no initial conditions"
-    saved = " ".join(state)
-    written = f"wrdata state.txt {' '.join(f'v({node})' for node in state)}" if state else ""
     stop = stimulus.stop
+    saved, kept_from, written = "ref clk0 xpll.vctrl vdd#branch ibias en", 0.0, ""
+    if snapshot is not None:
+        kept_from, cut_from, cut_to = snapshot
+        saved = "all"
+        written = (f"let cut-tstart = {cut_from:.15e}\nlet cut-tstop = {cut_to:.15e}\ncutout\n"
+                   "set wr_vecnames\nwrdata state.txt all")
     return f"""* sololock pll_lock
 .include "{header}"
 .include "{netlist}"
@@ -137,8 +143,8 @@ Xl1  clk120 vss vss vbench vbench out120 sky130_fd_sc_hd__clkbuf_4
 .control
 set num_threads=1
 set wr_singlescale
-save ref clk0 xpll.vctrl vdd#branch ibias en {saved}
-tran 2p {stop:.15e} 0 5p
+save {saved}
+tran 2p {stop:.15e} {kept_from:.15e} 5p
 wrdata wave.txt v(ref) v(clk0) v(xpll.vctrl) i(vdd) v(ibias) v(en)
 {written}
 .endc

@@ -17,15 +17,23 @@ and 2 ps). The toggle record adds en's low time and the placement runs it
 took; it exits non-zero if no en rise within three runs gives the first
 error asked.
 
-The toggle record runs in two parts. While en is low the ring is stopped,
-the buffers are off, the qualifier is cleared and the detector is held, so
-only the filter's charge (vctrl and C1's plate), the preset node and nbias
-carry across the low time. The lock runs until 2-3 ns before en may rise,
-then short runs continue from that state, each with its own en rise, and the
-rise is corrected from the first error each gives: the 20 ns preset leaves
-vctrl away from vpreset, so the ring's restart differs from the tuning run
-that the first forecast assumes. The relock record continues from the same
-state with the rise found.
+The toggle record runs in two parts. The lock runs until 2-3 ns before en
+may rise and writes every node's voltage there; short runs then continue
+from that state, each with its own en rise, held while their operating
+point is found, and the rise is corrected from the first error each gives,
+since the ring's restart after 20 ns low (filter short of vpreset, nodes
+left floating) differs from its start at time zero in the tuning run that
+the first forecast assumes. The relock record continues from the same
+state with the rise found. Every node is carried, not only the filter's:
+nodes left floating while en is low (band capacitor plates, buffer and
+qualifier stacks) keep their charge, and a continuation that held the
+filter alone began 34 ps off the uninterrupted run, where one that holds
+every node matches it to 0.1 ps.
+
+The first error is the nearest clk0 edge's, so it can be no larger than
+half the spacing of the two clk0 edges about that reference edge. The ring
+restarts fast (about 914 ps between those edges at tt), so first errors
+beyond about +-457 ps have no en rise, and the record fails there.
 """
 
 import os
@@ -50,10 +58,11 @@ AFTER = 600e-9
 BEFORE_WINDOW = 150e-9
 RECORDS = {"1": "toggle", "2": "late", "3": "runt", "4": "stop"}
 
-# en toggle: continuation from the held state, en rise placed by count
-STATE = ("xpll.vctrl", "xpll.xlf.nzero", "vpreset", "xpll.nbias")
+# en toggle: continuation from the lock's state, en rise placed by count
 RESTART_MARGIN = 2e-9      # continuation starts at least this long before en may rise
 RESTART_LEAD = 0.2e-9      # and this long before a reference source rise: ref low and settled
+CUT = 30e-12               # state written over the last steps up to the restart
+KEPT_BEFORE = 1e-9         # lock vectors kept from this long before the window before the event
 TRIAL_AFTER = bench.FIRST_ERROR_AFTER + 3e-9   # first error's edge and its nearest clk0 edge
 TOGGLE_RUNS = 3
 TOGGLE_TOLERANCE = 10e-12
@@ -72,8 +81,9 @@ def placed(folder, vdd, band, vpreset, data, start_phase):
 # records of one run, times moved by offset for a continuation
 # ---------------------------------------------------------------------------
 
-def phase_record(data, vdd, offset=0.0):
-    start = bench.enable_time(data, vdd)
+def phase_record(data, vdd, offset=0.0, start=None):
+    """(time, error) of each reference edge from en's rise, or from start."""
+    start = bench.enable_time(data, vdd) if start is None else start
     reference = [edge for edge in bench.edges(data, vdd, "ref") if edge >= start]
     errors = measure.phase_errors(reference, bench.edges(data, vdd), PERIOD)
     return [(moment + offset, error) for moment, error in errors]
@@ -100,11 +110,26 @@ def restart_time(delay, latest):
     return delay + count * PERIOD - RESTART_LEAD
 
 
-def continuation(folder, vdd, band, vpreset, state, restart, back_on, stop, name):
-    """Run from `restart` with the held state, en rising at back_on; times as in the lock."""
-    stimulus = Stimulus(RESTART_LEAD, stop - restart, enable=((back_on - restart, None),))
-    data = bench.simulate(folder, name, bench.deck(band, vpreset, stimulus, initial=state))
-    return data, phase_record(data, vdd, restart)
+def held_state(folder, restart):
+    """Time and node voltages of the lock's last written step at or before restart."""
+    moment, values = measure.row_at(measure.read_named_wrdata(os.path.join(folder, "lock_state.txt")), restart)
+    # circuit nodes only: no branch currents, no nodes inside device models
+    nodes = {name: volts for name, volts in values.items()
+             if "#branch" not in name and not name.startswith("m.") and not name.startswith("cut-")}
+    if "xpll.vctrl" not in nodes or "xpll.xlf.nzero" not in nodes:
+        raise MeasureError("the lock's state lacks the filter nodes")
+    return moment, nodes
+
+
+def continuation(folder, vdd, band, vpreset, held, back_on, stop, name):
+    """Run on from the held state, en rising at back_on; times as in the lock.
+
+    held = (moment of the state, node voltages, next reference source rise).
+    """
+    moment, nodes, next_rise = held
+    stimulus = Stimulus(next_rise - moment, stop - moment, enable=((back_on - moment, None),))
+    data = bench.simulate(folder, name, bench.deck(band, vpreset, stimulus, initial=nodes))
+    return data, phase_record(data, vdd, moment)
 
 
 def toggle(folder, vdd, band, vpreset, data, figures):
@@ -116,19 +141,21 @@ def toggle(folder, vdd, band, vpreset, data, figures):
     earliest = EVENT + ENABLE_LOW
     restart = restart_time(delay, earliest - RESTART_MARGIN)
 
-    # lock, en falling at EVENT, up to the restart
-    lock = Stimulus(delay, restart, enable=((ENABLE, EVENT),))
-    locked = bench.simulate(folder, "lock", bench.deck(band, vpreset, lock, state=STATE))
+    # lock, en falling at EVENT, up to the restart; every node written there
+    lock = Stimulus(delay, restart + CUT / 2, enable=((ENABLE, EVENT),))
+    kept_from = EVENT - BEFORE_WINDOW - KEPT_BEFORE
+    text = bench.deck(band, vpreset, lock, snapshot=(kept_from, restart - CUT, restart + CUT / 2))
+    locked = bench.simulate(folder, "lock", text)
     os.replace(os.path.join(folder, "state.txt"), os.path.join(folder, "lock_state.txt"))
-    held = measure.read_wrdata(os.path.join(folder, "lock_state.txt"), list(STATE))
-    state = {node: held[node][-1] for node in STATE}
+    moment, nodes = held_state(folder, restart)
+    held = (moment, nodes, restart + RESTART_LEAD)
 
     # forecast from the tuning run, then correct the rise by the miss; the
     # rise stays within one period of the earliest, so en is low 20-21 ns
     back_on = earliest + measure.wrap(wanted + 0.45 * PERIOD, PERIOD) % PERIOD
     misses = []
     for attempt in range(TOGGLE_RUNS):
-        _, errors = continuation(folder, vdd, band, vpreset, state, restart, back_on,
+        _, errors = continuation(folder, vdd, band, vpreset, held, back_on,
                                  back_on + TRIAL_AFTER, f"place_relock{attempt + 1}")
         miss = measure.wrap(first_error(errors, back_on) - wanted, PERIOD)
         misses.append(miss)
@@ -144,13 +171,13 @@ def toggle(folder, vdd, band, vpreset, data, figures):
     figures["placement_runs"] = len(misses)
 
     stop = back_on + AFTER
-    relock, errors = continuation(folder, vdd, band, vpreset, state, restart, back_on, stop, "record")
+    relock, errors = continuation(folder, vdd, band, vpreset, held, back_on, stop, "record")
     achieved = first_error(errors, back_on)
     if abs(measure.wrap(achieved - wanted, PERIOD)) > TOGGLE_TOLERANCE:
         raise PlacementError(f"the relock record's first error {achieved * 1e12:+.1f} ps differs from "
                              f"its placement run's, asked {wanted * 1e12:+.1f} ps")
-    all_errors = phase_record(locked, vdd) + [(moment, error) for moment, error in errors if moment >= back_on]
-    vctrl = control_record(locked) + control_record(relock, restart)
+    all_errors = phase_record(locked, vdd, start=ENABLE) + [(t, e) for t, e in errors if t >= back_on]
+    vctrl = control_record(locked) + control_record(relock, moment)
     return all_errors, vctrl, EVENT, back_on, stop
 
 

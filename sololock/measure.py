@@ -19,11 +19,12 @@ class MeasureError(ValueError):
 # waveform files
 # ---------------------------------------------------------------------------
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, skip=0):
     """Columns of an ngspice `wrdata` file written with `set wr_singlescale`.
 
     The file holds a time column followed by one column per vector, in the
-    order given by `names`. Returns a dict name -> list, with 'time' added.
+    order given by `names`, after `skip` header lines. Returns a dict
+    name -> list, with 'time' added.
     """
     try:
         with open(path) as handle:
@@ -33,6 +34,8 @@ def read_wrdata(path, names):
     width = len(names) + 1
     columns = [[] for _ in range(width)]
     for number, line in enumerate(lines, 1):
+        if number <= skip:
+            continue
         words = line.split()
         if not words:
             continue
@@ -54,6 +57,40 @@ def read_wrdata(path, names):
     data = {"time": time}
     data.update(zip(names, columns[1:]))
     return data
+
+
+def read_named_wrdata(path):
+    """An ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
+
+    The first line names the columns, time first. `wrdata all` writes the
+    scale again among the vectors; that column must equal the first. Returns
+    a dict name -> list, as read_wrdata does, with the first column under
+    'time'.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read waveform file {path}: {error.strerror}") from None
+    if len(header) < 2 or header[0] != "time":
+        raise MeasureError(f"{path}: the first line does not name a time column and vectors")
+    names = [name if name != "time" else "time (again)" for name in header[1:]]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a column name repeats")
+    data = read_wrdata(path, names, skip=1)
+    again = data.pop("time (again)", None)
+    if again is not None and again != data["time"]:
+        raise MeasureError(f"{path}: the scale written again differs from the first column")
+    return data
+
+
+def row_at(data, moment):
+    """(time, {name: value}) of the last row at or before `moment`."""
+    time = data["time"]
+    index = max((index for index, value in enumerate(time) if value <= moment), default=None)
+    if index is None:
+        raise MeasureError(f"no row at or before {moment:.6e} s; the record starts at {time[0]:.6e} s")
+    return time[index], {name: column[index] for name, column in data.items() if name != "time"}
 
 
 # ---------------------------------------------------------------------------

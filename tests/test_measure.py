@@ -238,3 +238,44 @@ def test_garbled_files_fail(name):
 def test_missing_file_fails():
     with pytest.raises(MeasureError):
         measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), ["a"])
+
+
+def test_reads_a_file_that_names_its_columns():
+    data = measure.read_named_wrdata(os.path.join(CASES, "wrdata_named_good.txt"))
+    assert list(data) == ["time", "xpll.vctrl", "xdref.a_27_47#", "vb0#branch"]
+    assert data["time"] == [0.0, 5e-12, 1e-11]
+    # each name keeps its own column: a swap of two would show here
+    assert data["xpll.vctrl"] == pytest.approx([0.84, 0.841, 0.842])
+    assert data["xdref.a_27_47#"] == pytest.approx([1.8, 0.9, 0.0])
+    assert data["vb0#branch"] == pytest.approx([1e-6, 2e-6, 3e-6])
+
+
+@pytest.mark.parametrize("name", ["wrdata_named_no_header.txt", "wrdata_named_short_row.txt",
+                                  "wrdata_named_repeat.txt", "wrdata_named_empty.txt",
+                                  "wrdata_named_scale_differs.txt", "no_such_file.txt"])
+def test_garbled_named_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_named_wrdata(os.path.join(CASES, name))
+
+
+def test_the_scale_written_again_is_dropped():
+    data = measure.read_named_wrdata(os.path.join(CASES, "wrdata_named_scale_again.txt"))
+    assert list(data) == ["time", "a", "b"]
+    assert data["b"] == pytest.approx([0.2, 0.4])
+
+
+def test_row_at_takes_the_last_row_not_after_the_moment():
+    data = measure.read_named_wrdata(os.path.join(CASES, "wrdata_named_good.txt"))
+    moment, values = measure.row_at(data, 7e-12)
+    assert moment == 5e-12
+    assert values == {"xpll.vctrl": pytest.approx(0.841), "xdref.a_27_47#": pytest.approx(0.9),
+                      "vb0#branch": pytest.approx(2e-6)}
+    # a row exactly at the moment is taken, not the one before it
+    assert measure.row_at(data, 1e-11)[0] == 1e-11
+    assert measure.row_at(data, 1.0)[1]["xpll.vctrl"] == pytest.approx(0.842)
+
+
+def test_row_before_the_record_fails():
+    data = measure.read_named_wrdata(os.path.join(CASES, "wrdata_named_good.txt"))
+    with pytest.raises(MeasureError):
+        measure.row_at(data, -1e-12)
