@@ -33,7 +33,9 @@ every node matches it to 0.1 ps.
 The first error is the nearest clk0 edge's, so it can be no larger than
 half the spacing of the two clk0 edges about that reference edge. The ring
 restarts fast (about 914 ps between those edges at tt), so first errors
-beyond about +-457 ps have no en rise, and the record fails there.
+beyond about +-457 ps have no en rise, and the record fails there. It
+prints that spacing as first_edge_spacing_ps, and a failed placement
+gives it for each run.
 """
 
 import os
@@ -125,11 +127,22 @@ def continuation(folder, vdd, band, vpreset, held, back_on, stop, name):
     """Run on from the held state, en rising at back_on; times as in the lock.
 
     held = (moment of the state, node voltages, next reference source rise).
+    Returns the run, its phase errors and the spacing of the two clk0 edges
+    about the first error's reference edge, which bounds that error to half
+    of it.
     """
     moment, nodes, next_rise = held
     stimulus = Stimulus(next_rise - moment, stop - moment, enable=((back_on - moment, None),))
     data = bench.simulate(folder, name, bench.deck(band, vpreset, stimulus, initial=nodes))
-    return data, phase_record(data, vdd, moment)
+    errors = phase_record(data, vdd, moment)
+    reference = [edge + moment for edge in bench.edges(data, vdd, "ref")]
+    feedback = [edge + moment for edge in bench.edges(data, vdd)]
+    measured = min(edge for edge in reference if edge >= back_on + bench.FIRST_ERROR_AFTER)
+    before = [edge for edge in feedback if edge <= measured]
+    after = [edge for edge in feedback if edge > measured]
+    if not before or not after:
+        raise MeasureError("no clk0 edge on one side of the first error's reference edge")
+    return data, errors, after[0] - before[-1]
 
 
 def toggle(folder, vdd, band, vpreset, data, figures):
@@ -153,25 +166,28 @@ def toggle(folder, vdd, band, vpreset, data, figures):
     # forecast from the tuning run, then correct the rise by the miss; the
     # rise stays within one period of the earliest, so en is low 20-21 ns
     back_on = earliest + measure.wrap(wanted + 0.45 * PERIOD, PERIOD) % PERIOD
-    misses = []
+    misses, spacings = [], []
     for attempt in range(TOGGLE_RUNS):
-        _, errors = continuation(folder, vdd, band, vpreset, held, back_on,
-                                 back_on + TRIAL_AFTER, f"place_relock{attempt + 1}")
+        _, errors, spacing = continuation(folder, vdd, band, vpreset, held, back_on,
+                                          back_on + TRIAL_AFTER, f"place_relock{attempt + 1}")
         miss = measure.wrap(first_error(errors, back_on) - wanted, PERIOD)
         misses.append(miss)
+        spacings.append(spacing)
         if abs(miss) <= TOGGLE_TOLERANCE:
             break
         back_on = earliest + (back_on - miss - earliest) % PERIOD
     else:
         achieved = ", ".join(f"{(wanted + miss) * 1e12:+.1f}" for miss in misses)
+        spaced = ", ".join(f"{spacing * 1e12:.1f}" for spacing in spacings)
         raise PlacementError(f"no en rise within {TOGGLE_RUNS} runs gives a first error of "
                              f"{wanted * 1e12:+.1f} ps within {TOGGLE_TOLERANCE * 1e12:.0f} ps: "
-                             f"first errors {achieved} ps")
+                             f"first errors {achieved} ps, clk0 edges about them {spaced} ps apart")
     figures["en_low_ns"] = (back_on - EVENT) * 1e9
     figures["placement_runs"] = len(misses)
 
     stop = back_on + AFTER
-    relock, errors = continuation(folder, vdd, band, vpreset, held, back_on, stop, "record")
+    relock, errors, spacing = continuation(folder, vdd, band, vpreset, held, back_on, stop, "record")
+    figures["first_edge_spacing_ps"] = spacing * 1e12
     achieved = first_error(errors, back_on)
     if abs(measure.wrap(achieved - wanted, PERIOD)) > TOGGLE_TOLERANCE:
         raise PlacementError(f"the relock record's first error {achieved * 1e12:+.1f} ps differs from "
