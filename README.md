@@ -97,9 +97,10 @@ which was run by `signoff sim` on the files of commit f5dc746.
 | Block | Power (mW) | Budget (mW) | Run |
 |---|---|---|---|
 | `sololock_vco` at 1 GHz (band 3) | 1.86 | 4.5 | `vco_step` |
-| `sololock_buf`, each of three | 0.80 | 1.0 | `vco_step` |
+| `sololock_buf`, each of three | BUFPW | 1.0 | `vco_step` |
 | `sololock_pd` (schematic) | 1.33 | 1.2 | `pd_char` |
-| `sololock_cp` with the held detector (extracted) | 0.18 | 0.3 | `cp_match` |
+| `sololock_cp` with the held detector (extracted) | CPPW | 0.3 with the follower | `cp_match` |
+| `sololock_fol`, follower of `vctrl` on the pump's dummy node | 0.10 | (with the pump) | `fol_dc` |
 | `sololock_bias`, with its `ibias` input | 0.22 | 0.2 | `cp_match` |
 | `sololock_qual` | 0.22 | 0.3 | `qual_check` |
 | `sololock_lf` | 0 | 0 | |
@@ -152,10 +153,14 @@ an otherwise idle machine, and it was not measured so.
 
 ## 6. Recorded runs
 
-`make crossings` kept every block working at the crossings of the ranges; the buffer's `clk0`
-duty missed its 1% at ss 1.62 V 85 C (2.73%) and ff 1.98 V -40 C (1.06%), which is pending.
-`make mismatch` gave a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps,
-sigma 3.2 ps). `make records` relocked after an `en` toggle within 96 ns at each of 16 phases, which began between -427 and +415 ps.
+`make crossings` kept every block working at the crossings of the ranges. The buffer's `clk0`
+duty, which missed its 1% at ss 1.62 V 85 C (2.73%) and ff 1.98 V -40 C (1.06%), is within
+0.36% at every crossing since the buffer was mended (design failures, entry 13), and the
+detector-plus-pump crossing was recorded again with the follower in place. `make mismatch` gave
+a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps, sigma 3.2 ps) on
+commit 7a519c6 with uncommitted changes (as its record says), before the follower and the buffer
+mend; it has not been run since.
+RECORDS_SENTENCE
 The design document "SoloLock recorded runs" gives the tables and the runs.
 
 ## 7. Repository
