@@ -40,43 +40,47 @@ the locked `vctrl` drifts from `vpreset` (design failures, entry 12).
 
 ## 2. Results
 
-Every figure is from the run of `signoff/sololock.toml` by `.ci/run` on a clean clone of commit
-300b584, with `../shared` beside it and an empty HOME; the rows that commit ran are the same as
-now, except that `vco_control_lag` has since been put on the time to 63% (0.29 ns at every
-corner in `vco_step`) where it then read the fitted intercept. Source "extracted" means that
-the bench simulated the extracted `sololock_pdcp` (capacitance only) with the other blocks as
-schematics; `signoff` labels these figures "schematic", and each run's `cells.spice` was read to
-confirm the extracted cell. `signoff run` ended in SIGNOFF FAIL on that commit because three
-rows missed that were not yet in `signoff/pending`; they are listed there now, with their
-figures, and the whole run has not been repeated since. Only SIGNOFF PASS is signed off. The table gives the worst of both starts (`start_phase` -0.45 and
-+0.45) where a row has them.
+Two runs give the figures; the column "Run" names the one for each row. **A** is `.ci/run` on
+a clean clone of commit dbbe771 (with the follower and the mended buffer), run twice at once,
+with `../shared` beside the clone and with nothing beside it, each with an empty HOME, while
+the recorded runs shared the machine (load near 19 on 8 cores). Both ended in SIGNOFF PASS for
+`signoff/sololock_pdcp.toml` and SIGNOFF FAIL (exit 2) for `signoff/sololock.toml`, after
+7538 and 7504 s: `pll_lock` did not finish within its 45 minutes and `pdcp_gain` (then 30) and
+`pdcp_gatenet` within theirs, so their rows have no value from A. `pdcp_gain` now has 45
+minutes, as `pll_lock`. **B** is the earlier `.ci/run` on commit 300b584, before the follower
+and the buffer mend; its figures are given where A has none, and are not those of the present
+design. **D** is `signoff sim`, one bench at one corner, on the follower's commit c0c82b5 (tt,
+ss). Source "extracted" means that the bench simulated the extracted `sololock_pdcp`
+(capacitance only) with the other blocks as schematics; `signoff` labels these figures
+"schematic", and the runs' `cells.spice` was read to confirm the extracted cell. Only SIGNOFF
+PASS is signed off; a clean run of the present commit on an idle machine has not been made.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | State |
-|---|---|---|---|---|---|---|
-| Whole PLL locks from `en` | 1 | 1 | 1 | 1 | extracted | met |
-| Static phase offset (ps) | <= 25 | 1.8 | 10.9 | 4.5 | extracted | met |
-| Lock time (ns) | <= 400 (stretch 250 at tt) | 15.5 | 59.8 | 20.4 | extracted | met |
-| Power locked (mW) | <= 12 | 6.83 | | | extracted | met |
-| Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 31.6 | | | extracted | met |
-| Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | met |
-| Detector-plus-pump gain (fC/ps) | > 0, within 25% of tt | 0.0548 | 0.0587 (1.07) | 0.0564 (1.03) | extracted | met |
-| Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted | met |
-| VCO best band, f at 0.5 V (GHz) | <= 0.85 | 0.724 | 0.616 | 0.712 | schematic | met |
-| VCO best band, f at 1.1 V (GHz) | >= 1.15 | 1.466 | 1.403 | 1.334 | schematic | met |
-| VCO start-up from `en` (ns) | <= 20 | 0.55 | 0.84 | 0.36 | schematic | met |
-| Pump mismatch, worst of 30 seeded samples (%), project row | <= 6 | 5.41 | | | extracted | met |
-| Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | not met, pending |
-| Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 32.7 | 18.1 | 63.7 | extracted | not met, pending |
-| Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.64 | 6.45 | 3.28 | schematic | not met at ss, pending |
-| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 81 | 32 | 129 | extracted | met |
-| VCO control lag, intercept (ns), project row then | <= 0.5 | 0.13 | 0.05 | 0.17 | schematic | met |
-| `clk0` duty error at the detector (%), project row | <= 1 | 0.02 | 0.94 | 0.75 | schematic | met |
-| VCO coverage margin (%), project row | >= 3 | 14.8 | 22.0 | 16.0 | schematic | met |
-| First error after `en` (ps), project row | 440-460 | 447.2-450.1 | 449.9-450.0 | 450.0-452.8 | extracted | met |
-| Qualifier: edges to set / cycles to clear / runt / glitches, project rows | >= 3 / 2-5 / 0 / 0 | 5 / 3.95 / 0 / 0 | 5 / 4.20 / 0 / 0 | 5 / 3.85 / 0 / 0 | schematic | met |
-| Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, pump match at 0.8 V (%) | 0, match, <= 6 | 1.02 | 3.73 | 1.02 | extracted | met (`signoff/sololock_pdcp.toml`, SIGNOFF PASS) |
-| Loop model: phase margin, lock time | >= 45 deg, within 20% | | | | | model not built yet |
-| Lock detector: bench, reset, route, slack | 0 failures, >= 0 ns | | | | | not built yet |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | Run | State |
+|---|---|---|---|---|---|---|---|
+| Whole PLL locks from `en` | 1 | 1 | 1 | 1 | extracted | D (tt, ss), B (ff) | met where run |
+| Static phase offset (ps) | <= 25 | 1.4 | 10.7 | 4.5 | extracted | D (tt, ss), B (ff) | met where run |
+| Lock time (ns) | <= 400 (stretch 250 at tt) | 28.5 | 58.8 | 20.4 | extracted | D (tt, ss), B (ff) | met where run |
+| Power locked (mW) | <= 12 | 6.93 | | | extracted | D | met |
+| Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | A | met |
+| Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | B | met in B |
+| Detector-plus-pump gain (fC/ps) | > 0, within 25% of tt | 0.0548 | 0.0587 (1.07) | 0.0564 (1.03) | extracted | B | met in B |
+| Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted | A | met |
+| VCO best band, f at 0.5 V (GHz) | <= 0.85 | 0.641 | 0.623 | 0.718 | schematic | A | met |
+| VCO best band, f at 1.1 V (GHz) | >= 1.15 | 1.317 | 1.408 | 1.346 | schematic | A | met |
+| VCO start-up from `en` (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic | A | met |
+| Pump mismatch, worst of 30 seeded samples (%), project row | <= 6 | 5.41 | | | extracted | A | met |
+| Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | B | not met, pending |
+| Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.24 | 5.25 | 1.83 | extracted | A | met |
+| Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.64 | 6.45 | 3.28 | schematic | B | not met at ss, pending |
+| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 82 | 42 | 129 | extracted | D (tt, ss), B (ff) | met where run |
+| VCO control lag, time to 63% (ns), project row | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic | A | met |
+| `clk0` duty error at the detector (%), project row | <= 1 | 0.24 | 0.43 | 0.19 | schematic | A | met |
+| VCO coverage margin (%), project row | >= 3 | 14.6 | 22.4 | 15.5 | schematic | A | met |
+| First error after `en` (ps), project row | 440-460 | 449.6-450.1 | 449.8-450.0 | 450.0-452.8 | extracted | D (tt, ss), B (ff) | met where run |
+| Qualifier: edges to set / cycles to clear / runt / glitches, project rows | >= 3 / 2-5 / 0 / 0 | 5 / 3.95 / 0 / 0 | 5 / 4.20 / 0 / 0 | 5 / 3.85 / 0 / 0 | schematic | A | met |
+| Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, pump match at 0.8 V, two planted faults | 0, match, <= 6 %, caught | | | | extracted | A | met (SIGNOFF PASS) |
+| Loop model: phase margin, lock time | >= 45 deg, within 20% | | | | | | model not built yet |
+| Lock detector: bench, reset, route, slack | 0 failures, >= 0 ns | | | | | | not built yet |
 
 The plot shows the typical lock from a start of -0.45 of a cycle (same run, `pll_lock`,
 tt_027C_1v80): the phase error at each reference edge and `vctrl`.
@@ -91,20 +95,21 @@ The drawn detector and pump, 99.7 x 38.9 um, from `layout/pdcp.py`:
 
 Each block's power at typical (tt, 1.8 V, 27 C) is measured on its own supply in its own bench,
 against the plan's budget. The whole macro is measured on its `vdd` and `ibias` pins alone, in
-`pll_lock`. The table lists them from the same CI run, except `pd_char`, which no row uses and
-which was run by `signoff sim` on the files of commit f5dc746.
+`pll_lock`. The table lists them from run A of section 2, except `pd_char` (run by `signoff sim`
+on commit f5dc746, no row uses it), `fol_dc` (`signoff sim` on commit c0c82b5) and the whole macro
+(run D).
 
 | Block | Power (mW) | Budget (mW) | Run |
 |---|---|---|---|
-| `sololock_vco` at 1 GHz (band 3) | 1.86 | 4.5 | `vco_step` |
-| `sololock_buf`, each of three | BUFPW | 1.0 | `vco_step` |
+| `sololock_vco` at 1 GHz (band 3) | 1.84 | 4.5 | `vco_step` |
+| `sololock_buf`, each of three | 0.78 | 1.0 | `vco_step` |
 | `sololock_pd` (schematic) | 1.33 | 1.2 | `pd_char` |
-| `sololock_cp` with the held detector (extracted) | CPPW | 0.3 with the follower | `cp_match` |
+| `sololock_cp` with the held detector (extracted) | 0.18 | 0.3 with the follower | `cp_match` |
 | `sololock_fol`, follower of `vctrl` on the pump's dummy node | 0.10 | (with the pump) | `fol_dc` |
 | `sololock_bias`, with its `ibias` input | 0.22 | 0.2 | `cp_match` |
 | `sololock_qual` | 0.22 | 0.3 | `qual_check` |
 | `sololock_lf` | 0 | 0 | |
-| Whole macro, locked, `vdd` and `ibias` | 6.83 | 10 (limit 12) | `pll_lock` |
+| Whole macro, locked, `vdd` and `ibias` | 6.93 | 10 (limit 12) | `pll_lock` |
 
 The detector is 0.13 mW over its budget, since its output stages were made stronger for the
 switch-gate sensitivity (design failures, entry 8), and the bias 0.02 mW, since it runs three
@@ -147,9 +152,10 @@ Magic's full rules, LVS with Magic and Netgen, one row on the cell alone). Its l
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending` with its reason and best figure.
 
-The whole of `.ci/run` on commit 300b584 took 76 min of wall time on 8 cores, while the recorded
-runs of section 6 shared the machine; the spec check alone took 4548 s. The aim is 30 minutes on
-an otherwise idle machine, and it was not measured so.
+`.ci/run` on commit 300b584 took 76 min of wall time on 8 cores while the recorded runs shared
+the machine; at its later landing the whole run took 2153 s. On commit dbbe771, two runs at once
+beside the recorded runs took 7538 and 7504 s and ran out of patience on `pll_lock`, `pdcp_gain`
+and `pdcp_gatenet` (section 2). The aim is 30 minutes on an otherwise idle machine.
 
 ## 6. Recorded runs
 
@@ -160,7 +166,13 @@ detector-plus-pump crossing was recorded again with the follower in place. `make
 a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps, sigma 3.2 ps) on
 commit 7a519c6 with uncommitted changes (as its record says), before the follower and the buffer
 mend; it has not been run since.
-RECORDS_SENTENCE
+`make records` (before the follower, on the records bench's own commits) relocked after a 20 ns
+`en` toggle from first errors placed within 10 ps of -400 to +300 ps; the bench could not place
+a first error at -470 or -490 ps, because the ring's first cycles after `en` run 86-102 ps short
+(edges 898-914 ps apart), so the first error steps over the last 100 ps before half a cycle, and
+those runs are recorded as failed. The reference stopped for 200 ns and restarted relocked in
+74 ns, and the detector's sign range with either input at 49 or 51% duty was at least 489.9 ps
+on each side at typical.
 The design document "SoloLock recorded runs" gives the tables and the runs.
 
 ## 7. Repository

@@ -30,14 +30,35 @@ crossing and delay of the detector and pump (commit 0466201, `runs/crossings/`).
 | Qualifier: runt sets run / glitches | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Filter R (Ohm) / C1 / C2 (pF, `lf_values`) | 1145 / 33.68 / 3.38 | 848 / 26.72 / 2.68 | 886 / 26.72 / 2.68 | 1131 / 33.68 / 3.38 | 856 / 26.72 / 2.68 |
 
-Every block kept working at every crossing. The buffer missed the `clk0_duty` row at two of them,
-and is listed in `signoff/pending` until it is mended. At fast and cold the VCO's Kvco fell to
+Every block kept working at every crossing. The buffer missed the `clk0_duty` row at two of them
+(mended since, section 1.1). At fast and cold the VCO's Kvco fell to
 0.9-1.0 GHz/V, against 1.2-2.0 GHz/V at the three corners, which lowers the loop's crossover there.
+
+### 1.1 With the follower and the mended buffer
+
+`make crossings BLOCK_BENCHES="pdcp_zero fol_dc"` (commit 2e26518, with the follower
+`sololock_fol` on the pump's dummy node) and `make crossings BLOCK_BENCHES="vco_step"` (commit
+4ec580a, with the mended buffer) ran again the benches those changes touch. Their records carry
+`+changes` because the five crossings append to `runs/` while they run; the Makefile has since
+left `runs/` out of that test. The other rows of the table above were not run again.
+
+| Figure | ss 1.62 V 85 C | ff 1.98 V -40 C | ff 1.62 V 85 C | tt, R and C high | tt, R and C low |
+|---|---|---|---|---|---|
+| Zero-charge crossing at 0.5 / 0.8 / 1.1 V (ps) | -24.4 / -5.8 / 5.9 | -18.7 / -2.5 / 8.0 | -8.6 / 6.3 / 12.1 | -18.1 / -0.2 / 7.7 | -18.2 / -0.3 / 7.6 |
+| Follower offset at 0.5 / 0.8 / 1.1 V (mV, `fol_dc`) | 5.5 / 0.0 / -4.7 | 7.1 / 2.7 / -1.9 | 6.4 / 0.8 / -4.0 | 6.5 / 1.4 / -3.3 | 6.5 / 1.4 / -3.3 |
+| Follower transconductance, least (uS) / step overshoot (%) | 249 / 0.1 | 330 / 1.6 | 291 / 1.6 | 284 / 0.4 | 284 / 1.5 |
+| clk0 duty error (%, at most 1) | 0.23 | 0.36 | 0.31 | 0.25 | 0.24 |
+
+The follower's offset, 1/A of its single stage, moves the crossing at 0.5 V by about -8 ps and at
+1.1 V by about +4 ps against the same cell with a fixed dummy level (first table); at 0.8 V, where
+the locked loop sits at every corner, it stays within 2.7 mV. The buffer now holds `clk0`'s duty
+within 0.36% of 50% at every crossing (design failures, entry 13).
 
 ## 2. Mismatch
 
 `make mismatch` runs the whole PLL at typical from a start of -0.45 of a cycle over 8 seeded
-mismatch samples (`runs/mismatch.toml`, `runs/mismatch.txt`, commit 7a519c6). The static phase
+mismatch samples (`runs/mismatch.toml`, `runs/mismatch.txt`, commit 7a519c6, before the follower
+and the buffer mend; not run since). The static phase
 offset was 14.08 ps at worst, 9.15 ps on average, with a sigma of 3.15 ps, against 25 ps. Over
 the same samples `clk0`'s duty at the detector spread from 47.7% to 51.2%. The pump's own
 mismatch over 30 seeded samples is the project row `pump_mismatch_seeded` in CI.
