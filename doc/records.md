@@ -49,8 +49,8 @@ left `runs/` out of that test. The other rows of the table above were not run ag
 | Follower transconductance, least (uS) / step overshoot (%) | 249 / 0.1 | 330 / 1.6 | 291 / 1.6 | 284 / 0.4 | 284 / 1.5 |
 | clk0 duty error (%, at most 1) | 0.23 | 0.36 | 0.31 | 0.25 | 0.24 |
 
-The follower's offset, 1/A of its single stage, moves the crossing at 0.5 V by about -8 ps and at
-1.1 V by about +4 ps against the same cell with a fixed dummy level (first table); at 0.8 V, where
+The follower's offset, 1/A of its single stage, moves the crossing at 0.5 V by -6 to -9 ps and at
+1.1 V by +1 to +9 ps against the same cell with a fixed dummy level (first table); at 0.8 V, where
 the locked loop sits at every corner, it stays within 2.7 mV. The buffer now holds `clk0`'s duty
 within 0.36% of 50% at every crossing (design failures, entry 13).
 
