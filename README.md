@@ -49,8 +49,8 @@ the recorded runs shared the machine (load near 19 on 8 cores). Both ended in SI
 `pdcp_gatenet` within theirs, so their rows have no value from A. `pdcp_gain` now has 45
 minutes, as `pll_lock`. **B** is the earlier `.ci/run` on commit 300b584, before the follower
 and the buffer mend; its figures are given where A has none, and are not those of the present
-design. **D** is `signoff sim`, one bench at one corner, on the follower's commit c0c82b5 (tt,
-ss). Source "extracted" means that the bench simulated the extracted `sololock_pdcp`
+design. **D** is `signoff sim`, one bench at one corner: `pll_lock` at tt and ss on the follower's
+commit c0c82b5 (before the buffer mend), `pdcp_gain` at tt on commit 5821b1f (after it). Source "extracted" means that the bench simulated the extracted `sololock_pdcp`
 (capacitance only) with the other blocks as schematics; `signoff` labels these figures
 "schematic", and the runs' `cells.spice` was read to confirm the extracted cell. Only SIGNOFF
 PASS is signed off; a clean run of the present commit on an idle machine has not been made.
@@ -62,14 +62,14 @@ PASS is signed off; a clean run of the present commit on an idle machine has not
 | Lock time (ns) | <= 400 (stretch 250 at tt) | 28.5 | 58.8 | 20.4 | extracted | D (tt, ss), B (ff) | met where run |
 | Power locked (mW) | <= 12 | 6.93 | | | extracted | D | met |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | A | met |
-| Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | B | met in B |
-| Detector-plus-pump gain (fC/ps) | > 0, within 25% of tt | 0.0548 | 0.0587 (1.07) | 0.0564 (1.03) | extracted | B | met in B |
+| Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | D (tt), B (ss, ff) | met where run |
+| Detector-plus-pump gain (fC/ps) | > 0, within 25% of tt | 0.0564 | 0.0587 (B) | 0.0564 (B) | extracted | D (tt), B (ss, ff) | met where run; ratios 1.04 and 1.00 against D's tt |
 | Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted | A | met |
 | VCO best band, f at 0.5 V (GHz) | <= 0.85 | 0.641 | 0.623 | 0.718 | schematic | A | met |
 | VCO best band, f at 1.1 V (GHz) | >= 1.15 | 1.317 | 1.408 | 1.346 | schematic | A | met |
 | VCO start-up from `en` (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic | A | met |
 | Pump mismatch, worst of 30 seeded samples (%), project row | <= 6 | 5.41 | | | extracted | A | met |
-| Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | B | not met, pending |
+| Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | D (tt), B (ss, ff) | not met at ss and ff, pending |
 | Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.24 | 5.25 | 1.83 | extracted | A | met |
 | Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.64 | 6.45 | 3.28 | schematic | B | not met at ss, pending |
 | Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 82 | 42 | 129 | extracted | D (tt, ss), B (ff) | met where run |
