@@ -50,7 +50,8 @@ the recorded runs shared the machine (load near 19 on 8 cores). Both ended in SI
 minutes, as `pll_lock`. **B** is the earlier `.ci/run` on commit 300b584, before the follower
 and the buffer mend; its figures are given where A has none, and are not those of the present
 design. **D** is `signoff sim`, one bench at one corner: `pll_lock` at tt and ss on the follower's
-commit c0c82b5 (before the buffer mend), `pdcp_gain` at tt on commit 5821b1f (after it). Source "extracted" means that the bench simulated the extracted `sololock_pdcp`
+commit c0c82b5 (before the buffer mend), `pdcp_gain` at tt on commit 5821b1f (after it). Source "extracted" means that the bench
+simulated the extracted `sololock_pdcp`
 (capacitance only) with the other blocks as schematics; `signoff` labels these figures
 "schematic", and the runs' `cells.spice` was read to confirm the extracted cell. Only SIGNOFF
 PASS is signed off; a clean run of the present commit on an idle machine has not been made.
