@@ -168,10 +168,11 @@ a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps, sigma
 commit 7a519c6 with uncommitted changes (as its record says), before the follower and the buffer
 mend; it has not been run since.
 `make records` (before the follower, on the records bench's own commits) relocked after a 20 ns
-`en` toggle from first errors placed within 10 ps of -400 to +300 ps; the bench could not place
-a first error at -470 or -490 ps, because the ring's first cycles after `en` run 86-102 ps short
+`en` toggle from first errors placed within 10 ps from -400 to +450 ps; the bench could not place
+a first error at -490, -470 or +470 ps (+490 had not finished), because the ring's first cycles after `en` run 86-102 ps short
 (edges 898-914 ps apart), so the first error steps over the last 100 ps before half a cycle, and
-those runs are recorded as failed. The reference stopped for 200 ns and restarted relocked in
+those runs are recorded as failed (`runs/records_toggle.txt`; the tables in the design document
+"SoloLock recorded runs" are those of the earlier toggle set). The reference stopped for 200 ns and restarted relocked in
 74 ns, and the detector's sign range with either input at 49 or 51% duty was at least 489.9 ps
 on each side at typical.
 The design document "SoloLock recorded runs" gives the tables and the runs.

@@ -115,3 +115,44 @@ commit bbbf60c with uncommitted documents only). Both locked 81.4 ns after the f
 edge, from a first error of -374 ps, with `vctrl` moving at most 14.6 mV and an offset of 1.9 ps
 after; the two records are the same to the printed digits, so the runt left no trace. The
 stopped-reference record and the sign range at 49 and 51% input duty were not run to the end.
+
+## 5. Records with the en-toggle placement from the first error
+
+The records bench now continues the locked state through the 20 ns `en` toggle and moves the `en`
+rise from the measured first error, at most three runs, failing when none lands within 10 ps
+(commit a456741, `make records`, `runs/records_toggle.txt`, typical). These runs were made before
+the follower and the buffer mend (section 1.1) and were not repeated on them. The figures are as
+the bench printed them; the undershoot is the bench's largest excursion past zero after the first
+error, and the +490 ps run had not finished when this was written.
+
+| Asked first error (ps) | Achieved (ps) | Relock (ns) | Undershoot (ps) | Settled to 2 ps (ns) |
+|---|---|---|---|---|
+| -490 | failed: first errors -605.2, -401.6, -578.4 ps |  |  |  |
+| -470 | failed: first errors -585.2, -381.5, -556.5 ps |  |  |  |
+| -400 | -400.0 | 48.6 | 439 | 114.6 |
+| -300 | -300.0 | 65.5 | 436 | 124.5 |
+| -200 | -200.0 | 88.4 | -465 | 149.4 |
+| -100 | -100.1 | 95.3 | -438 | 161.3 |
+| -50 | -50.0 | 94.3 | -397 | 158.3 |
+| +0 | -0.1 | 93.2 | -359 | 157.2 |
+| +50 | 49.9 | 92.2 | -320 | 154.2 |
+| +100 | 100.0 | 90.1 | -285 | 150.1 |
+| +200 | 200.0 | 87.0 | -221 | 110.0 |
+| +300 | 299.9 | 77.8 | 385 | 112.8 |
+| +400 | 399.7 | 39.7 | 398 | 113.7 |
+| +450 | 451.9 | 42.7 | 450 | 113.7 |
+| +470 | failed: first errors +354.8, +558.4, +381.6 ps |  |  |  |
+
+The first errors at +-470 and -490 ps could not be placed: in every attempt the `clk0` edges about
+the first error were 898-914 ps apart, since the ring's first cycles after `en` run short, so the
+first error steps across the last 100 ps before half a cycle. These stay listed in
+`signoff/pending` (records_enable).
+
+The reference stopped for 200 ns after lock and restarted (record 4, commit 70dc44e,
+`runs/records_stop.txt`): locked before (offset 1.6 ps), first error after the restart -216.9 ps,
+`vctrl` excursion 22.7 mV, relocked in 73.7 ns to an offset of 2.2 ps, settled to 2 ps in 99.7 ns.
+
+The detector's sign range with each input at 49% and 51% duty (`pdcp_sign`, typical, extracted
+cell, commit d7f4a6e, `runs/records_sign.txt`), late / early side in ps: a 49%: 489.9 / 499.2;
+a 51%: 498.8 / 490.1; b 49%: 498.9 / 490.2; b 51%: 498.9 / 499.1. The late side at a 49% is
+0.1 ps short of the 490 ps of the `detector_sign_range` row.
