@@ -50,7 +50,8 @@ the recorded runs shared the machine (load near 19 on 8 cores). Both ended in SI
 minutes, as `pll_lock`. **B** is the earlier `.ci/run` on commit 300b584, before the follower
 and the buffer mend; its figures are given where A has none, and are not those of the present
 design. **D** is `signoff sim`, one bench at one corner: `pll_lock` at tt and ss on the follower's
-commit c0c82b5 (before the buffer mend), `pdcp_gain` at tt on commit 5821b1f (after it). Source "extracted" means that the bench
+commit c0c82b5 (before the buffer mend), `pll_lock` at ff (start -0.45 and the late reference)
+and `pdcp_gain` at tt on commit 5821b1f (after it). Source "extracted" means that the bench
 simulated the extracted `sololock_pdcp`
 (capacitance only) with the other blocks as schematics; `signoff` labels these figures
 "schematic", and the runs' `cells.spice` was read to confirm the extracted cell. Only SIGNOFF
@@ -58,9 +59,9 @@ PASS is signed off; a clean run of the present commit on an idle machine has not
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | Run | State |
 |---|---|---|---|---|---|---|---|
-| Whole PLL locks from `en` | 1 | 1 | 1 | 1 | extracted | D (tt, ss), B (ff) | met where run |
-| Static phase offset (ps) | <= 25 | 1.4 | 10.7 | 4.5 | extracted | D (tt, ss), B (ff) | met where run |
-| Lock time (ns) | <= 400 (stretch 250 at tt) | 28.5 | 58.8 | 20.4 | extracted | D (tt, ss), B (ff) | met where run |
+| Whole PLL locks from `en` | 1 | 1 | 1 | 1 | extracted | D | met |
+| Static phase offset (ps) | <= 25 | 1.4 | 10.7 | 3.1 | extracted | D | met |
+| Lock time (ns) | <= 400 (stretch 250 at tt) | 28.5 | 58.8 | 18.4 | extracted | D | met |
 | Power locked (mW) | <= 12 | 6.93 | | | extracted | D | met |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | A | met |
 | Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | D (tt), B (ss, ff) | met where run |
@@ -73,11 +74,11 @@ PASS is signed off; a clean run of the present commit on an idle machine has not
 | Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | D (tt), B (ss, ff) | not met at ss and ff, pending |
 | Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.24 | 5.25 | 1.83 | extracted | A | met |
 | Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.64 | 6.45 | 3.28 | schematic | B | not met at ss, pending |
-| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 82 | 42 | 129 | extracted | D (tt, ss), B (ff) | met where run |
+| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 82 | 42 | 139 | extracted | D | met |
 | VCO control lag, time to 63% (ns), project row | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic | A | met |
 | `clk0` duty error at the detector (%), project row | <= 1 | 0.24 | 0.43 | 0.19 | schematic | A | met |
 | VCO coverage margin (%), project row | >= 3 | 14.6 | 22.4 | 15.5 | schematic | A | met |
-| First error after `en` (ps), project row | 440-460 | 449.6-450.1 | 449.8-450.0 | 450.0-452.8 | extracted | D (tt, ss), B (ff) | met where run |
+| First error after `en` (ps), project row | 440-460 | 449.6-450.1 | 449.8-450.0 | 450.0 (start -0.45 only) | extracted | D | met |
 | Qualifier: edges to set / cycles to clear / runt / glitches, project rows | >= 3 / 2-5 / 0 / 0 | 5 / 3.95 / 0 / 0 | 5 / 4.20 / 0 / 0 | 5 / 3.85 / 0 / 0 | schematic | A | met |
 | Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, pump match at 0.8 V, two planted faults | 0, match, <= 6 %, caught | | | | extracted | A | met (SIGNOFF PASS) |
 | Loop model: phase margin, lock time | >= 45 deg, within 20% | | | | | | model not built yet |
