@@ -16,7 +16,8 @@
 .subckt sololock_fol vctrl vdum nbias vdd vss
 
 * ---- nfet input pair into a pfet mirror ----------------------------------
-* tail: half the 50 uA unit (4/1 against 8/1), about 25 uA
+* tail: nominally half the 50 uA unit (4/1 against 8/1); the three legs
+* draw 55 uA together at tt (fol_dc, 0.10 mW)
 XMnt  tn    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair: 16/0.5, near weak inversion for gm, 2.5 mV sigma offset
 XMn1  dn1   vctrl tn    vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -26,11 +27,13 @@ XMn3  dn1   dn1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.6
 XMn4  vdum  dn1   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- pfet tail bias from nbias ---------------------------------------------
+* a quarter unit (2/1) into an 8/1 lvt diode: low current for the bias leg
 XMb1  pb    nbias vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb2  pb    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- pfet input pair into an nfet mirror -----------------------------------
-* tail: twice the pb diode, about 25 uA; wide for a small Vsd at low supply
+* tail: twice the pb diode (16/1 against 8/1); wide for a small Vsd at
+* low supply
 XMpt  tp    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pair: 32/0.5, near weak inversion for gm
 XMp1  dp1   vctrl tp    vdd  sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
