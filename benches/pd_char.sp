@@ -83,10 +83,11 @@ foreach ev 0 -100 100 -300 300 -450 450 -490 490
   meas tran tdbr when v(dnb)=$&vhalf rise=1 td=$&tdbf
   meas tran tadr when v(xpd.ad)=$&vhalf rise=1 td=$&ta
   meas tran tbdr when v(xpd.bd)=$&vhalf rise=1 td=$&tb
-  * guards: edges found, set within 300 ps of its input, shorter than a cycle
+  * guards: edges found, set within 450 ps of its input (280-310 ps at ss),
+  * shorter than a cycle
   let okt = (ta gt 0) and (tb gt 0) and (tadr gt 0) and (tbdr gt 0)
-  let oku = okt and (tur gt 0) and (tuf gt tur) and (tur lt ta + 300e-12) and (tuf lt tur + 950e-12)
-  let okd = okt and (tdr gt 0) and (tdf gt tdr) and (tdr lt tb + 300e-12) and (tdf lt tdr + 950e-12)
+  let oku = okt and (tur gt 0) and (tuf gt tur) and (tur lt ta + 450e-12) and (tuf lt tur + 950e-12)
+  let okd = okt and (tdr gt 0) and (tdf gt tdr) and (tdr lt tb + 450e-12) and (tdf lt tdr + 950e-12)
   let oksu = oku and (tubf gt 0) and (tubr gt tubf)
   let oksd = okd and (tdbf gt 0) and (tdbr gt tdbf)
   let wu = -1

@@ -277,14 +277,24 @@ def step_time(data, volts, step):
     return found[0]
 
 
-def main():
-    folder = environment_path("SIGNOFF_DIR")
-    vdd = float(environment_path("SIGNOFF_VDD"))
+class StepFailure(RuntimeError):
+    """A step run that gives no lag; carries the figures found so far."""
 
+    def __init__(self, reason, figures):
+        super().__init__(reason)
+        self.figures = figures
+
+
+def characterise(folder, vdd):
+    """Figures of the tuned 1.000 GHz point and of the +-STEP_VOLTS steps.
+
+    Returns the figures and the unstepped run's start: en's time and
+    clk0's rising edges. Raises StepFailure with the figures found
+    before the failure.
+    """
     tuned = tune(folder, vdd)
     if tuned is None:
-        failed("no band reaches 1.000 GHz inside 0.5-1.1 V")
-        return
+        raise StepFailure("no band reaches 1.000 GHz inside 0.5-1.1 V", {})
     band, volts = tuned
 
     base = simulate(folder, "base", deck(band, volts, 0.0, STEP_STOP))
@@ -292,8 +302,7 @@ def main():
     frequency = clock_frequency(base, vdd, start + TUNE_FROM, STEP_AT)
     figures = {"band": band, "vctrl": volts, "f_ghz": frequency / 1e9}
     if frequency <= 0:
-        failed("the tuned point does not oscillate", band=band, vctrl=volts)
-        return
+        raise StepFailure("the tuned point does not oscillate", figures)
 
     # power before the step, duty over the whole settled record
     figures["vco_power_mw"] = mean_power(base, "ivdd", vdd, STEP_AT - 5e-9, STEP_AT)
@@ -307,8 +316,7 @@ def main():
     base_crossings = ring_crossings(base)
     settled = [t for t, _ in base_crossings if t >= start + TUNE_FROM]
     if len(settled) < 12:
-        failed("the tuned point's ring does not run", **figures)
-        return
+        raise StepFailure("the tuned point's ring does not run", figures)
     ring_frequency = (len(settled) - 1) / 6 / (settled[-1] - settled[0])
     results = {}
     for sign, step in (("up", STEP_VOLTS), ("down", -STEP_VOLTS)):
@@ -317,8 +325,7 @@ def main():
             results[sign] = step_lag(base_crossings, ring_crossings(stepped), ring_frequency,
                                      step_time(stepped, volts, step), STEP_STOP)
         except MeasureError as error:
-            failed(f"{sign} step: {error}", **figures)
-            return
+            raise StepFailure(f"{sign} step: {error}", figures) from error
         figures[f"lag_{sign}_ns"] = results[sign]["lag"] * 1e9
         figures[f"lag63_{sign}_ns"] = results[sign]["lag63"] * 1e9
         figures[f"df_{sign}_mhz"] = results[sign]["df"] / 1e6
@@ -326,6 +333,17 @@ def main():
     figures["kvco_mhz_per_v"] = (results["up"]["df"] - results["down"]["df"]) / (2 * STEP_VOLTS) / 1e6
     figures["lag_ns"] = measure.worst([figures["lag_up_ns"], figures["lag_down_ns"]], key=lambda x: x)
     figures["lag63_ns"] = measure.worst([figures["lag63_up_ns"], figures["lag63_down_ns"]], key=lambda x: x)
+    return figures, {"enable": start, "rises": rises, "stop": STEP_STOP}
+
+
+def main():
+    folder = environment_path("SIGNOFF_DIR")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    try:
+        figures, _ = characterise(folder, vdd)
+    except StepFailure as error:
+        failed(str(error), **error.figures)
+        return
     report(figures)
 
 
