@@ -10,6 +10,7 @@ is held low until that long after en and nothing is placed; it then prints
 late_locked and late_lock_ns, the lock time from the first reference edge.
 """
 
+import math
 import os
 import sys
 
@@ -49,20 +50,39 @@ class Stimulus:
     ref_delay places the first reference edge in (0, T]; the reference is
     held low before ref_start and over each (start, stop) of gaps; runts
     lists times of single 100 ps pulses; enable lists (rise, fall) pairs.
+    step = (at, shift) moves every reference edge from the first rise at or
+    after `at` by shift (positive: later).
     """
 
-    def __init__(self, ref_delay, stop, ref_start=0.0, gaps=(), runts=(), enable=((ENABLE, None),)):
+    def __init__(self, ref_delay, stop, ref_start=0.0, gaps=(), runts=(), enable=((ENABLE, None),), step=None):
         self.ref_delay, self.stop, self.ref_start = ref_delay, stop, ref_start
         self.gaps, self.runts, self.enable = list(gaps), list(runts), list(enable)
+        if step is not None and not -PERIOD / 2 <= step[1] <= PERIOD / 2:
+            raise ValueError(f"a reference step of {step[1] * 1e12:g} ps is beyond half a cycle")
+        self.step = step
+
+    def step_edge(self):
+        """Source rise of the first reference edge at the new phase."""
+        at, shift = self.step
+        count = max(0, math.ceil((at - shift - self.ref_delay) / PERIOD - 1e-9))
+        return self.ref_delay + count * PERIOD + shift
 
     def reference(self, vdd):
         high = REF_HIGH[0]
         points, moment = [(0.0, 0.0)], self.ref_delay
         pulses = []
+        # the cycle before the step is stretched by it, duty kept: a step
+        # near half a cycle then gives neither a runt nor merged pulses
+        first, shift = (self.step_edge() - self.step[1], self.step[1]) if self.step else (math.inf, 0.0)
         while moment < self.stop:
             held = moment < self.ref_start or any(a <= moment < b for a, b in self.gaps)
             if not held:
-                pulses.append((moment, high))
+                if moment >= first - PERIOD / 2:
+                    pulses.append((moment + shift, high))
+                elif moment >= first - 3 * PERIOD / 2:
+                    pulses.append((moment, high + shift / 2))
+                else:
+                    pulses.append((moment, high))
             moment += PERIOD
         pulses += [(moment, 100e-12 - EDGE) for moment in self.runts]
         for rise, width in sorted(pulses):
@@ -132,13 +152,15 @@ Xden  ens  vss vss vbench vbench en  sky130_fd_sc_hd__clkbuf_4
 Vb1   band1 vss {band1}
 Vb0   band0 vss {band0}
 
-Xpll ref en band1 band0 vpreset ibias clk0 clk120 vddm vss sololock_pll
+Xpll ref en band1 band0 vpreset ibias clk0 clk120 refok vddm vss sololock_pll
 {forced}
 {held}
 
 * clock loads outside the macro
 Xl0  clk0   vss vss vbench vbench out0   sky130_fd_sc_hd__clkbuf_4
 Xl1  clk120 vss vss vbench vbench out120 sky130_fd_sc_hd__clkbuf_4
+* refok into a kit clock buffer, more load than the lock detector's one input gate
+Xl2  refok  vss vss vbench vbench outok  sky130_fd_sc_hd__clkbuf_4
 
 .control
 set num_threads=1
