@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# ===========================================================================
+# flow/run.sh : lock detector through ORFS, timed at both corners
+# ===========================================================================
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(realpath -m "${1:-$root/build/flow}")
+export TMPDIR=/tmp
+
+# tools
+for tool in openroad yosys make python3; do
+  command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "missing: FLOW_HOME with the ORFS Makefile" >&2; exit 1; }
+[ -d "${PDK_ROOT:-}/sky130A" ] || { echo "missing kit: sky130A under PDK_ROOT" >&2; exit 1; }
+
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
+results=$work/results/sky130hd/sololock_lockdet/base
+
+fail() {
+  echo "$1; last lines of $2:" >&2
+  tail -n 30 "$2" >&2
+  exit 1
+}
+
+# RTL to routed and extracted layout
+rm -rf "$work"
+mkdir -p "$work/timing"
+"${orfs[@]}" finish > "$work/flow.log" 2>&1 || fail "flow failed" "$work/flow.log"
+
+# timing, one corner a session
+for corner in $("${orfs[@]}" -s print-CORNERS | sed 's/^CORNERS: //'); do
+  variable=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
+  reports=$work/timing/$corner
+  mkdir -p "$reports"
+  export "$variable=$("${orfs[@]}" -s print-$variable | sed "s/^$variable: //")"
+  LOCKDET_CORNER=$corner LOCKDET_RESULTS=$results LOCKDET_REPORTS=$reports \
+    LOCKDET_SDC=$root/flow/sololock_lockdet.sdc \
+    openroad -no_init -no_splash -exit "$root/flow/timing.tcl" > "$reports.log" 2>&1 \
+    || fail "timing at $corner failed" "$reports.log"
+done
+
+# figures
+PYTHONPATH=$root python3 -m sololock.flow_report "$work"
