@@ -9,13 +9,17 @@
 2, late: the reference starts 50 ns after en.
 3, runt: a 100 ps runt on ref 10 ns after en, then the reference 50 ns late.
 4, stop: lock from -0.45, the reference stopped for 200 ns at 500 ns, restarted.
+5, step: lock from -0.45, then the reference's phase steps at 500 ns so that
+    the first error after it is SIGNOFF_RELOCK_PS plus the locked offset; en
+    is never touched.
 
 Prints lock before the event, relock time from the event's end, the first
 error after it, vctrl's excursion, the offsets before and after, and the
 relock's ringing (undershoot, period, half-cycle ratio, settling to 25, 5
 and 2 ps). The toggle record adds en's low time and the placement runs it
 took; it exits non-zero if no en rise within three runs gives the first
-error asked.
+error asked. The step record adds slipped (1 if the error wrapped through
++-T/2 after the step, a cycle slip) and wraps, the number of such wraps.
 
 The toggle record runs in two parts. The lock runs until 2-3 ns before en
 may rise and writes every node's voltage there; short runs then continue
@@ -36,6 +40,15 @@ restarts fast (about 914 ps between those edges at tt), so first errors
 beyond about +-457 ps have no en rise, and the record fails there. It
 prints that spacing as first_edge_spacing_ps, and a failed placement
 gives it for each run.
+
+The step record reaches those errors by the reference instead. The error
+is e = t(clk0) - t(ref), positive when the output is late, so a positive
+relock_ps moves every reference edge from the first at or after 500 ns
+earlier by that much, and a negative one later. The cycle before the first
+moved edge is shortened or stretched by the step with the calibrated duty
+kept (a 510 ps cycle for +490 ps), so no runt or merged pulse comes near
+half a cycle. Relock time counts from the first moved reference edge at
+the source, and the first error is the one at that edge.
 """
 
 import os
@@ -58,7 +71,7 @@ RUNT_AT = 10e-9
 STOPPED = 200e-9
 AFTER = 600e-9
 BEFORE_WINDOW = 150e-9
-RECORDS = {"1": "toggle", "2": "late", "3": "runt", "4": "stop"}
+RECORDS = {"1": "toggle", "2": "late", "3": "runt", "4": "stop", "5": "step"}
 
 # en toggle: continuation from the lock's state, en rise placed by count
 RESTART_MARGIN = 2e-9      # continuation starts at least this long before en may rise
@@ -147,9 +160,7 @@ def continuation(folder, vdd, band, vpreset, held, back_on, stop, name):
 
 def toggle(folder, vdd, band, vpreset, data, figures):
     """The lock's and the relock's records: (errors, vctrl, event, resume, stop)."""
-    wanted = float(environment_path("SIGNOFF_RELOCK_PS")) * 1e-12
-    if not -PERIOD / 2 < wanted <= PERIOD / 2:
-        raise SystemExit(f"relock_ps {wanted * 1e12:g} outside (-500, 500]")
+    wanted = relock_wanted()
     delay = placed(folder, vdd, band, vpreset, data, -0.45)
     earliest = EVENT + ENABLE_LOW
     restart = restart_time(delay, earliest - RESTART_MARGIN)
@@ -198,6 +209,38 @@ def toggle(folder, vdd, band, vpreset, data, figures):
 
 
 # ---------------------------------------------------------------------------
+# reference phase step
+# ---------------------------------------------------------------------------
+
+def relock_wanted():
+    wanted = float(environment_path("SIGNOFF_RELOCK_PS")) * 1e-12
+    if not -PERIOD / 2 < wanted <= PERIOD / 2:
+        raise SystemExit(f"relock_ps {wanted * 1e12:g} outside (-500, 500]")
+    return wanted
+
+
+def step_stimulus(delay, wanted):
+    """Reference stepped at EVENT so that the first error after it is `wanted` more."""
+    stimulus = Stimulus(delay, EVENT + AFTER, step=(EVENT, -wanted))
+    stimulus.stop = stimulus.step_edge() + AFTER
+    return stimulus
+
+
+def step(folder, vdd, band, vpreset, data, figures):
+    """The lock's and the relock's records in one run: (errors, vctrl, event, resume, stop)."""
+    wanted = relock_wanted()
+    delay = placed(folder, vdd, band, vpreset, data, -0.45)
+    stimulus = step_stimulus(delay, wanted)
+    moved = stimulus.step_edge()
+    run = bench.simulate(folder, "record", bench.deck(band, vpreset, stimulus))
+    errors = phase_record(run, vdd)
+    wraps = measure.wraps([(moment, error) for moment, error in errors if moment >= moved], PERIOD)
+    figures["slipped"] = 1 if wraps else 0
+    figures["wraps"] = len(wraps)
+    return errors, control_record(run), moved, moved, stimulus.stop
+
+
+# ---------------------------------------------------------------------------
 # late reference, runt, stopped reference: one run each
 # ---------------------------------------------------------------------------
 
@@ -231,7 +274,7 @@ def report(figures):
         print(f"{name} = {FAILED if value is None else value:.6g}")
 
 
-def relock_figures(errors, vctrl, event, resume, stop, vpreset, figures):
+def relock_figures(errors, vctrl, event, resume, stop, vpreset, figures, first_after=bench.FIRST_ERROR_AFTER):
     # before the event, for the records that lock first
     if event > ENABLE:
         before = [error for moment, error in errors if event - BEFORE_WINDOW <= moment <= event]
@@ -249,7 +292,7 @@ def relock_figures(errors, vctrl, event, resume, stop, vpreset, figures):
     after = [(moment, error) for moment, error in errors if moment >= resume]
     if not after:
         raise MeasureError("no phase error after the event")
-    settled = [error for moment, error in after if moment >= resume + bench.FIRST_ERROR_AFTER]
+    settled = [error for moment, error in after if moment >= resume + first_after]
     figures["first_error_ps"] = settled[0] * 1e12 if settled else FAILED
     figures["vctrl_excursion_mv"] = max(abs(v - reference_vctrl) for t, v in vctrl if t >= event) * 1e3
     try:
@@ -280,18 +323,22 @@ def main():
     number = environment_path("SIGNOFF_RECORD")
     record = RECORDS.get(number.split(".")[0])
     if record is None:
-        raise SystemExit(f"unknown record {number!r}: 1 toggle, 2 late, 3 runt, 4 stop")
+        raise SystemExit(f"unknown record {number!r}: 1 toggle, 2 late, 3 runt, 4 stop, 5 step")
     tuned = bench.tune(folder, vdd)
     if tuned is None:
         report({"tune_runs_failed": 1})
         return
     band, vpreset, data, _ = tuned
     figures = {"band": band, "vpreset": vpreset}
+    first_after = bench.FIRST_ERROR_AFTER
     if record == "toggle":
         errors, vctrl, event, resume, stop = toggle(folder, vdd, band, vpreset, data, figures)
+    elif record == "step":
+        errors, vctrl, event, resume, stop = step(folder, vdd, band, vpreset, data, figures)
+        first_after = 0.0
     else:
         errors, vctrl, event, resume, stop = single(record, folder, vdd, band, vpreset, data)
-    report(relock_figures(errors, vctrl, event, resume, stop, vpreset, figures))
+    report(relock_figures(errors, vctrl, event, resume, stop, vpreset, figures, first_after))
 
 
 if __name__ == "__main__":

@@ -173,6 +173,32 @@ def phase_errors(reference_edges, feedback_edges, period):
     return errors
 
 
+def wraps(errors, period):
+    """Wraps of a phase record through +-period/2, a cycle slip each.
+
+    errors are (time, e) pairs in time order, e wrapped as phase_errors
+    gives it. The error moves far less than half a period from one edge to
+    the next, so a jump beyond that is a wrap. Returns [(time, direction)]:
+    +1 where e passed +period/2 upwards, -1 where it passed -period/2
+    downwards.
+    """
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if len(errors) < 2:
+        raise MeasureError("fewer than two phase errors to find a wrap in")
+    found = []
+    for (t1, e1), (t2, e2) in zip(errors, errors[1:]):
+        if not t2 > t1:
+            raise MeasureError("phase errors are not in time order")
+        if not (abs(e1) <= period / 2 and abs(e2) <= period / 2):
+            raise MeasureError(f"phase error beyond half a period at {t2:.6e} s")
+        if e2 - e1 < -period / 2:
+            found.append((t2, 1))
+        elif e2 - e1 > period / 2:
+            found.append((t2, -1))
+    return found
+
+
 def static_phase_offset(errors, start, stop):
     """Absolute mean phase error over reference edges inside [start, stop]."""
     inside = [error for time, error in errors if start <= time <= stop]

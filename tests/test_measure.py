@@ -117,6 +117,47 @@ def test_error_still_moving_is_not_locked():
     assert math.isinf(figures["lock_time"])
 
 
+def ramp(start, slope, count, period=1e-9):
+    """Wrapped phase errors moving by `slope` each edge from `start`."""
+    return [(n * period, measure.wrap(start + slope * n, period)) for n in range(count)]
+
+
+def test_wrap_upwards_through_half_a_cycle():
+    # 470 ps rising 10 ps an edge passes +500 ps between edges 3 and 4
+    found = measure.wraps(ramp(470e-12, 10e-12, 10), 1e-9)
+    assert found == [(pytest.approx(4e-9), 1)]
+
+
+def test_wrap_downwards_has_the_other_sign():
+    found = measure.wraps(ramp(-465e-12, -10e-12, 10), 1e-9)
+    assert found == [(pytest.approx(4e-9), -1)]
+
+
+def test_relock_from_near_half_a_cycle_does_not_wrap():
+    # 490 ps decaying to 2 ps, and a fast swing through zero, are no slips
+    errors = [(n * 1e-9, 2e-12 + 488e-12 * math.exp(-n / 20)) for n in range(200)]
+    assert measure.wraps(errors, 1e-9) == []
+    assert measure.wraps([(0.0, 300e-12), (1e-9, -180e-12)], 1e-9) == []
+
+
+def test_dwell_across_half_a_cycle_counts_each_wrap():
+    errors = [(0.0, 495e-12), (1e-9, -497e-12), (2e-9, 498e-12), (3e-9, 499e-12)]
+    assert [direction for _, direction in measure.wraps(errors, 1e-9)] == [1, -1]
+
+
+def test_wraps_refuse_garbled_records():
+    with pytest.raises(MeasureError):
+        measure.wraps([(0.0, 10e-12)], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.wraps([(1e-9, 10e-12), (0.0, 20e-12)], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.wraps([(0.0, 10e-12), (1e-9, 700e-12)], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.wraps([(0.0, 10e-12), (1e-9, float("nan"))], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.wraps(ramp(0.0, 1e-12, 5), 0.0)
+
+
 # charge and zero crossing
 
 def test_charge_per_cycle_of_a_pulse_train():
