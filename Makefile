@@ -1,5 +1,5 @@
 # ===========================================================================
-# Makefile : set-up, tests, main lock run and recorded sweeps
+# Makefile : set-up, tests, main lock run, flow and recorded sweeps
 # ===========================================================================
 SHELL     := /bin/bash
 VENV      := build/venv
@@ -9,7 +9,8 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
-.PHONY: setup test unit signoff lock layout records toggle events sign crossings mismatch clean
+.PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps crossings \
+        mismatch model-toggle jitter-transfer phase-step plots clean
 
 # ---------------------------------------------------------------------------
 # set-up
@@ -45,11 +46,23 @@ lock: setup
 	$(PY) -m sololock.plot_lock $(LOCKDIR) doc/lock_typical.png
 
 # ---------------------------------------------------------------------------
+# lock detector: bench around the loop model and reset test, in Icarus
+# ---------------------------------------------------------------------------
+lockdet:
+	signoff sim signoff/sololock.toml lockdet_bench --corner $(TT) --out build/lockdet
+
+# ---------------------------------------------------------------------------
 # layout of the detector and pump: build/gds/sololock_pdcp.gds and its PNG
 # ---------------------------------------------------------------------------
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
 	$(PYTHON_EXE) layout/pdcp.py
+
+# ---------------------------------------------------------------------------
+# lock detector through the kit's ORFS flow: routed, timed at slow and fast
+# ---------------------------------------------------------------------------
+flow:
+	bash flow/run.sh build/flow
 
 # ---------------------------------------------------------------------------
 # recorded runs, too long for CI: each appends what signoff sim printed,
@@ -73,10 +86,12 @@ BLOCK_BENCHES := cp_match pd_char pdcp_zero fol_dc vco_start vco_tune vco_step l
 # first error asked after the en toggle (ps); record number and name of the other events
 RELOCK_PS := -490 -470 -400 -300 -200 -100 -50 0 50 100 200 300 400 450 470 490
 EVENTS    := 2:late 3:runt 4:stop
+# first error asked after the reference phase step (ps)
+STEP_PS   := -490 -470 470 490 -450 450 -497 497
 # detector input duty a and b: each input at 49 and 51% with the other at 50%
 SIGN_DUTY := 0.49:0.50 0.51:0.50 0.50:0.49 0.50:0.51
 
-records: toggle events sign
+records: toggle events sign steps
 
 toggle: setup layout
 	@$(RECORD); for ps in $(RELOCK_PS); do $(SLOT); \
@@ -87,6 +102,13 @@ events: setup layout
 	@$(RECORD); for r in $(EVENTS); do $(SLOT); \
 	  record runs/records_$${r#*:}.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
 	    --at record=$${r%%:*} --out build/records/$${r#*:} & done; wait
+
+# each a whole-PLL run of about 1.1 us: two at once
+steps: JOBS := 2
+steps: setup layout
+	@$(RECORD); for ps in $(STEP_PS); do $(SLOT); \
+	  record runs/records_step.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
+	    --at record=5 --at relock_ps=$$ps --out build/records/step_$$ps & done; wait
 
 sign: setup layout
 	@$(RECORD); for duty in $(SIGN_DUTY); do $(SLOT); \
@@ -103,6 +125,38 @@ crossings: setup layout
 mismatch: setup layout
 	@$(RECORD); record runs/mismatch.txt signoff sim runs/mismatch.toml pll_lock --corner $(TT) \
 	  --samples 8 -j 4 --at start_phase=-0.45 --out build/mismatch
+
+# ---------------------------------------------------------------------------
+# loop model records at typical: en-toggle relocks beside the transistors',
+# jitter transfer and a long phase-step record; block runs made by each
+# ---------------------------------------------------------------------------
+# signoff sim prints the first figures of a command bench; the record adds
+# every figure from the bench's own log
+FIGURES   = figures() { grep -h '^[a-z_0-9]* = ' $$1/spec/*/*/command.log; }
+
+model-toggle: setup layout
+	@$(RECORD); $(FIGURES); for ps in $(RELOCK_PS); do $(SLOT); \
+	  out=build/records/model_toggle_$$ps; \
+	  record runs/model_toggle.txt eval "signoff sim signoff/sololock.toml model_toggle --corner $(TT) \
+	    --at relock_ps=$$ps --out $$out && figures $$out" & done; wait
+
+jitter-transfer: setup layout
+	@$(RECORD); $(FIGURES); out=build/records/model_jitter; \
+	  record runs/model_jitter.txt eval "signoff sim signoff/sololock.toml model_jitter --corner $(TT) \
+	    --out $$out && figures $$out"
+
+phase-step: setup layout
+	@$(RECORD); $(FIGURES); out=build/records/model_steps; \
+	  record runs/model_steps.txt eval "signoff sim signoff/sololock.toml model_steps --corner $(TT) \
+	    --out $$out && figures $$out"
+
+# datasheet plots: tuning curves run here, the rest from the model records'
+# folders under build/records (make model-toggle jitter-transfer phase-step)
+plots: setup
+	@for corner in $(TT) $(XS) $(XF); do $(SLOT); \
+	  signoff sim signoff/sololock.toml vco_tune --corner $$corner --out build/plots/vco_tune_$$corner \
+	    > /dev/null & done; wait
+	$(PY) -m sololock.plot_datasheet build doc
 
 clean:
 	rm -rf build
