@@ -70,7 +70,9 @@ low: cost or reporting).
      - medium
      - Loop values recomputed from the measured Kvco and detector gain in
        the porting note. R was halved to 1 kOhm, since 2 kOhm gave 42 deg.
-     - ``model_phase_margin`` (model not built yet, listed as pending)
+     - locked row ``model_phase_margin`` on ``model_loop`` (every corner,
+       the loop model's simulated margin with the equation's beside it);
+       planted fault ``lf_zero_resistor``
    * - R6
      - Bands of +-20% with 20% spacing leave gaps in 0.85-1.15 GHz.
      - medium
@@ -97,8 +99,14 @@ low: cost or reporting).
      - The lock detector asserts on a stopped tap, and sooner than 512 ns
        after lock.
      - medium
-     - Activity check and hold-off from ``en``.
-     - ``lockdet_bench`` (not built yet, listed as pending)
+     - Activity check without a tap-clocked flop (two flags cleared by the
+       tap's levels), hold-off from ``en`` and from every unexpected sample,
+       and ``ref_ok`` from the macro's qualifier for a stopped reference
+       (design failures, entry 15).
+     - locked rows ``lockdet_bench`` and ``lockdet_reset``: cases stopped
+       tap high and low, ``en`` low, start inside the window, phase steps
+       after lock, loop held at half a cycle, reference lost and restored;
+       planted fault ``lockdet_count_short``
    * - 1
      - With the plan's chains (d = 120 ps, x = 150 ps), at e = +450 ps the
        delayed inputs overlap twice per cycle, so ``up`` and ``dn`` both last
@@ -134,8 +142,10 @@ low: cost or reporting).
      - The first sampling flop is clocked from the pin ahead of the tree,
        and its clock-to-data arrival, with setup and hold, is constrained
        inside the tap's stable window at every corner and checked after
-       routing.
-     - ``lockdet_flow`` (not built yet, listed as pending)
+       routing. No flop is clocked by the tap.
+     - locked rows ``lockdet_route``, ``lockdet_setup_slack`` and
+       ``lockdet_hold_slack`` on ``lockdet_flow``, whose worst setup and
+       hold at the slow corner are the tap window on ``tap_sample``
 
 3. Second revision
 ------------------
@@ -170,7 +180,9 @@ same form.
      - The VCO's control lag was 5-6.6 ns (``vco_step``), not the estimated
        1.4 ns. The control path was rebuilt: 0.29 ns to 63% at every corner.
      - project row ``vco_control_lag``; ``make records`` (``en`` toggle);
-       ``model_phase_margin`` once the model is built (pending)
+       ``model_phase_margin``; ``make model-toggle`` (the model's relock
+       beside the transistors'); goal ``model_lock_error_pct`` (pending,
+       design failures, entry 14)
    * - S3
      - The down switch carried 58-61 uA in short pulses against 50 uA
        static, and the crossing moved 9 ps for 10 fF on one switch gate.
@@ -193,11 +205,16 @@ same form.
        false lock.
      - high
      - Stretched delayed inputs keep the sign to 490 ps on both sides on the
-       schematic, with the sign change between 490 and 499 ps repelling the
-       phase. On the extracted cell this holds at tt and ff; at ss the early
+       schematic. On the extracted cell at tt a start at +495 ps, beyond the
+       late side's 490.2 ps, is not pushed back but crosses half a cycle and
+       slips one cycle; none dwells there. On the extracted cell this holds at tt and ff; at ss the early
        side has the wrong sign beyond 450 ps (open, design failures, entry 11).
      - ``detector_sign_range``; ``pdcp_gain`` prints the charge at 470-499 ps
-       on both sides; ``make records`` (relock at +-470 and +-490 ps)
+       on both sides; ``make records`` (relock at +-450, +-470, +-490 and
+       +-497 ps from a reference step, recorded runs section 6; at tt a
+       start at +495 ps slipped one cycle and relocked, none dwelt at half a
+       cycle); ``lockdet_bench`` (loop held at half a cycle never asserts
+       ``lock``)
    * - S6
      - Drawn as two cells, the switch-gate nets would never be extracted.
      - medium

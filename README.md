@@ -16,21 +16,25 @@ The loop is 1:1. The reference drives the detector's `a` input and the buffered 
 drives `b`, so a late output widens `up`, raises `vctrl` and speeds the VCO up. A
 reference-present qualifier holds the detector in reset and the filter at `vpreset` until five
 reference edges have arrived in a row, and again whenever the reference misses for about four
-`clk0` cycles.
+`clk0` cycles; its flag leaves the macro as `refok`. A SystemVerilog lock detector on
+`sky130_fd_sc_hd` samples the 120-degree tap `clk120` on the reference divided by eight, and a
+timed real-number SystemVerilog model of the loop, with its parameters from the blocks' own runs
+at each corner, serves chip-level simulation. The datasheet (`doc/datasheet.md`) gives the pins,
+operating conditions and characteristics.
 
 ```
               +--------------- sololock_pdcp (drawn) ---------------+
  ref --+----->[a]                                                    |          vctrl
        |      |  sololock_pd --up/upb, dn/dnb--> sololock_cp --------+--+--------> sololock_vco ==p0,n0==> buf --> clk0 --+--> out
- clk0 -|-+--->[b]  (delay chains,                (dummies steer      |  |        (V-to-I, 3 CML       ==p2,n2==> buf --> clk120
+ clk0 -|-+--->[b]  (delay chains,                (dummies steer      |  |        (V-to-I, 3 CML       ==p2,n2==> buf --> clk120 --> lock detector
        | |      |   4T cores)                     off-current to      |  |         stages, 4 bands)   ==p1,n1==> buf (load only)
        | |      +------------------- run ---------vdum) --------------+  |
        | |                          ^               ^                   |
        | |                          |               +-- sololock_fol <--+ (follower, vdum = vctrl)
        v v                          |                                   |
-  sololock_qual --------------------+---------------------------> sololock_lf (R, C1, C2, preset while run = 0)
-  (en, 5 edges to set,                                                  ^
-   ~4 clk0 cycles to clear)                 vpreset --------------------+
+  sololock_qual ---- run = refok ---+---------------------------> sololock_lf (R, C1, C2, preset while run = 0)
+                                                                        ^
+                                            vpreset --------------------+
  ibias ---> sololock_bias --> nbias (pump, follower, VCO floor, buffer tails)     en, band[1:0] --> VCO, buffers
 ```
 
@@ -40,51 +44,44 @@ the locked `vctrl` drifts from `vpreset` (design failures, entry 12).
 
 ## 2. Results
 
-Two runs give the figures; the column "Run" names the one for each row. **A** is `.ci/run` on
-a clean clone of commit dbbe771 (with the follower and the mended buffer), run twice at once,
-with `../shared` beside the clone and with nothing beside it, each with an empty HOME, while
-the recorded runs shared the machine (load near 19 on 8 cores). Both ended in SIGNOFF PASS for
-`signoff/sololock_pdcp.toml` and SIGNOFF FAIL (exit 2) for `signoff/sololock.toml`, after
-7538 and 7504 s: `pll_lock` did not finish within its 45 minutes and `pdcp_gain` (then 30) and
-`pdcp_gatenet` within theirs, so their rows have no value from A. `pdcp_gain` now has 45
-minutes, as `pll_lock`. **B** is the earlier `.ci/run` on commit 300b584, before the follower
-and the buffer mend; its figures are given where A has none, and are not those of the present
-design. **D** is `signoff sim`, one bench at one corner: `pll_lock` at tt and ss on the follower's
-commit c0c82b5 (before the buffer mend), `pll_lock` at ff (start -0.45 and the late reference)
-and `pdcp_gain` at tt on commit 5821b1f (after it). Source "extracted" means that the bench
-simulated the extracted `sololock_pdcp`
-(capacitance only) with the other blocks as schematics; `signoff` labels these figures
-"schematic", and the runs' `cells.spice` was read to confirm the extracted cell. Only SIGNOFF
-PASS is signed off; a clean run of the present commit on an idle machine has not been made.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3a93ad8, with an
+empty HOME and nothing beside the clone: `signoff run` ended SIGNOFF OPEN for
+`signoff/sololock.toml` (every failing item listed in `signoff/pending`) and SIGNOFF PASS for
+`signoff/sololock_pdcp.toml`, and the run took 4558 s of wall time on 8 cores while two recorded
+whole-PLL runs shared the machine for its first 45 minutes. Source "extracted" means that the bench
+simulated the extracted `sololock_pdcp` (capacitance only) with the other blocks as schematics;
+`signoff` labels these figures "schematic". Only SIGNOFF PASS is signed off.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | Run | State |
-|---|---|---|---|---|---|---|---|
-| Whole PLL locks from `en` | 1 | 1 | 1 | 1 | extracted | D | met |
-| Static phase offset (ps) | <= 25 | 1.4 | 10.7 | 3.1 | extracted | D | met |
-| Lock time (ns) | <= 400 (stretch 250 at tt) | 28.5 | 58.8 | 18.4 | extracted | D | met |
-| Power locked (mW) | <= 12 | 6.93 | | | extracted | D | met |
-| Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | A | met |
-| Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | D (tt), B (ss, ff) | met where run |
-| Detector-plus-pump gain (fC/ps) | > 0, within 25% of tt | 0.0564 | 0.0587 (B) | 0.0564 (B) | extracted | D (tt), B (ss, ff) | met where run; ratios 1.04 and 1.00 against D's tt |
-| Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted | A | met |
-| VCO best band, f at 0.5 V (GHz) | <= 0.85 | 0.641 | 0.623 | 0.718 | schematic | A | met |
-| VCO best band, f at 1.1 V (GHz) | >= 1.15 | 1.317 | 1.408 | 1.346 | schematic | A | met |
-| VCO start-up from `en` (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic | A | met |
-| Pump mismatch, worst of 30 seeded samples (%), project row | <= 6 | 5.41 | | | extracted | A | met |
-| Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | D (tt), B (ss, ff) | not met at ss and ff, pending |
-| Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.24 | 5.25 | 1.83 | extracted | A | met |
-| Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.64 | 6.45 | 3.28 | schematic | B | not met at ss, pending |
-| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 82 | 42 | 139 | extracted | D | met |
-| VCO control lag, time to 63% (ns), project row | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic | A | met |
-| `clk0` duty error at the detector (%), project row | <= 1 | 0.24 | 0.43 | 0.19 | schematic | A | met |
-| VCO coverage margin (%), project row | >= 3 | 14.6 | 22.4 | 15.5 | schematic | A | met |
-| First error after `en` (ps), project row | 440-460 | 449.6-450.1 | 449.8-450.0 | 450.0 (start -0.45 only) | extracted | D | met |
-| Qualifier: edges to set / cycles to clear / runt / glitches, project rows | >= 3 / 2-5 / 0 / 0 | 5 / 3.95 / 0 / 0 | 5 / 4.20 / 0 / 0 | 5 / 3.85 / 0 / 0 | schematic | A | met |
-| Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, pump match at 0.8 V, two planted faults | 0, match, <= 6 %, caught | | | | extracted | A | met (SIGNOFF PASS) |
-| Loop model: phase margin, lock time | >= 45 deg, within 20% | | | | | | model not built yet |
-| Lock detector: bench, reset, route, slack | 0 failures, >= 0 ns | | | | | | not built yet |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | State |
+|---|---|---|---|---|---|---|
+| Whole PLL locks from `en`, starts -0.45 and +0.45 | 1 | 1 | 1 | 1 | extracted | met |
+| Static phase offset (ps) | <= 25 | 2.35 | 7.53 | 3.14 | extracted | met |
+| Lock time (ns), worst start | <= 400 (stretch 250 at tt) | 28.5 | 57.8 | 18.4 | extracted | met |
+| Power locked (mW) | <= 12 at tt | 6.85 | | | extracted | met |
+| Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | met |
+| Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | met |
+| Detector-plus-pump gain (fC/ps), ratio to tt | > 0, 0.75-1.25 | 0.0564 | 0.0588 (1.04) | 0.0577 (1.02) | extracted | met |
+| Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted | met |
+| VCO best band, f at 0.5 V / 1.1 V (GHz) | <= 0.85 / >= 1.15 | 0.641 / 1.317 | 0.623 / 1.408 | 0.718 / 1.346 | schematic | met |
+| VCO start-up from `en` (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic | met |
+| Loop model phase margin (deg) | >= 45 | 53.6 | 53.5 | 48.4 | model | met |
+| Loop model lock time (ns), against the transistors' at tt | within 20% | 14.5 (49% short) | | | model | not met, pending |
+| Lock detector bench failures / unknowns after reset | 0 / 0 | 0 / 0 | | | logic | met |
+| Lock detector after routing: violations / setup / hold slack (ns), worst of ss and ff | 0 / >= 0 / >= 0 | 0 / 0.090 / 0.082 | | | layout | met |
+| Pump mismatch, worst of 30 seeded samples (%), project row | <= 6 | 5.41 | | | extracted | met |
+| Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | not met at ss and ff, pending |
+| Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.24 | 5.25 | 1.83 | extracted | met |
+| Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.72 | no value | no value | schematic | ngspice stopped at ss and ff, pending |
+| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 81.0 | 51.0 | 139 | extracted | met |
+| VCO control lag, time to 63% (ns), project row | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic | met |
+| `clk0` duty error at the detector (%), project row | <= 1 | 0.24 | 0.43 | 0.19 | schematic | met |
+| VCO coverage margin (%), project row | >= 3 | 14.6 | 22.4 | 15.5 | schematic | met |
+| First error after `en` (ps), project row | 440-460 | 449.6-450.1 | 449.9-450.0 | 450.0-451.4 | extracted | met |
+| Qualifier: edges to set / cycles to clear / runt / glitches, project rows | >= 3 / 2-5 / 0 / 0 | 5 / 3.95 / 0 / 0 | 5 / 4.20 / 0 / 0 | 5 / 3.85 / 0 / 0 | schematic | met |
+| Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, its own row | 0, match | clean, match | | | extracted | met (SIGNOFF PASS) |
+| Planted faults: pump dummy gate, layout pump unit, filter resistor, lock detector count | caught | 4 of 4 | | | | met |
 
-The plot shows the typical lock from a start of -0.45 of a cycle (same run, `pll_lock`,
+The plot shows the typical lock from a start of -0.45 of a cycle (same run, `pll_lock`, drawn by `sololock/plot_lock.py`,
 tt_027C_1v80): the phase error at each reference edge and `vctrl`.
 
 ![Typical lock](doc/lock_typical.png)
@@ -97,9 +94,8 @@ The drawn detector and pump, 99.7 x 38.9 um, from `layout/pdcp.py`:
 
 Each block's power at typical (tt, 1.8 V, 27 C) is measured on its own supply in its own bench,
 against the plan's budget. The whole macro is measured on its `vdd` and `ibias` pins alone, in
-`pll_lock`. The table lists them from run A of section 2, except `pd_char` (run by `signoff sim`
-on commit f5dc746, no row uses it), `fol_dc` (`signoff sim` on commit c0c82b5) and the whole macro
-(run D).
+`pll_lock`. The table lists them from the run of section 2, except `pd_char` (run by `signoff sim`
+on commit f5dc746, no row uses it) and `fol_dc` (`signoff sim` on commit c0c82b5).
 
 | Block | Power (mW) | Budget (mW) | Run |
 |---|---|---|---|
@@ -111,7 +107,7 @@ on commit f5dc746, no row uses it), `fol_dc` (`signoff sim` on commit c0c82b5) a
 | `sololock_bias`, with its `ibias` input | 0.22 | 0.2 | `cp_match` |
 | `sololock_qual` | 0.22 | 0.3 | `qual_check` |
 | `sololock_lf` | 0 | 0 | |
-| Whole macro, locked, `vdd` and `ibias` | 6.93 | 10 (limit 12) | `pll_lock` |
+| Whole macro, locked, `vdd` and `ibias` | 6.85 | 10 (limit 12) | `pll_lock` |
 
 The detector is 0.13 mW over its budget, since its output stages were made stronger for the
 switch-gate sensitivity (design failures, entry 8), and the bias 0.02 mW, since it runs three
@@ -120,7 +116,8 @@ switch-gate sensitivity (design failures, entry 8), and the bias 0.02 mW, since 
 ## 4. Use
 
 Set-up, once, on Debian with the tools of the machine image (ngspice, Magic, Netgen, KLayout and
-its Python module under `$PYTHON_EXE`, `signoff`, the SKY130 PDK under `PDK_ROOT`):
+its Python module under `$PYTHON_EXE`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, `signoff`, the SKY130 PDK under `PDK_ROOT`):
 
     apt-get install -y python3-venv make
     make setup
@@ -140,9 +137,13 @@ The tests run the unit tests of the measurement code, draw the detector and pump
 `.ci/run` installs what is missing, checks the tools of the machine image, and runs `make test`.
 
 The runs too long for CI are make targets that append what they print, failures too, to `runs/`
-with the commit and the command: `make records` (mode changes), `make crossings` (each block's
-shortest benches at the crossings of the ranges) and `make mismatch` (the whole PLL over seeded
-mismatch).
+with the commit and the command: `make records` (mode changes, with the relocks from near half a
+cycle started by a reference phase step), `make crossings` (each block's shortest benches at the
+crossings of the ranges), `make mismatch` (the whole PLL over seeded mismatch), and on the loop
+model `make model-toggle` (the `en`-toggle relocks beside the transistors'), `make jitter-transfer`
+and `make phase-step`. `make plots` draws the datasheet's plots from those records. `make lockdet`
+runs the lock detector's bench around the model in Icarus, and `make flow` takes the lock
+detector through OpenROAD-flow-scripts on `sky130_fd_sc_hd`.
 
 ## 5. Sign-off
 
@@ -154,10 +155,15 @@ Magic's full rules, LVS with Magic and Netgen, one row on the cell alone). Its l
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending` with its reason and best figure.
 
-`.ci/run` on commit 300b584 took 76 min of wall time on 8 cores while the recorded runs shared
-the machine; at its later landing the whole run took 2153 s. On commit dbbe771, two runs at once
-beside the recorded runs took 7538 and 7504 s and ran out of patience on `pll_lock`, `pdcp_gain`
-and `pdcp_gatenet` (section 2). The aim is 30 minutes on an otherwise idle machine.
+`.ci/run` on commit 3a93ad8 (section 2) took 4558 s of wall time on 8 cores, with two recorded
+whole-PLL runs on the machine for its first 45 minutes; its longest parts are the six whole-PLL
+locks and three late-reference locks of `pll_lock` (20-30 min each at ss) and the loop model's
+block runs (about 5 min for each of `model_loop` at three corners, `model_lock` at two starts and
+the planted filter fault's three reruns). The aim is 30 minutes; the earlier landing of this
+design line took 2153 s before the model, the lock detector and its flow were added.
+A second `.ci/run`, on a clean clone of commit 7a82a7a with `../shared` beside it (so the copy of
+the locked limits was compared, and passed), gave the same verdicts and figures in 3656 s on an
+otherwise idle machine.
 
 ## 6. Recorded runs
 
@@ -169,13 +175,17 @@ a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps, sigma
 commit 7a519c6 with uncommitted changes (as its record says), before the follower and the buffer
 mend; it has not been run since.
 `make records` (before the follower, on the records bench's own commits) relocked after a 20 ns
-`en` toggle from first errors placed within 10 ps from -400 to +450 ps; the bench could not place
-a first error at -490, -470 or +470 ps (+490 had not finished), because the ring's first cycles after `en` run 86-102 ps short
-(edges 898-914 ps apart), so the first error steps over the last 100 ps before half a cycle, and
-those runs are recorded as failed (`runs/records_toggle.txt`; the tables in the design document
-"SoloLock recorded runs" are those of the earlier toggle set). The reference stopped for 200 ns and restarted relocked in
-74 ns, and the detector's sign range with either input at 49 or 51% duty was at least 489.9 ps
-on each side at typical.
+`en` toggle from first errors placed within 10 ps from -400 to +450 ps; a first error of -490,
+-470, +470 or +490 ps cannot be placed 3 ns after `en`, because the ring's first periods after
+`en` run up to 120 ps short. Those relocks were recorded instead from a reference phase step after
+lock (`make steps`, commit 9bb6baf, with the follower and the mended buffer): from -499 to +488 ps
+every start relocked within 80-92 ns without a cycle slip, and a start at +495 ps, beyond the late
+side's 490.2 ps sign range, slipped one cycle and relocked; none dwelt at half a cycle. The
+reference stopped for 200 ns and restarted relocked in 74 ns, and the detector's sign range with
+either input at 49 or 51% duty was at least 489.9 ps on each side at typical. On the loop model
+(`make model-toggle`, `make jitter-transfer`, `make phase-step`, commit 2de0b75) the `en`-toggle
+relocks from -200 to +300 ps agree with the transistors' within 3-9%, the jitter transfer peaks
+at 2.49 dB with a -3 dB point at 20.8 MHz, and phase steps up to +-480 ps relock without a slip.
 The design document "SoloLock recorded runs" gives the tables and the runs.
 
 ## 7. Repository
@@ -184,9 +194,13 @@ The design document "SoloLock recorded runs" gives the tables and the runs.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, `sololock_pdcp` (detector and pump as one drawn cell), and the top `sololock_pll` |
 | `layout/` | `pdcp.py`, the klayout.db script of `sololock_pdcp` |
-| `benches/` | ngspice decks and the command benches (`pll_lock.py`, `pll_record.py`, `pdcp.py`, `vco_step.py`) |
-| `sololock/` | measurement code (edges, phase error, lock time, offset, charge, crossings, sign range, ringing) and the 1.0 GHz search |
+| `model/` | `sololock_loop.sv`, the timed real-number loop model |
+| `rtl/` | `sololock_lockdet.sv`, the lock detector |
+| `tb/` | Icarus benches: the reference around the model, the lock detector's bench and reset test |
+| `flow/` | the lock detector's OpenROAD-flow-scripts set-up and its one script, `run.sh` |
+| `benches/` | ngspice decks and the command benches (`pll_lock.py`, `pll_record.py`, `pdcp.py`, `vco_step.py`, `model.py`, `lockdet_bench.py`, `lockdet_flow.py`) |
+| `sololock/` | measurement code (edges, phase error, lock time, offset, charge, crossings, sign range, ringing, the model's parameters and open-loop response, Icarus and flow reports), the 1.0 GHz search and the plot scripts |
 | `tests/` | unit tests of that code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the copy of the locked limits, the pending list |
 | `runs/` | recorded long runs and their configurations |
-| `doc/` | design review table, porting note, design failures, recorded runs, plots |
+| `doc/` | datasheet, design review table, porting note, design failures, recorded runs, plots |

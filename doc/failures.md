@@ -172,3 +172,42 @@ spans -47 to +32 ps over the points; the averaging keeps it out of the duty. On 
 (was 0.80) and the 63% lag unchanged at 0.18-0.34 ns (`vco_step`, `signoff sim ... --samples 0`,
 the crossings recorded again by `make crossings` in `runs/crossings/`).
 `vco_tune` at tt kept a coverage margin of 14.6%.
+
+## 14. Loop model against the transistors' lock
+
+The loop model (`model/sololock_loop.sv`, parameters from the block runs of `benches/model.py`)
+first locked in 89.1 ns from a start of -0.45 at tt (`signoff sim ... model_lock`, commit 486fff6)
+against 28.5 ns on transistors (`pll_lock`, same corner and start). The transistors' record showed
+why: the first errors after `en` were -172 and -348 ps, then +397 ps, so the ring slipped through
+half a cycle before the qualifier let the detector act, and the loop then pulled in from +0.4 of a
+cycle. The ring's first periods after `en` are 880-960 ps and reach the settled period only after
+about 30 ns (the tuning runs of `pll_lock` show the same), about 0.8 of a cycle of excess phase
+that the model's VCO did not have. The model now carries that excess phase against time from `en`,
+read from the unstepped run of the VCO block bench, and its reference is placed from the first
+error 3 ns after `en` as `pll_lock` places its own; `vpreset` is the control that gives 1.000 GHz
+over 10-30 ns after `en`, as `pll_lock`'s tuning asks. The model's preset then came to 0.8346 V
+against the transistors' 0.8348 V, and its first errors to -153, -345 and +392 ps against -172,
+-348 and +397 ps. Its lock time became 14.5 ns (commit 1d58ea2), 49% short, because its undershoot
+stops at -16 ps from the final error while the transistors' reaches -36 ps and leaves the 25 ps
+band until 28.5 ns (27.6 ns from +0.45, where the transistors' undershoot is -38 ps from final). A
+third attempt with the detector-plus-pump charge at 13 skews instead of 7
+(commit 1313fdd) changed nothing. The model's undershoot grows to -29 ps with R 20% higher and to
+-79 ps with Kvco 20% higher (the model rerun with each changed, on the same block runs), so the difference
+is a loop gain some 10% higher on transistors than the block runs give; its cause is not found.
+The goal `model_lock_error_pct` stays pending with these figures.
+
+## 15. Lock detector registers on the 1 GHz tap
+
+The first lock detector clocked a modulo-6 Johnson code and a 16-flop watchdog from `clk120`, to
+check the tap's activity and to clear `lock` when the reference (and so `clk_ref8`) stopped. The
+flow routed it cleanly, but setup failed by 1.14 ns at ss_100C_1v60: no sky130_fd_sc_hd flop
+meets a 1 ns period there (clock to Q of `dfrtp_1` alone is 0.73 ns, and every flop wants a low
+clock pulse of 0.51-0.60 ns against the tap's 0.5 ns). No register is now clocked by the tap. Two
+flags, set on every `clk_ref8` edge, are cleared asynchronously while the tap is high and while it
+is low, and both must read back cleared through synchronisers; a lost reference clears `lock`
+through a new input `ref_ok`, driven by the macro's reference-present flag on the new pin `refok`.
+The bench around the model also showed `lock` rising 447 and 451 ns after the loop had settled
+from phase steps of +-0.4 of a cycle, since the tap reads the lock level over a window of about
+500 ps while the loop still settles inside it. The hold-off now restarts on every unexpected
+sample as well as on `en`, so `lock` rises on the 128th expected sample in a row (64 of hold-off
+and 64 counted), at least 959 ns after settling in every case of the bench.

@@ -156,3 +156,120 @@ The detector's sign range with each input at 49% and 51% duty (`pdcp_sign`, typi
 cell, commit d7f4a6e, `runs/records_sign.txt`), late / early side in ps: a 49%: 489.9 / 499.2;
 a 51%: 498.8 / 490.1; b 49%: 498.9 / 490.2; b 51%: 498.9 / 499.1. The late side at a 49% is
 0.1 ps short of the 490 ps of the `detector_sign_range` row.
+
+## 6. Relock from a reference phase step
+
+The `en`-toggle set of section 5 could not place a first error at -490, -470 or +470 ps, and its
++490 ps run never finished: the ring's first cycles after `en` run 86-102 ps short, so the first
+error steps over the last 100 ps before half a cycle. Record 5 of the records bench starts the
+relock there by the reference instead, with `en` never touched (`make steps`, part of
+`make records`). The loop locks from -0.45 of a cycle as in section 3; at 500 ns every reference
+edge from the first at or after that time moves by the step, through the same PWL source with
+40 ps edges and kit clock buffer, with the calibrated duty. The cycle before the first moved edge
+is shortened or stretched by the step, its duty kept (510 ps for +490 ps), so no runt or merged
+pulse comes near half a cycle. The error is e = t(`clk0`) - t(`ref`), positive when the output is
+late: a step asked at +490 ps moves the reference 490 ps earlier, and the first error is the step
+plus the locked offset. Relock time counts from the first moved reference edge; `slipped` is 1 if
+the error wrapped through +-T/2 after the step.
+
+The table below gives the records at typical (commit 9bb6baf, with the follower and the mended
+buffer, `make steps`, `runs/records_step.txt`); the steps of +-497 ps, which reach past the late
+side's sign range, ran after the others as `make steps STEP_PS="497 -497"` on the same commit.
+The offset before every step was -2.55 ps, and after every relock -1.88 ps.
+
+| Asked (ps) | First error (ps) | Slipped | Relock (ns) | vctrl excursion (mV) | Undershoot (ps) | Period (ns) | Half-cycle ratio | Settle 25 / 5 / 2 ps (ns) |
+|---|---|---|---|---|---|---|---|---|
+| -490 | -492.4 | 0 | 82.1 | 19.1 | 128 | 117 | 0.26 | 82 / 94 / 144 |
+| -470 | -472.4 | 0 | 81.1 | 18.5 | 123 | 118 | 0.26 | 81 / 93 / 143 |
+| -450 | -452.4 | 0 | 80.1 | 17.8 | 117 | 118 | 0.26 | 80 / 93 / 141 |
+| +450 | +447.9 | 0 | 85.1 | 19.7 | -135 | 116 | 0.18 | 85 / 132 / 149 |
+| +470 | +468.0 | 0 | 86.1 | 20.4 | -141 | 115 | 0.18 | 86 / 134 / 151 |
+| +490 | +488.2 | 0 | 92.1 | 20.7 | -146 | 120 | 0.18 | 92 / 141 / 157 |
+| -497 | -499.35 | 0 | 82.1 | 19.2 | 130 | 118 | 0.26 | 82 / 94 / 145 |
+| +497 | +495.2 | 1 | 90.1 | 19.3 | -498 | 80.7 | 0.63 | 90 / 102 / 152 |
+
+Every step relocked, and no run failed; all but the one from +495 ps did so without a cycle
+slip. On the early side the charge had the right sign from the first cycle up to -499.35 ps: from
+-492 ps `vctrl` fell 4.9 mV in the first cycle, the error was 25 ps nearer zero after 4 ns, and
+no record came nearer half a cycle than where it began. On the late side the pull weakens close
+to half a cycle. From +468 ps `vctrl` rose 3.5-5.0 mV a cycle over the first three; from +488 ps
+it fell and rose again by about 5 mV within each cycle, netting only 1.7, 1.0 and 0.7 mV, and the
+error rose once to 489.1 ps and took 9 ns to come 25 ps nearer zero. From +495 ps `vctrl` rose
+1.2 mV over two cycles while the error still rose, through 496.8, 497.8 and 498.9 ps, and wrapped
+to -499.8 ps 5 ns after the step; from there the early side's charge pulled it in, one cycle
+late, so its ringing figures describe the swing through the wrap. (The early figures in this
+paragraph were read from the runs' waveforms; the bench does not print them.)
+
+So half a cycle is no stable false lock at typical: the early side repels the phase from as
+close as 0.65 ps to it. The start from +495.2 ps, beyond the late side's sign range (490.2 ps at
+typical, `signoff/pending`, detector_sign_range), was not pulled back: it crossed half a cycle and
+slipped one cycle instead of dwelling there. The +490 ps record began 2 ps inside that range,
+because of the -2.55 ps offset. These records are at typical only; at ss the extracted cell has
+wrong-sign charge on the early side beyond 450 ps, and no step record has been run there.
+
+## 7. Loop model records
+
+These records run on the loop model (`model/sololock_loop.sv`) at typical, with the parameters
+that `benches/model.py` takes from the blocks' own runs at tt_027C_1v80 in the same run (commit
+2de0b75; `runs/model_toggle.txt`, `runs/model_jitter.txt`, `runs/model_steps.txt`). The first
+records in each file (commit 823cdf7) came before the en rise of the model's toggle was placed from
+its first error, and before the records kept every figure; they are superseded.
+
+### 7.1 Relock after an `en` toggle, model beside transistors
+
+`make model-toggle` places the model's first error 3 ns after `en` rises again, as the transistors'
+records do. The table below sets the model beside the transistors' placed records (section 5,
+commit a456741, before the follower and the buffer mend); times run from the `en` rise.
+
+| First error (ps) | Relock to 25 ps (ns), transistors / model | Ring period (ns) | Half-cycle ratio | Settled to 2 ps (ns) |
+|---|---|---|---|---|
+| -400 | 48.6 / 16.5 | 53.3 / 35.3 | 0.45 / 0.57 | 114.6 / 88.5 |
+| -300 | 65.5 / 27.4 | 31.0 / 46.0 | 0.55 / 0.51 | 124.5 / 101.4 |
+| -200 | 88.4 / 94.3 | 64.0 / 82.7 | 2.28 / 1.86 | 149.4 / 161.3 |
+| -100 | 95.3 / 92.2 | 86.7 / 82.7 | 1.38 / 1.26 | 161.3 / 159.2 |
+| -50 | 94.3 / 91.1 | 87.3 / 82.0 | 1.03 / 0.96 | 158.3 / 157.1 |
+| 0 | 93.2 / 88.0 | 88.0 / 81.3 | 0.81 / 0.66 | 157.2 / 150.0 |
+| 50 | 92.2 / 85.9 | 86.7 / 83.3 | 0.77 / 0.57 | 154.2 / 146.9 |
+| 100 | 90.1 / 83.9 | 53.0 / 46.0 | 0.63 / 0.51 | 150.1 / 142.9 |
+| 200 | 87.0 / 79.8 | 52.0 / 30.7 | 0.44 / 0.64 | 110.0 / 103.8 |
+| 300 | 77.8 / 72.7 | 36.7 / 29.3 | 0.54 / 0.67 | 112.8 / 102.7 |
+| 400 | 39.7 / 59.6 | 40.7 / 29.3 | 0.48 / 0.70 | 113.7 / 99.6 |
+| 450 | 42.7 / 14.5 | 45.3 / 31.3 | 0.53 / 0.78 | 113.7 / 97.5 |
+
+From -200 to +300 ps, where the relock is set by the frequency error that the 20 ns preset leaves
+and by the ring's start-up, the model's relock time is within 3-9% of the transistors' and its
+settling to 2 ps within 1-9%. Where the start-up carries the phase through half a cycle (-400, -300, +400
+and +450 ps) the relock is a capture from near the other side, and there the two differ by up to
+a factor of three in either direction, as in the lock from `en` (design failures, entry 14). The
+model, like the transistors, cannot place a first error of -490, -470, +470 or +490 ps 3 ns after
+`en`: the ring's short first periods carry the error over the last 100 ps before half a cycle, and
+those four records fail with the errors reached (`runs/model_toggle.txt`). The half-cycle ratio
+printed here is the mean ratio of successive extremes of a record whose second extreme may be the
+preset's frequency error, so it is not a damping figure.
+
+### 7.2 Jitter transfer
+
+`make jitter-transfer` modulates the reference's phase by 5 ps at each frequency, lets the loop
+settle for 300 ns, and takes theta_out / theta_ref over whole modulation periods. The table below
+gives the magnitude.
+
+| Modulation (MHz) | 0.5 | 1 | 2 | 3 | 5 | 7 | 10 | 14 | 20 | 30 | 50 | 100 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Transfer (dB) | 0.06 | 0.13 | 0.41 | 0.95 | 1.97 | 2.49 | 2.10 | 0.40 | -2.57 | -6.83 | -13.23 | -23.96 |
+
+The peaking is 2.49 dB near 7 MHz and the -3 dB bandwidth 20.8 MHz. The model's devices are
+noiseless, so this is the loop's transfer only; no jitter figure is given.
+
+### 7.3 Phase steps
+
+`make phase-step` steps the reference's phase every 600 ns, each step taken from the phase the
+loop holds after the one before, 7.5 us in all. The table below gives, for each step, the relock
+time to within 25 ps of the final error and the overshoot beyond it.
+
+| Step (ps) | +100 | -100 | +200 | -200 | +300 | -300 | +400 | -400 | +450 | -450 | +480 | -480 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Relock (ns) | 16.7 | 46.6 | 65.8 | 69.6 | 73.9 | 77.6 | 80.0 | 83.6 | 82.1 | 86.6 | 83.1 | 87.6 |
+| Overshoot (ps) | 24 | -27 | 48 | -54 | 72 | -83 | 97 | -112 | 110 | -126 | 118 | -134 |
+
+No step slipped a cycle, up to 480 ps on either side. The overshoot is 24-28% of the step at
+every size, as a linear loop with this margin gives.

@@ -1,0 +1,325 @@
+# SoloLock datasheet
+
+SoloLock is a divider-less charge-pump PLL hard macro for SKY130. It locks a 1.0 GHz receive
+clock, `clk0`, to a 1.0 GHz forwarded reference, `ref`, with an untrimmed static phase offset of at
+most 25 ps at every corner from 1.62 to 1.98 V and -40 to 85 C. Its phase detector is open-loop,
+flip-flop-free and dead-zone-free: the UP and DN pulses overlap on every cycle and both end on one
+reset, so a zero phase error still gives two equal pulses and the pump never sits idle. The
+detector, pump and VCO follow "A High Speed Phase Locked Loop, Using an Open-Loop Phase Detector
+and Carbon Nanotube Field Effect Transistors" (translated title; section 3-2), ported from 2.5 GHz
+to 1.0 GHz on `sky130_fd_pr` devices (porting note). A tap 120 degrees from `clk0` feeds a
+SystemVerilog lock detector on `sky130_fd_sc_hd`, and a timed real-number SystemVerilog model of
+the loop serves chip-level simulation.
+
+## 1. Block diagram
+
+The loop is 1:1. The reference drives the detector's `a` input and `clk0` drives `b`, so a late
+output widens `up`, raises `vctrl` and speeds the VCO up. A reference-present qualifier holds the
+detector in reset and the filter at `vpreset` until five reference edges have arrived in a row,
+and again whenever the reference misses for about four `clk0` cycles; its flag leaves the macro
+as `refok`.
+
+```
+              +--------------- sololock_pdcp (drawn) ---------------+
+ ref --+----->[a]                                                    |          vctrl
+       |      |  sololock_pd --up/upb, dn/dnb--> sololock_cp --------+--+--------> sololock_vco ==p0,n0==> buf --> clk0 --+--> out
+ clk0 -|-+--->[b]  (delay chains,                (dummies steer      |  |        (V-to-I, 3 CML       ==p2,n2==> buf --> clk120 --> lock detector
+       | |      |   4T cores)                     off-current to      |  |         stages, 4 bands)   ==p1,n1==> buf (load only)
+       | |      +------------------- run ---------vdum) --------------+  |
+       | |                          ^               ^                   |
+       | |                          |               +-- sololock_fol <--+ (follower, vdum = vctrl)
+       v v                          |                                   |
+  sololock_qual ---- run = refok ---+---------------------------> sololock_lf (R, C1, C2, preset while run = 0)
+                                                                        ^
+                                            vpreset --------------------+
+ ibias ---> sololock_bias --> nbias (pump, follower, VCO floor, buffer tails)     en, band[1:0] --> VCO, buffers
+```
+
+| Block | Function | Power at tt (mW) |
+|---|---|---|
+| `sololock_pd` | open-loop detector, four transistors per path, skewed delay chains | 1.33 |
+| `sololock_cp` | eight-transistor pump with dummy switches into `vdum` (the ninth device is the bias diode) | 0.18 |
+| `sololock_fol` | follower holding `vdum` on `vctrl` | 0.10 |
+| `sololock_lf` | R = 1 kOhm `res_high_po`, C1 = 30 pF and C2 = 3 pF `cap_mim_m3_1`, preset gates | 0 |
+| `sololock_vco` | three-stage differential ring, pfet triode loads, cross-coupled pairs, four bands | 1.84 |
+| `sololock_buf` (three) | CML-to-CMOS buffers for `clk0`, `clk120` and a matched load | 0.78 each |
+| `sololock_qual` | reference-present qualifier | 0.22 |
+| `sololock_bias` | mirrors `ibias` to the blocks | 0.22 |
+| `sololock_lockdet` | lock detector, `sky130_fd_sc_hd` | |
+
+## 2. Pins
+
+The macro `sololock_pll` has the pins below; the lock detector `sololock_lockdet` is a separate
+digital block placed beside it.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.62-1.98 V | one supply; the macro's power is measured on `vdd` and `ibias` |
+| `ibias` | in | 50 uA into the pin | reference current, sunk by a diode-connected nfet |
+| `ref` | in | CMOS, 1.0 GHz | forwarded reference, the detector's `a` input |
+| `en` | in | CMOS | 0: VCO held with `clk0` and `clk120` high, detector cleared, filter at `vpreset`; 1: run |
+| `band1`, `band0` | in | CMOS, static | coarse band of the VCO |
+| `vpreset` | in | 0.5-1.1 V, source at most 1 kOhm | filter preset while `refok` is low |
+| `clk0` | out | CMOS | receive clock; also the detector's `b` input |
+| `clk120` | out | CMOS | tap 120 degrees after `clk0`, for the lock detector |
+| `refok` | out | CMOS | reference present (the qualifier's `run`); low while `en` is low or the reference is missing |
+
+| Lock detector pin | Direction | Function |
+|---|---|---|
+| `clk_ref8` | in | the reference divided by eight, rising with a reference rising edge |
+| `rst_n` | in | asynchronous reset, active low |
+| `en` | in | the macro's `en`, asynchronous |
+| `ref_ok` | in | the macro's `refok`, asynchronous |
+| `clk120` | in | the macro's `clk120` |
+| `lock` | out | locked, synchronous to `clk_ref8` |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below; the three sign-off corners are tt 1.8 V 27 C,
+ss 1.62 V -40 C with R and C high, and ff 1.98 V 85 C with R and C low, and each block was also
+run at the crossings of these ranges (SoloLock recorded runs, section 1).
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| `ibias` | | 50 | | uA |
+| Reference frequency | | 1.000 | | GHz |
+| Reference duty at `ref` | 49 | 50 | 51 | % |
+| `vpreset` | 0.5 | | 1.1 | V |
+| `vpreset` source resistance | | | 1 | kOhm |
+| Load on `clk0` and `clk120` | | one `sky130_fd_sc_hd__clkbuf_4` and 30 fF | | |
+
+## 4. Start-up and enable
+
+Before `en` rises, the band and `vpreset` are set to the corner's 1.0 GHz point. `pll_lock` finds
+them as a tuning block would: the band whose frequency at 0.8 V lies nearest 1.0 GHz, then a
+secant on `vpreset` until the VCO runs at 1.000 GHz +- 0.1%, averaged from 10 to 30 ns after `en`,
+in at most eight short runs of the VCO and buffers. The ring starts deterministically from its held
+state, with its first full-swing `clk0` edge within 0.9 ns of `en` at every corner, but its first
+periods are short (880-960 ps at tt) and reach the settled period only after about 30 ns, about
+0.8 of a cycle of excess phase (design failures, entry 14), so the phase error of the first
+cycles is not the phase at `en`.
+
+The detector and pump act only once `refok` is high: five consecutive reference edges after `en`,
+each within about four `clk0` cycles of the one before. A reference that starts late therefore finds the VCO at its
+preset, and a reference that stops for about four `clk0` cycles lowers `refok`, which resets the
+detector and presets the filter again; the loop relocks when the reference returns, without a
+toggle of `en`. A runt of 100 ps on `ref` never raises `refok`. The detector's charge keeps its
+sign for errors up to min(h_a, T - h_b) less its reset time, where h_a and h_b are the high times
+of `ref` and `clk0` at the detector; with either input at 49 or 51% the sign range stayed at least
+489.9 ps on each side at tt (SoloLock recorded runs, section 5), so a reference duty of 50 +- 1%
+is accepted.
+
+## 5. Electrical characteristics
+
+The table below gives each figure with its limit, the corner, its source and the run that made
+it. Source "extracted" means the detector and pump as the extracted `sololock_pdcp` (capacitance
+only) with the other blocks as schematics; "schematic" means every block as a schematic with
+estimated wire loads; "model" means the loop model with parameters from that corner's block runs.
+
+All figures in this table come from one run of `.ci/run` on a clean clone of commit 3a93ad8 with an
+empty HOME and nothing beside the clone (`signoff run` on both configurations, 4558 s of wall time
+on 8 cores), except the crossings and recorded runs, which name their own.
+
+| Characteristic | Limit | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 85 C | Source |
+|---|---|---|---|---|---|
+| Locks from `en`, starts -0.45 and +0.45 of a cycle | 1 | 1, 1 | 1, 1 | 1, 1 | extracted |
+| Static phase offset (ps) | <= 25 | 2.35 | 7.53 | 3.14 | extracted |
+| Lock time from `en` (ns), starts -0.45 / +0.45 | <= 400 (250 stretch, tt) | 28.5 / 27.6 | 56.8 / 57.8 | 18.4 / 17.4 | extracted |
+| Lock with the reference 50 ns late, from its first edge (ns) | <= 400 | 81.0 | 51.0 | 139 | extracted |
+| First error after `en` (ps) | 440-460 | 449.6 / 450.1 | 449.9 / 450.0 | 450.0 / 451.4 | extracted |
+| Power locked, `vdd` and `ibias` (mW) | <= 12 at tt | 6.85 | 5.29 | 9.02 | extracted |
+| `clk0` / `ref` duty at the detector, locked (%) | | 49.81 / 50.00 | 49.58 / 49.99 | 49.86 / 50.00 | extracted |
+| Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted |
+| Charge of correct sign and monotonic, 5-300 ps | 1 | 1 | 1 | 1 | extracted |
+| Detector-plus-pump gain near the crossing (fC/ps) | > 0, within 25% of tt | 0.0564 | 0.0588 (1.04) | 0.0577 (1.02) | extracted |
+| Sign range of the charge (ps) | >= 490 | 490.2 | 400.3, not met | 489.8, not met | extracted |
+| Crossing with `vctrl` 100 mV off `vpreset` (ps) | <= 25 | 0.24 | 5.25 | 1.83 | extracted |
+| Crossing move for 10 fF on one switch gate (ps) | <= 5 | 3.72 | no value | no value | schematic |
+| Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted |
+| Pump mismatch, worst of 30 seeded samples (%) | <= 6 | 5.41 | | | extracted |
+| VCO best band | | 2 | 3 | 0 | schematic |
+| VCO best band, f at 0.5 V / 1.1 V (GHz) | <= 0.85 / >= 1.15 | 0.641 / 1.317 | 0.623 / 1.408 | 0.718 / 1.346 | schematic |
+| VCO coverage margin beyond 0.85-1.15 GHz (%) | >= 3 | 14.6 | 22.4 | 15.5 | schematic |
+| Kvco at 1.0 GHz (GHz/V, `vco_step`) | | 1.46 | 1.87 | 1.21 | schematic |
+| VCO start-up from `en`, worst band and control (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic |
+| VCO control lag, time to 63% (ns) | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic |
+| `clk0` duty error at 1.0 GHz (%) | <= 1 | 0.24 | 0.43 | 0.19 | schematic |
+| Qualifier: edges to set / `clk0` cycles to clear | >= 3 / 2-5 | 5 / 3.95 | 5 / 4.20 | 5 / 3.85 | schematic |
+| Qualifier: a runt sets `refok` / glitches | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic |
+| Loop phase margin (deg) | >= 45 | 53.6 | 53.5 | 48.4 | model |
+| Loop crossover (MHz) | | 12.97 | 17.40 | 10.79 | model |
+| Lock time from `en`, starts -0.45 / +0.45 (ns) | within 20% of the transistors' at tt | 14.5 / 14.5, 49% apart, not met | | | model |
+| Lock detector: bench failures / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
+| Lock detector: routing violations / setup / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 0.090 / 0.082, worst of ss and ff | | | layout (flow) |
+| `sololock_pdcp`: DRC (KLayout, Magic) / LVS | clean / match | clean / match | | | layout |
+
+The crossings of the ranges (slow transistors hot at 1.62 V, fast transistors cold at 1.98 V and
+hot at 1.62 V, passives against typical transistors) kept every block working, with `clk0`'s duty
+within 0.36% of 50% at every one of them (SoloLock recorded runs, section 1). The tuning curves of
+the four bands and the detector-plus-pump charge at 0.8 V are plotted below (`vco_tune` and the
+block runs of `model_jitter`, commit 2de0b75), with the typical lock from `en` (`pll_lock` of the
+same `.ci/run`).
+
+![VCO tuning](vco_tuning.png)
+
+![Detector-plus-pump charge](pdcp_charge.png)
+
+![Typical lock](lock_typical.png)
+
+The plots of this datasheet are made from the recorded runs by `sololock/plot_datasheet.py`
+(`make plots`), and the typical lock by `sololock/plot_lock.py` (as `make lock` does).
+
+## 6. Lock detector
+
+The lock detector samples `clk120` on each rising edge of `clk_ref8`. At true lock `clk0` rises
+with the reference, so `clk120` is low from T/6 before each reference edge to T/3 after it, a
+window of 500 ps, and high at a false lock half a cycle off; the detector counts samples of the
+low level, not only equal samples. Its first flop is clocked from the `clk_ref8` pin through two
+inverters and no clock-tree buffer, and the flow's constraints hold the tap's arrival, with setup
+and hold, inside that window at the slow and fast corners after routing. No flop is clocked by the
+1 GHz tap, since no `sky130_fd_sc_hd` flop meets a 1 ns period at ss 1.60 V 100 C: two flags, set
+on every `clk_ref8` edge and cleared while the tap is high and while it is low, must both read back
+cleared for a sample to count. `lock` rises on the 128th expected, active sample in a row, 64 of
+hold-off and 64 counted, and falls on any other sample, on the third `clk_ref8` edge after `en`
+falls or the tap sticks high, the fourth after it sticks low, and within one qualifier clear time (about 4 ns) of the reference
+stopping, through `ref_ok`. The hold-off restarts on every unexpected sample, so after a start, a
+phase step or a lost reference `lock` rises no sooner than 512 ns after the loop has settled
+within 25 ps (design failures, entry 15).
+
+The table below gives the lock detector's timing after routing in OpenROAD-flow-scripts on
+`sky130_fd_sc_hd` (`flow/run.sh` on commit 57a6eb9), each corner timed alone with a 5% derate,
+early and late.
+
+| Figure | ss 1.60 V 100 C | ff 1.95 V -40 C |
+|---|---|---|
+| Routing violations (DRC and antenna) | 0 | 0 |
+| Worst setup slack (ns) | 0.090 | 0.130 |
+| Worst hold slack (ns) | 0.115 | 0.082 |
+| Tap window, setup / hold slack at `tap_sample` (ns) | 0.090 / 0.115 | 0.130 / 0.227 |
+| Minimum pulse width slack, tap-cleared flags (ns) | 0.069 | 0.251 |
+| `clk_ref8` pin to `tap_sample` clock, early / late (ns) | 0.255 / 0.282 | 0.096 / 0.106 |
+
+The window's constraint takes `clk120` as a 1 ns clock rising 333 ps after `clk_ref8` with 35 ps
+of uncertainty for setup (25 ps of offset and 10 ps of duty) and 25 ps for hold. The pulse-width
+check assumes a tap duty of exactly 50%; 49% costs 10 ps of it. The self-checking bench around the
+loop model (`tb/sololock_lockdet_tb.sv`) checks every case below and reported no failure, and the
+reset test found no unknown output (`signoff sim ... lockdet_bench`, commit 57a6eb9).
+
+| Case | Expected and seen |
+|---|---|
+| Lock from en, starts +0.45, -0.45 and inside the window (-0.25) | `lock` rises on the 130th `clk_ref8` edge after `en`, 959-976 ns after the loop settled within 25 ps |
+| `en` low | never rises; falls on the 3rd edge after `en` falls |
+| Tap stuck high or low, after lock and from `en` | falls on the 3rd (high) or 4th (low) edge; never rises while stuck |
+| Phase steps of +-0.4 of a cycle after lock | falls on the 3rd edge, rises again no sooner than 512 ns after settling |
+| Loop held half a cycle off (pump held) | never rises in 2000 cycles |
+| Reference lost for 3 us, restored | falls 3.97 ns after the last reference edge, through `ref_ok`; rises again after relock |
+
+## 7. Loop model
+
+`model/sololock_loop.sv` is a timed real-number model (`timescale 1ps/1fs`) with the macro's
+ports `en`, `refclk`, `clk0` and `clk120`, for Icarus Verilog (`iverilog -g2012`). It follows the
+detector's level law with the true overlap: each delayed input rises d after its input and falls
+d + x after it, a core is set while its input is high and its delayed copy low, and both cores
+reset once both delayed inputs have been high together for x; the outputs fall after the measured
+reset delay, which depends on which delayed input came last. The pump adds its static up and down
+currents against `vctrl` while the outputs are high, and the measured detector-plus-pump charge
+beyond that at 13 skews, so the gain near the crossing (0.056 fC/ps at tt) and far from it
+(0.041-0.045 fC/ps) are both the extracted cell's. The filter is solved exactly between events,
+the VCO's frequency is a quadratic in `vctrl` from steps of +-20 mV about its 1.0 GHz point, with
+the measured control lag and the ring's start-up excess phase. The qualifier acts with the
+cell's design counts, five edges to set and 3.95 `clk0` cycles to clear, which the qualifier's
+own rows measure at every corner (3.85-4.20 cycles) but the model's block runs do not repeat. Every other parameter comes from block runs at the
+corner being modelled, made by
+`benches/model.py` through the sign-off header and netlist of that corner; `+params=FILE` loads
+them, and without it the model takes typical values.
+
+The model's crossover and phase margin are found by simulating it with a reference phase-modulated
+by 5 ps at nine frequencies about the crossover, L = theta_out / (-e) at each; the equation
+L(s) = Kpd Kvco Z(s) / s exp(-s T/2) / (1 + s lag), with the same block runs, gives the value
+beside it.
+
+The table below gives the model's crossover and margin at each corner beside the equation's
+(`model_loop`, same `.ci/run`).
+
+| Corner | Crossover, model (MHz) | Phase margin, model (deg) | Crossover, equation (MHz) | Phase margin, equation (deg) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 12.97 | 53.6 | 12.63 | 52.1 |
+| ss_n40C_1v62 | 17.40 | 53.5 | 17.09 | 52.4 |
+| ff_085C_1v98 | 10.79 | 48.4 | 10.59 | 46.8 |
+
+The lock time from `en`, the one figure the specification compares, is 14.5 ns on the model from
+both starts against 28.5 and 27.6 ns on transistors at tt, 49% apart against the 20% asked: both
+slip half a cycle during the ring's start-up and pull in from near +0.4 of a cycle along the same
+path, the first errors agreeing within 20 ps, but the transistors' undershoot reaches -36 to -38 ps
+from the final error and leaves the 25 ps band until about 28 ns, while the model's stops at
+-16 ps (design failures, entry 14). The en-toggle relocks are compared below at the phases that
+the transistors' records reached (`make model-toggle`, commit 2de0b75; transistors `make toggle`,
+commit a456741, before the follower and the buffer mend; both at tt).
+
+| First error (ps) | -400 | -300 | -200 | -100 | 0 | 100 | 200 | 300 | 400 | 450 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Relock to 25 ps, transistors (ns) | 48.6 | 65.5 | 88.4 | 95.3 | 93.2 | 90.1 | 87.0 | 77.8 | 39.7 | 42.7 |
+| Relock to 25 ps, model (ns) | 16.5 | 27.4 | 94.3 | 92.2 | 88.0 | 83.9 | 79.8 | 72.7 | 59.6 | 14.5 |
+| Settled to 2 ps, transistors (ns) | 114.6 | 124.5 | 149.4 | 161.3 | 157.2 | 150.1 | 110.0 | 112.8 | 113.7 | 113.7 |
+| Settled to 2 ps, model (ns) | 88.5 | 101.4 | 161.3 | 159.2 | 150.0 | 142.9 | 103.8 | 102.7 | 99.6 | 97.5 |
+
+From -200 to +300 ps the model's relock is within 3-9% of the transistors' and its settling to
+2 ps within 1-9%; where the ring's start-up carries the phase through half a cycle the relock is a
+capture from the other side and the two differ by up to a factor of three, as in the lock from
+`en`. The model's margin therefore counts for the linear loop that these relocks show, and its lock
+time is not a substitute for the transistors' (SoloLock recorded runs, section 7.1).
+
+The jitter transfer and a long phase-step record run on the model (`make jitter-transfer`,
+`make phase-step`). The model's devices are noiseless, so no jitter figure is given; a noise
+figure of the macro would be an estimate from `.noise` and is not part of this datasheet.
+
+The jitter transfer peaks at 2.49 dB near 7 MHz, with its -3 dB point at 20.8 MHz. Phase steps of
+100 to 480 ps of either sign, every 600 ns over 7.5 us, relock within 17-88 ns with an overshoot of
+24-28% of the step and no cycle slip (SoloLock recorded runs, sections 7.2 and 7.3, commit 2de0b75).
+
+![Jitter transfer](jitter_transfer.png)
+
+![Phase steps](phase_steps.png)
+
+![Relock after an en toggle](relock_toggle.png)
+
+## 8. Layout
+
+The detector and pump are drawn as one cell, `sololock_pdcp`, 99.7 x 38.9 um, by the klayout.db
+script `layout/pdcp.py`: the pump's pfet diode and source interdigitated with dummies at each end,
+the nfet sink and mirror leg as ABBA, each main switch beside its dummy, and the detector's a and b
+halves mirror images about one axis, so that `up`/`upb` and `dn`/`dnb` are routed as matched
+pairs inside the cell. It is DRC clean under the kit's KLayout deck and Magic's full rules and
+matches its schematic in LVS (Magic and Netgen), and every row that the specification holds on the
+detector and pump is judged on its extracted netlist.
+
+![sololock_pdcp](layout_pdcp.png)
+
+## 9. Integration
+
+- Drive `ref` and `clk_ref8` from one source so that `clk_ref8` rises with a reference edge; the
+  lock detector's window assumes it within the 25 ps offset budget.
+- Bring `vpreset` from a DAC or resistor tap of at most 1 kOhm; it carries no current while the
+  loop runs, since the pump's dummies steer into the follower's node, not into `vpreset`.
+- Load `clk0` and `clk120` as the benches do (one kit clock buffer and about 30 fF); a heavier
+  `clk0` load changes its duty at the detector, and the sign range depends on it.
+- Tie the lock detector's `ref_ok` to `refok` and its `en` to the macro's `en`.
+- Use the loop model with the parameter file of the corner being simulated; `benches/model.py`
+  writes it as `model.params` in its run folder.
+
+## 10. Not met
+
+Three figures of the specification and the project are not met; they stay in `signoff/pending`
+with their best figures and recorded attempts.
+
+| Figure | Limit | Best figure | Reason |
+|---|---|---|---|
+| Sign range of the detector-plus-pump charge | >= 490 ps, every corner | 490.2 ps tt, 489.8 ps ff, 400.3 ps ss | the chain's stretch, strengthened for the drawn wire, lets the spurious reset window of the previous cycle reset too at ss (design failures, entries 9 and 11) |
+| Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.72 ps tt; 3.28 ps ff and 6.45 ps ss in earlier runs | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8); ngspice stops on two of its cases at ss and ff in the latest run |
+| Model lock time against the transistors' | within 20% at tt | 14.5 ns against 28.5 ns, 49% | the transistors' undershoot crosses the 25 ps band and the model's does not (entry 14) |
+
+Records are at typical only where they say so: the relocks from near half a cycle by a reference
+step ran at tt, and at ss, where the extracted cell has the wrong sign on the early side beyond
+450 ps, none was run.
