@@ -44,6 +44,10 @@ def deck(level, skews_ps, name, high, drift=0.0, gate_loads=None):
     vdd = float(environment_path("SIGNOFF_VDD"))
     words = " ".join(f"{skew * 1e-12:.6e}" for skew in skews_ps)
     high_a, high_b = high if isinstance(high, tuple) else (high, high)
+    # high times on a 0.1 ps grid: two calibrated widths a fraction of a
+    # femtosecond apart put two breakpoints that close, and ngspice then
+    # stops with 'timestep too small' at the falling edges
+    high_a, high_b = (round(high * 1e13) * 1e-13 for high in (high_a, high_b))
     if gate_loads is None:
         core = "Xpdcp a b en nbias vdum cpout vddm vss sololock_pdcp"
     else:
@@ -67,9 +71,9 @@ Rpre  vpsrc vpreset 1k
 
 * inputs through kit clock buffers; b lags a by skew
 .param skew=0
-Vas  as  vss PULSE(0 {vdd} {FIRST_EDGE:.6e} 40p 40p {high_a:.6e} {PERIOD:.6e})
+Vas  as  vss PULSE(0 {vdd} {FIRST_EDGE:.6e} 40p 40p {high_a * 1e12:.1f}p {PERIOD:.6e})
 Xda  as  vss vss vbench vbench a  sky130_fd_sc_hd__clkbuf_4
-Vbs  bs  vss PULSE(0 {vdd} {{{FIRST_EDGE:.6e}+skew}} 40p 40p {high_b:.6e} {PERIOD:.6e})
+Vbs  bs  vss PULSE(0 {vdd} {{{FIRST_EDGE:.6e}+skew}} 40p 40p {high_b * 1e12:.1f}p {PERIOD:.6e})
 Xdb  bs  vss vss vbench vbench b  sky130_fd_sc_hd__clkbuf_4
 Vens ens vss PULSE(0 {vdd} 1.4n 40p 40p 1 2)
 Xden ens vss vss vbench vbench en sky130_fd_sc_hd__clkbuf_4

@@ -222,7 +222,10 @@ def relock_wanted():
 def step_stimulus(delay, wanted):
     """Reference stepped at EVENT so that the first error after it is `wanted` more."""
     stimulus = Stimulus(delay, EVENT + AFTER, step=(EVENT, -wanted))
-    stimulus.stop = stimulus.step_edge() + AFTER
+    # stop a quarter cycle past a reference edge, not on it: the deck's stop
+    # and the source's breakpoint there, written with different digits, lay
+    # 0.2 as apart and ngspice stopped with 'timestep too small'
+    stimulus.stop = stimulus.step_edge() + AFTER + PERIOD / 4
     return stimulus
 
 

@@ -65,7 +65,7 @@ def test_the_cycle_of_the_step_keeps_its_duty(shift):
 def test_the_first_error_after_the_step_is_the_relock_asked(wanted):
     # e = t(clk0) - t(ref): a reference 470 ps early leaves clk0 470 ps late
     stimulus = pll_record.step_stimulus(DELAY, wanted)
-    assert stimulus.stop == pytest.approx(stimulus.step_edge() + pll_record.AFTER)
+    assert stimulus.stop == pytest.approx(stimulus.step_edge() + pll_record.AFTER + PERIOD / 4)
     reference, _ = source_edges(stimulus)
     feedback = [DELAY + EDGE_MIDDLE + n * PERIOD for n in range(1200)]
     errors = measure.phase_errors(reference, feedback, PERIOD)
@@ -73,6 +73,15 @@ def test_the_first_error_after_the_step_is_the_relock_asked(wanted):
     before = [error for moment, error in errors if moment < stimulus.step_edge()]
     assert after[0] == pytest.approx(wanted, abs=0.01e-12)
     assert before[-1] == pytest.approx(0.0, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("wanted", [-450e-12, 450e-12, -497e-12, 497e-12])
+def test_the_step_record_stops_clear_of_every_source_point(wanted):
+    # a stop on a source breakpoint, written with other digits, stopped ngspice
+    stimulus = pll_record.step_stimulus(DELAY, wanted)
+    words = re.fullmatch(r"PWL\((.*)\)", stimulus.reference(VDD)).group(1).split()
+    points = [float(word) for word in words[0::2]]
+    assert min(abs(point - stimulus.stop) for point in points) > 100e-12
 
 
 def test_a_step_beyond_half_a_cycle_is_refused():
