@@ -129,8 +129,8 @@ low: cost or reporting).
        (32.7, 18.1 and 63.7 ps), since the mended pump gain (0.055 fC/ps)
        turns the same 3.6 fC per 100 mV into more skew. The dummies now
        steer into ``vdum``, held on ``vctrl`` by ``sololock_fol`` (design
-       failures, entry 12); ``pdcp_drift`` gave 5.25 ps at ss and 1.35 ps
-       at ff, and ``fol_dc`` shows the follower's step response (overshoot
+       failures, entry 12); ``pdcp_drift`` gave 0.20, 5.30 and 1.86 ps at
+       tt, ss and ff (``.ci/run`` on commit a12285a), and ``fol_dc`` shows the follower's step response (overshoot
        0-1.7 %, settled to 2 % in 8-11 ns) and offset at every corner.
      - project row ``drift_phase_offset`` on ``pdcp_drift`` (at most 25 ps,
        every corner)

@@ -44,13 +44,14 @@ the locked `vctrl` drifts from `vpreset` (design failures, entry 12).
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3a93ad8, with an
-empty HOME and nothing beside the clone: `signoff run` ended SIGNOFF OPEN for
-`signoff/sololock.toml` (every failing item listed in `signoff/pending`) and SIGNOFF PASS for
-`signoff/sololock_pdcp.toml`, and the run took 4558 s of wall time on 8 cores while two recorded
-whole-PLL runs shared the machine for its first 45 minutes. Source "extracted" means that the bench
-simulated the extracted `sololock_pdcp` (capacitance only) with the other blocks as schematics;
-`signoff` labels these figures "schematic". Only SIGNOFF PASS is signed off.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a12285a, with an
+empty HOME and `../shared` beside the clone, so the copy of the locked limits was compared, and
+passed: `signoff run` ended SIGNOFF OPEN for `signoff/sololock.toml` (every failing item listed in
+`signoff/pending`) and SIGNOFF PASS for `signoff/sololock_pdcp.toml`, and the run took 5563 s of
+wall time on 8 cores while four recorded whole-PLL runs (`make steps`) shared the machine
+throughout. Source "extracted" means that the bench simulated the extracted `sololock_pdcp`
+(capacitance only) with the other blocks as schematics; `signoff` labels these figures
+"schematic". Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | State |
 |---|---|---|---|---|---|---|
@@ -64,14 +65,14 @@ simulated the extracted `sololock_pdcp` (capacitance only) with the other blocks
 | Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted | met |
 | VCO best band, f at 0.5 V / 1.1 V (GHz) | <= 0.85 / >= 1.15 | 0.641 / 1.317 | 0.623 / 1.408 | 0.718 / 1.346 | schematic | met |
 | VCO start-up from `en` (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic | met |
-| Loop model phase margin (deg) | >= 45 | 53.6 | 53.5 | 48.4 | model | met |
+| Loop model phase margin (deg) | >= 45 | 53.6 | 53.6 | 48.4 | model | met |
 | Loop model lock time (ns), against the transistors' at tt | within 20% | 14.5 (49% short) | | | model | not met, pending |
 | Lock detector bench failures / unknowns after reset | 0 / 0 | 0 / 0 | | | logic | met |
 | Lock detector after routing: violations / setup / hold slack (ns), worst of ss and ff | 0 / >= 0 / >= 0 | 0 / 0.090 / 0.082 | | | layout | met |
 | Pump mismatch, worst of 30 seeded samples (%), project row | <= 6 | 5.41 | | | extracted | met |
 | Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | not met at ss and ff, pending |
-| Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.24 | 5.25 | 1.83 | extracted | met |
-| Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.72 | no value | no value | schematic | ngspice stopped at ss and ff, pending |
+| Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.20 | 5.30 | 1.86 | extracted | met |
+| Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.72 | 6.47 | 3.46 | schematic | not met at ss, pending |
 | Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 81.0 | 51.0 | 139 | extracted | met |
 | VCO control lag, time to 63% (ns), project row | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic | met |
 | `clk0` duty error at the detector (%), project row | <= 1 | 0.24 | 0.43 | 0.19 | schematic | met |
@@ -155,15 +156,13 @@ Magic's full rules, LVS with Magic and Netgen, one row on the cell alone). Its l
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending` with its reason and best figure.
 
-`.ci/run` on commit 3a93ad8 (section 2) took 4558 s of wall time on 8 cores, with two recorded
-whole-PLL runs on the machine for its first 45 minutes; its longest parts are the six whole-PLL
-locks and three late-reference locks of `pll_lock` (20-30 min each at ss) and the loop model's
+`.ci/run` on commit a12285a (section 2) took 5563 s of wall time on 8 cores, with four recorded
+whole-PLL runs on the machine throughout; its longest parts are the six whole-PLL locks and three
+late-reference locks of `pll_lock` (20-30 min each at ss on an idle machine) and the loop model's
 block runs (about 5 min for each of `model_loop` at three corners, `model_lock` at two starts and
-the planted filter fault's three reruns). The aim is 30 minutes; the earlier landing of this
-design line took 2153 s before the model, the lock detector and its flow were added.
-A second `.ci/run`, on a clean clone of commit 7a82a7a with `../shared` beside it (so the copy of
-the locked limits was compared, and passed), gave the same verdicts and figures in 3656 s on an
-otherwise idle machine.
+the planted filter fault's three reruns). The aim is 30 minutes, which the run does not meet; the
+earlier landing of this design line took 3046 s before the model, the lock detector and its flow
+were added.
 
 ## 6. Recorded runs
 
@@ -178,12 +177,12 @@ mend; it has not been run since.
 `en` toggle from first errors placed within 10 ps from -400 to +450 ps; a first error of -490,
 -470, +470 or +490 ps cannot be placed 3 ns after `en`, because the ring's first periods after
 `en` run up to 120 ps short. Those relocks were recorded instead from a reference phase step after
-lock (`make steps`, commit 9bb6baf, with the follower and the mended buffer): from -499 to +488 ps
+lock (`make steps`, commit a12285a): from -499 to +488 ps
 every start relocked within 80-92 ns without a cycle slip, and a start at +495 ps, beyond the late
 side's 490.2 ps sign range, slipped one cycle and relocked; none dwelt at half a cycle. The
 reference stopped for 200 ns and restarted relocked in 74 ns, and the detector's sign range with
 either input at 49 or 51% duty was at least 489.9 ps on each side at typical. On the loop model
-(`make model-toggle`, `make jitter-transfer`, `make phase-step`, commit 2de0b75) the `en`-toggle
+(`make model-toggle`, `make jitter-transfer`, `make phase-step`, commit cbf86df) the `en`-toggle
 relocks from -200 to +300 ps agree with the transistors' within 3-9%, the jitter transfer peaks
 at 2.49 dB with a -3 dB point at 20.8 MHz, and phase steps up to +-480 ps relock without a slip.
 The design document "SoloLock recorded runs" gives the tables and the runs.

@@ -118,9 +118,9 @@ it. Source "extracted" means the detector and pump as the extracted `sololock_pd
 only) with the other blocks as schematics; "schematic" means every block as a schematic with
 estimated wire loads; "model" means the loop model with parameters from that corner's block runs.
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit 3a93ad8 with an
-empty HOME and nothing beside the clone (`signoff run` on both configurations, 4558 s of wall time
-on 8 cores), except the crossings and recorded runs, which name their own.
+All figures in this table come from one run of `.ci/run` on a clean clone of commit a12285a with an
+empty HOME and `../shared` beside the clone (`signoff run` on both configurations, 5563 s of wall
+time on 8 cores), except the crossings and recorded runs, which name their own.
 
 | Characteristic | Limit | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 85 C | Source |
 |---|---|---|---|---|---|
@@ -135,8 +135,8 @@ on 8 cores), except the crossings and recorded runs, which name their own.
 | Charge of correct sign and monotonic, 5-300 ps | 1 | 1 | 1 | 1 | extracted |
 | Detector-plus-pump gain near the crossing (fC/ps) | > 0, within 25% of tt | 0.0564 | 0.0588 (1.04) | 0.0577 (1.02) | extracted |
 | Sign range of the charge (ps) | >= 490 | 490.2 | 400.3, not met | 489.8, not met | extracted |
-| Crossing with `vctrl` 100 mV off `vpreset` (ps) | <= 25 | 0.24 | 5.25 | 1.83 | extracted |
-| Crossing move for 10 fF on one switch gate (ps) | <= 5 | 3.72 | no value | no value | schematic |
+| Crossing with `vctrl` 100 mV off `vpreset` (ps) | <= 25 | 0.20 | 5.30 | 1.86 | extracted |
+| Crossing move for 10 fF on one switch gate (ps) | <= 5 | 3.72 | 6.47, not met | 3.46 | schematic |
 | Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted |
 | Pump mismatch, worst of 30 seeded samples (%) | <= 6 | 5.41 | | | extracted |
 | VCO best band | | 2 | 3 | 0 | schematic |
@@ -148,8 +148,8 @@ on 8 cores), except the crossings and recorded runs, which name their own.
 | `clk0` duty error at 1.0 GHz (%) | <= 1 | 0.24 | 0.43 | 0.19 | schematic |
 | Qualifier: edges to set / `clk0` cycles to clear | >= 3 / 2-5 | 5 / 3.95 | 5 / 4.20 | 5 / 3.85 | schematic |
 | Qualifier: a runt sets `refok` / glitches | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic |
-| Loop phase margin (deg) | >= 45 | 53.6 | 53.5 | 48.4 | model |
-| Loop crossover (MHz) | | 12.97 | 17.40 | 10.79 | model |
+| Loop phase margin (deg) | >= 45 | 53.6 | 53.6 | 48.4 | model |
+| Loop crossover (MHz) | | 12.97 | 17.34 | 10.80 | model |
 | Lock time from `en`, starts -0.45 / +0.45 (ns) | within 20% of the transistors' at tt | 14.5 / 14.5, 49% apart, not met | | | model |
 | Lock detector: bench failures / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
 | Lock detector: routing violations / setup / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 0.090 / 0.082, worst of ss and ff | | | layout (flow) |
@@ -159,7 +159,7 @@ The crossings of the ranges (slow transistors hot at 1.62 V, fast transistors co
 hot at 1.62 V, passives against typical transistors) kept every block working, with `clk0`'s duty
 within 0.36% of 50% at every one of them (SoloLock recorded runs, section 1). The tuning curves of
 the four bands and the detector-plus-pump charge at 0.8 V are plotted below (`vco_tune` and the
-block runs of `model_jitter`, commit 2de0b75), with the typical lock from `en` (`pll_lock` of the
+block runs of `model_jitter`, commit cbf86df), with the typical lock from `en` (`pll_lock` of the
 same `.ci/run`).
 
 ![VCO tuning](vco_tuning.png)
@@ -189,7 +189,8 @@ phase step or a lost reference `lock` rises no sooner than 512 ns after the loop
 within 25 ps (design failures, entry 15).
 
 The table below gives the lock detector's timing after routing in OpenROAD-flow-scripts on
-`sky130_fd_sc_hd` (`flow/run.sh` on commit 57a6eb9), each corner timed alone with a 5% derate,
+`sky130_fd_sc_hd` (`lockdet_flow` in the `.ci/run` of section 5, each corner's figures read from
+that run's timing reports by `sololock/flow_report.py`), each corner timed alone with a 5% derate,
 early and late.
 
 | Figure | ss 1.60 V 100 C | ff 1.95 V -40 C |
@@ -205,7 +206,7 @@ The window's constraint takes `clk120` as a 1 ns clock rising 333 ps after `clk_
 of uncertainty for setup (25 ps of offset and 10 ps of duty) and 25 ps for hold. The pulse-width
 check assumes a tap duty of exactly 50%; 49% costs 10 ps of it. The self-checking bench around the
 loop model (`tb/sololock_lockdet_tb.sv`) checks every case below and reported no failure, and the
-reset test found no unknown output (`signoff sim ... lockdet_bench`, commit 57a6eb9).
+reset test found no unknown output (`lockdet_bench` in the `.ci/run` of section 5).
 
 | Case | Expected and seen |
 |---|---|
@@ -246,8 +247,8 @@ The table below gives the model's crossover and margin at each corner beside the
 | Corner | Crossover, model (MHz) | Phase margin, model (deg) | Crossover, equation (MHz) | Phase margin, equation (deg) |
 |---|---|---|---|---|
 | tt_027C_1v80 | 12.97 | 53.6 | 12.63 | 52.1 |
-| ss_n40C_1v62 | 17.40 | 53.5 | 17.09 | 52.4 |
-| ff_085C_1v98 | 10.79 | 48.4 | 10.59 | 46.8 |
+| ss_n40C_1v62 | 17.34 | 53.6 | 17.09 | 52.4 |
+| ff_085C_1v98 | 10.80 | 48.4 | 10.59 | 46.8 |
 
 The lock time from `en`, the one figure the specification compares, is 14.5 ns on the model from
 both starts against 28.5 and 27.6 ns on transistors at tt, 49% apart against the 20% asked: both
@@ -255,7 +256,7 @@ slip half a cycle during the ring's start-up and pull in from near +0.4 of a cyc
 path, the first errors agreeing within 20 ps, but the transistors' undershoot reaches -36 to -38 ps
 from the final error and leaves the 25 ps band until about 28 ns, while the model's stops at
 -16 ps (design failures, entry 14). The en-toggle relocks are compared below at the phases that
-the transistors' records reached (`make model-toggle`, commit 2de0b75; transistors `make toggle`,
+the transistors' records reached (`make model-toggle`, commit cbf86df; transistors `make toggle`,
 commit a456741, before the follower and the buffer mend; both at tt).
 
 | First error (ps) | -400 | -300 | -200 | -100 | 0 | 100 | 200 | 300 | 400 | 450 |
@@ -277,7 +278,7 @@ figure of the macro would be an estimate from `.noise` and is not part of this d
 
 The jitter transfer peaks at 2.49 dB near 7 MHz, with its -3 dB point at 20.8 MHz. Phase steps of
 100 to 480 ps of either sign, every 600 ns over 7.5 us, relock within 17-88 ns with an overshoot of
-24-28% of the step and no cycle slip (SoloLock recorded runs, sections 7.2 and 7.3, commit 2de0b75).
+24-28% of the step and no cycle slip (SoloLock recorded runs, sections 7.2 and 7.3, commit cbf86df).
 
 ![Jitter transfer](jitter_transfer.png)
 
@@ -317,7 +318,7 @@ with their best figures and recorded attempts.
 | Figure | Limit | Best figure | Reason |
 |---|---|---|---|
 | Sign range of the detector-plus-pump charge | >= 490 ps, every corner | 490.2 ps tt, 489.8 ps ff, 400.3 ps ss | the chain's stretch, strengthened for the drawn wire, lets the spurious reset window of the previous cycle reset too at ss (design failures, entries 9 and 11) |
-| Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.72 ps tt; 3.28 ps ff and 6.45 ps ss in earlier runs | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8); ngspice stops on two of its cases at ss and ff in the latest run |
+| Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.72 ps tt, 3.46 ps ff, 6.47 ps ss | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8) |
 | Model lock time against the transistors' | within 20% at tt | 14.5 ns against 28.5 ns, 49% | the transistors' undershoot crosses the 25 ps band and the model's does not (entry 14) |
 
 Records are at typical only where they say so: the relocks from near half a cycle by a reference

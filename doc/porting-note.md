@@ -109,7 +109,7 @@ themselves.
 The loop model (`model/sololock_loop.sv`) takes the same quantities from its own block runs at each
 corner, with the gain as the extracted cell's charge at 13 skews, and finds the margin by
 simulating its loop with a phase-modulated reference. The table below gives its crossover and
-margin beside the equation's with the same block runs (`model_loop`, `.ci/run` on commit 3a93ad8).
+margin beside the equation's with the same block runs (`model_loop`, `.ci/run` on commit a12285a).
 The simulated margin runs 1-2 degrees above the equation's, whose sampling delay of T/2 is a
 conservative stand-in for the detector's, and whose Kvco is the slope at the VCO bench's own tuned
 point (1.46 GHz/V at tt), 2-3% below the slope at the preset that the simulated loop runs at.
@@ -117,8 +117,8 @@ point (1.46 GHz/V at tt), 2-3% below the slope at the preset that the simulated 
 | Corner | Crossover, model (MHz) | Phase margin, model (deg) | Crossover, equation (MHz) | Phase margin, equation (deg) |
 |---|---|---|---|---|
 | tt_027C_1v80 | 12.97 | 53.6 | 12.63 | 52.1 |
-| ss_n40C_1v62 | 17.40 | 53.5 | 17.09 | 52.4 |
-| ff_085C_1v98 | 10.79 | 48.4 | 10.59 | 46.8 |
+| ss_n40C_1v62 | 17.34 | 53.6 | 17.09 | 52.4 |
+| ff_085C_1v98 | 10.80 | 48.4 | 10.59 | 46.8 |
 
 The model's `en`-toggle relocks agree with the transistors' within 3-9% where the ring's start-up
 does not carry the phase through half a cycle (SoloLock recorded runs, section 7.1).

@@ -172,10 +172,14 @@ late: a step asked at +490 ps moves the reference 490 ps earlier, and the first 
 plus the locked offset. Relock time counts from the first moved reference edge; `slipped` is 1 if
 the error wrapped through +-T/2 after the step.
 
-The table below gives the records at typical (commit 9bb6baf, with the follower and the mended
-buffer, `make steps`, `runs/records_step.txt`); the steps of +-497 ps, which reach past the late
-side's sign range, ran after the others as `make steps STEP_PS="497 -497"` on the same commit.
-The offset before every step was -2.55 ps, and after every relock -1.88 ps.
+The table below gives the records at typical (commit a12285a, `make steps`,
+`runs/records_step.txt`). The file also holds two earlier sets. The first ran on commit 9bb6baf,
+which was lost before it landed (its work was recommitted as cbf86df), and gave the same figures
+to the digits below. The second ran on cbf86df: the three negative steps it finished stopped in
+ngspice with 'timestep too small' at the end of the run, because the record's stop fell on a
+reference edge and the deck wrote the stop and the source's breakpoint with different digits,
+0.2 as apart. The bench now stops a quarter cycle after that edge. The offset before every step
+was -2.55 ps, and after every relock -1.88 ps.
 
 | Asked (ps) | First error (ps) | Slipped | Relock (ns) | vctrl excursion (mV) | Undershoot (ps) | Period (ns) | Half-cycle ratio | Settle 25 / 5 / 2 ps (ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -211,9 +215,11 @@ wrong-sign charge on the early side beyond 450 ps, and no step record has been r
 
 These records run on the loop model (`model/sololock_loop.sv`) at typical, with the parameters
 that `benches/model.py` takes from the blocks' own runs at tt_027C_1v80 in the same run (commit
-2de0b75; `runs/model_toggle.txt`, `runs/model_jitter.txt`, `runs/model_steps.txt`). The first
-records in each file (commit 823cdf7) came before the en rise of the model's toggle was placed from
-its first error, and before the records kept every figure; they are superseded.
+cbf86df; `runs/model_toggle.txt`, `runs/model_jitter.txt`, `runs/model_steps.txt`). Each file
+also holds two earlier sets, on commits that were lost before they landed (823cdf7 and 2de0b75).
+The first came before the en rise of the model's toggle was placed from its first error, and before
+the records kept every figure; it is superseded. The second ran the same model and benches as
+cbf86df, which recommitted that work, and printed the same figures to the last digit.
 
 ### 7.1 Relock after an `en` toggle, model beside transistors
 
