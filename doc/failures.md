@@ -95,7 +95,8 @@ After the follower was added, `pdcp_gatenet` gave no value at ss and ff: ngspice
 The cause was the bench, not the circuit: the two calibrated input high times differed by 0.2 fs,
 so at zero skew the two sources put breakpoints 0.2 fs apart. The bench now writes high times on a
 0.1 ps grid (`benches/pdcp.py`), and the runs gave 6.47 ps at ss (10 fF on `up`; 5.65 ps on `upb`)
-and 3.46 ps at ff (`signoff sim ... pdcp_gatenet --corner`, one run each), as attempt 2 did before.
+and 3.46 ps at ff (`signoff sim ... pdcp_gatenet --corner`, one run each); `.ci/run` on commit
+a12285a gave the same, with 3.72 ps at tt. The row stays open at ss.
 
 ## 9. Sign near half a cycle, attempts two and three
 
@@ -183,25 +184,26 @@ the crossings recorded again by `make crossings` in `runs/crossings/`).
 ## 14. Loop model against the transistors' lock
 
 The loop model (`model/sololock_loop.sv`, parameters from the block runs of `benches/model.py`)
-first locked in 89.1 ns from a start of -0.45 at tt (`signoff sim ... model_lock`, on a commit that was lost before it landed)
-against 28.5 ns on transistors (`pll_lock`, same corner and start). The transistors' record showed
-why: the first errors after `en` were -172 and -348 ps, then +397 ps, so the ring slipped through
-half a cycle before the qualifier let the detector act, and the loop then pulled in from +0.4 of a
-cycle. The ring's first periods after `en` are 880-960 ps and reach the settled period only after
-about 30 ns (the tuning runs of `pll_lock` show the same), about 0.8 of a cycle of excess phase
-that the model's VCO did not have. The model now carries that excess phase against time from `en`,
-read from the unstepped run of the VCO block bench, and its reference is placed from the first
-error 3 ns after `en` as `pll_lock` places its own; `vpreset` is the control that gives 1.000 GHz
-over 10-30 ns after `en`, as `pll_lock`'s tuning asks. The model's preset then came to 0.8346 V
-against the transistors' 0.8348 V, and its first errors to -153, -345 and +392 ps against -172,
--348 and +397 ps. Its lock time became 14.5 ns (on a commit that was lost before it landed; the same 14.5 ns came
-again from `.ci/run` on the recommitted model, README section 2), 49% short, because its undershoot
-stops at -16 ps from the final error while the transistors' reaches -36 ps and leaves the 25 ps
-band until 28.5 ns (27.6 ns from +0.45, where the transistors' undershoot is -38 ps from final). A
-third attempt with the detector-plus-pump charge at 13 skews instead of 7
-(on a commit that was lost before it landed) changed nothing. The model's undershoot grows to -29 ps with R 20% higher and to
--79 ps with Kvco 20% higher (the model rerun with each changed, on the same block runs), so the difference
-is a loop gain some 10% higher on transistors than the block runs give; its cause is not found.
+first locked in 89.1 ns from a start of -0.45 at tt (`signoff sim ... model_lock`, on a commit
+that was lost before it landed) against 28.5 ns on transistors (`pll_lock`, same corner and
+start). The transistors' record showed why: the first errors after `en` were -172 and -348 ps,
+then +397 ps, so the ring slipped through half a cycle before the qualifier let the detector act,
+and the loop then pulled in from +0.4 of a cycle. The ring's first periods after `en` are
+880-960 ps and reach the settled period only after about 30 ns (the tuning runs of `pll_lock`
+show the same), about 0.8 of a cycle of excess phase that the model's VCO did not have. The model
+now carries that excess phase against time from `en`, read from the unstepped run of the VCO
+block bench, and its reference is placed from the first error 3 ns after `en` as `pll_lock`
+places its own; `vpreset` is the control that gives 1.000 GHz over 10-30 ns after `en`, as
+`pll_lock`'s tuning asks. The model's preset then came to 0.8346 V against the transistors'
+0.8348 V, and its first errors to -153, -345 and +392 ps against -172, -348 and +397 ps. Its lock
+time became 14.5 ns (on a commit that was lost before it landed; `.ci/run` on commit a12285a gave
+14.51 and 14.53 ns again), 49% short, because its undershoot stops at -16 ps from the final error
+while the transistors' reaches -36 ps and leaves the 25 ps band until 28.5 ns (27.6 ns from +0.45,
+where the transistors' undershoot is -38 ps from final). A third attempt with the
+detector-plus-pump charge at 13 skews instead of 7 (on a commit that was lost before it landed)
+changed nothing. The model's undershoot grows to -29 ps with R 20% higher and to -79 ps with Kvco
+20% higher (the model rerun with each changed, on the same block runs), so the difference is a
+loop gain some 10% higher on transistors than the block runs give; its cause is not found.
 The goal `model_lock_error_pct` stays pending with these figures.
 
 ## 15. Lock detector registers on the 1 GHz tap
