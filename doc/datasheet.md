@@ -159,7 +159,7 @@ The crossings of the ranges (slow transistors hot at 1.62 V, fast transistors co
 hot at 1.62 V, passives against typical transistors) kept every block working, with `clk0`'s duty
 within 0.36% of 50% at every one of them (SoloLock recorded runs, section 1). The tuning curves of
 the four bands and the detector-plus-pump charge at 0.8 V are plotted below (`vco_tune` run by
-`make plots` on commit 1e95e30, and the block runs of `model_jitter` on commit cbf86df), with the
+`make plots` on commit a12285a, and the block runs of `model_jitter` on commit cbf86df), with the
 typical lock from `en` (`pll_lock` of the same `.ci/run`).
 
 ![VCO tuning](vco_tuning.png)
