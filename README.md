@@ -172,7 +172,8 @@ duty, which missed its 1% at ss 1.62 V 85 C (2.73%) and ff 1.98 V -40 C (1.06%),
 detector-plus-pump crossing was recorded again with the follower in place. `make mismatch` gave
 a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps, sigma 3.2 ps) on
 commit 7a519c6 with uncommitted changes (as its record says), before the follower and the buffer
-mend; it has not been run since.
+mend; a rerun on commit a12285a was stopped for lack of time after two samples (6.07 and 6.86 ps)
+and left no record (SoloLock recorded runs, section 2).
 `make records` (before the follower, on the records bench's own commits) relocked after a 20 ns
 `en` toggle from first errors placed within 10 ps from -400 to +450 ps; a first error of -490,
 -470, +470 or +490 ps cannot be placed 3 ns after `en`, because the ring's first periods after

@@ -58,9 +58,12 @@ within 0.36% of 50% at every crossing (design failures, entry 13).
 
 `make mismatch` runs the whole PLL at typical from a start of -0.45 of a cycle over 8 seeded
 mismatch samples (`runs/mismatch.toml`, `runs/mismatch.txt`, commit 7a519c6, before the follower
-and the buffer mend; not run since). The static phase
-offset was 14.08 ps at worst, 9.15 ps on average, with a sigma of 3.15 ps, against 25 ps. Over
-the same samples `clk0`'s duty at the detector spread from 47.7% to 51.2%. The pump's own
+and the buffer mend). The static phase offset was 14.08 ps at worst, 9.15 ps on average, with a
+sigma of 3.15 ps, against 25 ps. Over the same samples `clk0`'s duty at the detector spread from
+47.7% to 51.2%. A rerun on commit a12285a was stopped for lack of time after its nominal run and
+the first two of its eight samples had finished (2.35, 6.07 and 6.86 ps, read from the run
+folders' logs); it left no record in `runs/`, and the whole-PLL mismatch of the present design
+stays unrecorded beyond those two samples. The pump's own
 mismatch over 30 seeded samples is the project row `pump_mismatch_seeded` in CI.
 
 ## 3. Relock after an `en` toggle
