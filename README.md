@@ -163,6 +163,9 @@ block runs (about 5 min for each of `model_loop` at three corners, `model_lock` 
 the planted filter fault's three reruns). The aim is 30 minutes, which the run does not meet; the
 earlier landing of this design line took 3046 s before the model, the lock detector and its flow
 were added.
+A second `.ci/run`, on a clean clone of the same commit with nothing beside it and an empty HOME
+(so no lock was compared), gave the same verdicts and every row's figure the same in 5890 s, while
+the mismatch rerun and `make plots` shared the machine for most of it.
 
 ## 6. Recorded runs
 
