@@ -25,10 +25,15 @@ DELAY = 0.37e-9
 EDGE_MIDDLE = pll_lock.EDGE / 2
 
 
+def source_points(stimulus):
+    """Times and values of the reference source's PWL points."""
+    words = re.fullmatch(r"PWL\((.*)\)", stimulus.reference(VDD)).group(1).split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
 def source_edges(stimulus):
     """Rises and falls of the reference source at half supply."""
-    words = re.fullmatch(r"PWL\((.*)\)", stimulus.reference(VDD)).group(1).split()
-    time, value = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+    time, value = source_points(stimulus)
     return (measure.crossings(time, value, VDD / 2, "rise"),
             measure.crossings(time, value, VDD / 2, "fall"))
 
@@ -79,8 +84,7 @@ def test_the_first_error_after_the_step_is_the_relock_asked(wanted):
 def test_the_step_record_stops_clear_of_every_source_point(wanted):
     # a stop on a source breakpoint, written with other digits, stopped ngspice
     stimulus = pll_record.step_stimulus(DELAY, wanted)
-    words = re.fullmatch(r"PWL\((.*)\)", stimulus.reference(VDD)).group(1).split()
-    points = [float(word) for word in words[0::2]]
+    points, _ = source_points(stimulus)
     assert min(abs(point - stimulus.stop) for point in points) > 100e-12
 
 
