@@ -5,7 +5,8 @@
 """Detector, pump and the real filter, vctrl and vpreset preset to one level.
 
 zero: prints zero_ps (0.8 V) and zero_abs_ps (worst of 0.5, 0.8, 1.1 V).
-gain: prints monotonic, gain_fc_per_ps (0.8 V) and sign_range_ps.
+gain: prints monotonic, gain_fc_per_ps (0.8 V) and sign_range_ps, read
+    to 2 ps by bisection where the sign turns.
 drift: prints zero_drift_abs_ps, vctrl held 100 mV either side of vpreset.
 gatenet: prints gate_shift_max_ps, the crossing's largest move for 10 fF
     on one switch gate (detector and pump as separate schematics).
@@ -34,6 +35,9 @@ NO_CROSSING = 9999.0
 NEAR_SKEWS = (-20, 0, 20)
 OFFSETS = (5, 10, 20, 50, 100, 150, 200, 250, 300)
 FAR_SKEWS = (400, 450, 470, 480, 490, 499)
+# bisection where the sign turns: 6 rounds take a 100 ps gap below 2 ps
+FINE_STEP = 2e-12
+FINE_ROUNDS = 6
 GATE_SKEWS = (-15, 0, 15)
 GATE_NETS = ("up", "upb", "dn", "dnb")
 
@@ -241,9 +245,16 @@ def gain(folder):
         signs = all(q > 0 for _, q in above) and all(q < 0 for _, q in below)
         monotonic = monotonic and rising_above and falling_below and signs
 
-        # largest |skew| up to which every tested point has the right sign
-        reach = measure.sign_range(above + below + far, centre)
-        reach = min(reach.values())
+        # largest |skew| up to which every tested point has the right sign,
+        # both sides bisected together, one run a round
+        fine_runs = []
+
+        def probe(skews):
+            fine_runs.append(skews)
+            return charges(folder, level, [round(skew * 1e12, 2) for skew in skews], f"fine{len(fine_runs)}")
+
+        sides, fine = measure.refine_sign_range(above + below + far, centre, probe, FINE_STEP, FINE_ROUNDS)
+        reach = min(sides.values())
         sign_range = reach if sign_range is None else min(sign_range, reach)
 
         secant = (above[2][1] - below[2][1]) / (above[2][0] - below[2][0])
@@ -254,6 +265,12 @@ def gain(folder):
         for skew, (_, charge) in zip([*FAR_SKEWS, *(-skew for skew in FAR_SKEWS)], far):
             side = "p" if skew > 0 else "m"
             print(f"q_{side}{abs(skew)}_{tag}_fc = {charge * 1e15:.4f}")
+        for skew, charge in sorted(fine):
+            side = "p" if skew > centre else "m"
+            name = f"{abs(skew) * 1e12:.1f}".replace(".", "p")
+            print(f"q_fine_{side}{name}_{tag}_fc = {charge * 1e15:.4f}")
+        print(f"sign_range_late_{tag}_ps = {sides['late'] * 1e12:.1f}")
+        print(f"sign_range_early_{tag}_ps = {sides['early'] * 1e12:.1f}")
     print(f"monotonic = {1 if monotonic else 0}")
     # a level with no crossing has no gain: print one that fails the floor
     print(f"gain_fc_per_ps = {gains.get(0.8, -1.0):.5f}")

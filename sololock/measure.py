@@ -359,9 +359,66 @@ def sign_range(points, centre):
     return reach
 
 
+def sign_turns(points, centre):
+    """Where the sign turns on each side of the zero-charge crossing.
+
+    Returns {"late": (right, wrong), "early": (right, wrong)}: taken
+    outwards from the crossing, the last skew of right sign before the
+    first of wrong sign, and that first; either is None where there is none.
+    """
+    turns = {}
+    for side, name in ((1, "late"), (-1, "early")):
+        right, wrong = None, None
+        for skew, charge in sorted((point for point in points if (point[0] - centre) * side > 0),
+                                   key=lambda point: abs(point[0] - centre)):
+            if not (charge * side > 0):
+                wrong = skew
+                break
+            right = skew
+        turns[name] = (right, wrong)
+    return turns
+
+
+def refine_sign_range(points, centre, probe, step, rounds):
+    """Sign range on each side, read to `step` by bisection where the sign turns.
+
+    points are (skew, charge) pairs already run. Each round asks, on each
+    side whose last right-sign and first wrong-sign skews lie more than
+    `step` apart, for the skew midway, all sides at once through
+    probe(skews), which returns one (skew, charge) pair per skew asked.
+    At most `rounds` rounds; a side whose sign never turns, or that has no
+    right-sign point, is not refined. Returns (the reach as sign_range
+    gives it over every point, the pairs that probe returned).
+    """
+    points = list(points)
+    sign_range(points, centre)
+    added = []
+    for _ in range(rounds):
+        asked = [(right + wrong) / 2
+                 for right, wrong in sign_turns(points + added, centre).values()
+                 if right is not None and wrong is not None and abs(wrong - right) > step]
+        if not asked:
+            break
+        found = list(probe(asked))
+        if len(found) != len(asked):
+            raise MeasureError(f"asked for {len(asked)} skews, the probe gave {len(found)}")
+        added += found
+    return sign_range(points + added, centre), added
+
+
 def worst(values, key=abs):
     """The value whose key is largest; ties keep the first."""
     values = list(values)
     if not values:
         raise MeasureError("no values to take the worst of")
     return max(values, key=key)
+
+
+def dwell(errors, limit):
+    """Reference edges whose |phase error| is at least `limit`: cycles spent near T/2."""
+    errors = list(errors)
+    if not errors:
+        raise MeasureError("no phase errors to count a dwell in")
+    if limit <= 0:
+        raise MeasureError("the dwell limit must be positive")
+    return sum(1 for _, error in errors if abs(error) >= limit)

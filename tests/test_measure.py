@@ -210,6 +210,80 @@ def test_sign_range_needs_both_sides():
         measure.sign_range([], 0.0)
 
 
+COARSE_SKEWS = (100, 200, 300, 400, 450, 470, 480, 490, 499)
+
+
+def turning_charge(skew):
+    """Right sign from the crossing at 2 to +444.3 and to -471.7, wrong beyond."""
+    if skew > 444.3 or skew < -471.7:
+        return -(skew - 2.0)
+    return skew - 2.0
+
+
+class Probe:
+    def __init__(self, charge=turning_charge):
+        self.asked, self.charge = [], charge
+
+    def __call__(self, skews):
+        self.asked.append(list(skews))
+        return [(skew, self.charge(skew)) for skew in skews]
+
+
+def coarse(charge=turning_charge):
+    return [(side * skew, charge(side * skew)) for skew in COARSE_SKEWS for side in (1, -1)]
+
+
+def test_sign_turns_each_side():
+    turns = measure.sign_turns(coarse(), 2.0)
+    assert turns == {"late": (400, 450), "early": (-470, -480)}
+
+
+def test_refine_sign_range_bisects_to_the_step_on_both_sides():
+    probe = Probe()
+    reach, added = measure.refine_sign_range(coarse(), 2.0, probe, 2.0, 6)
+    assert reach["late"] == pytest.approx(443.75)
+    assert reach["early"] == pytest.approx(471.25)
+    assert probe.asked == [[425, -475], [437.5, -472.5], [443.75, -471.25], [446.875], [445.3125]]
+    assert len(added) == 8 and added[6] == (446.875, turning_charge(446.875))
+
+
+def test_refine_sign_range_in_either_order():
+    forward = measure.refine_sign_range(coarse(), 2.0, Probe(), 2.0, 6)[0]
+    backward = measure.refine_sign_range(list(reversed(coarse())), 2.0, Probe(), 2.0, 6)[0]
+    assert forward == backward
+
+
+def test_refine_sign_range_keeps_a_side_that_never_turns():
+    def late_only(skew):
+        return -(skew - 2.0) if skew < -471.7 else skew - 2.0
+    probe = Probe(late_only)
+    reach, _ = measure.refine_sign_range(coarse(late_only), 2.0, probe, 2.0, 6)
+    assert reach["late"] == 499
+    assert all(skew < 0 for asked in probe.asked for skew in asked)
+
+
+def test_refine_sign_range_stops_after_its_rounds():
+    probe = Probe()
+    reach, _ = measure.refine_sign_range(coarse(), 2.0, probe, 2.0, 2)
+    assert len(probe.asked) == 2
+    assert reach == {"late": 437.5, "early": 470}
+
+
+def test_refine_sign_range_swapped_sign_runs_nothing():
+    probe = Probe(lambda skew: -(skew - 2.0))
+    reach, added = measure.refine_sign_range(coarse(lambda skew: -(skew - 2.0)), 2.0, probe, 2.0, 6)
+    assert reach == {"late": 0.0, "early": 0.0} and added == [] and probe.asked == []
+
+
+def test_refine_sign_range_missing_input_fails():
+    with pytest.raises(MeasureError):
+        measure.refine_sign_range([], 2.0, Probe(), 2.0, 6)
+    with pytest.raises(MeasureError):
+        measure.refine_sign_range([(450, 1.0), (499, -1.0)], 2.0, Probe(), 2.0, 6)
+    with pytest.raises(MeasureError):
+        measure.refine_sign_range(coarse(), 2.0, lambda skews: [], 2.0, 6)
+
+
 def test_worst_takes_largest_magnitude_in_either_order():
     assert measure.worst([3.0, -7.5, 5.0]) == -7.5
     assert measure.worst([-7.5, 5.0, 3.0]) == -7.5
