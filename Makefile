@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
-.PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps crossings \
+.PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps starts crossings \
         mismatch model-toggle jitter-transfer phase-step plots clean
 
 # ---------------------------------------------------------------------------
@@ -91,7 +91,10 @@ STEP_PS   := -490 -470 470 490 -450 450 -497 497
 # detector input duty a and b: each input at 49 and 51% with the other at 50%
 SIGN_DUTY := 0.49:0.50 0.51:0.50 0.50:0.49 0.50:0.51
 
-records: toggle events sign steps
+# starts near half a cycle at the slow corner, placed at the first compared edge
+START_PHASES := -0.47 -0.49
+
+records: toggle events sign steps starts
 
 toggle: setup layout
 	@$(RECORD); for ps in $(RELOCK_PS); do $(SLOT); \
@@ -109,6 +112,11 @@ steps: setup layout
 	@$(RECORD); for ps in $(STEP_PS); do $(SLOT); \
 	  record runs/records_step.txt signoff sim signoff/sololock.toml pll_record --corner $(TT) \
 	    --at record=5 --at relock_ps=$$ps --out build/records/step_$$ps & done; wait
+
+starts: setup layout
+	@$(RECORD); for phase in $(START_PHASES); do $(SLOT); \
+	  record runs/records_start.txt signoff sim signoff/sololock.toml pll_lock --corner $(XS) \
+	    --at start_phase=$$phase --out build/records/start_$$phase & done; wait
 
 sign: setup layout
 	@$(RECORD); for duty in $(SIGN_DUTY); do $(SLOT); \

@@ -4,8 +4,10 @@
 # ===========================================================================
 """Tunes band and preset for 1.000 GHz, places the reference, then locks.
 
-Prints locked, lock_ns, spo_ps, power_mw, start_error_ps, band, vpreset and
-both inputs' duty at the detector. With SIGNOFF_REF_LATE_NS the reference
+Prints locked, lock_ns, spo_ps, power_mw, start_error_ps, band, vpreset,
+both inputs' duty at the detector, the cycle slips and the cycles spent
+beyond 0.45 of a cycle (dwell_ns). start_error_ps is the error at the
+first reference edge after run rises, the detector's first comparison. With SIGNOFF_REF_LATE_NS the reference
 is held low until that long after en and nothing is placed; it then prints
 late_locked and late_lock_ns, the lock time from the first reference edge.
 """
@@ -22,16 +24,30 @@ from sololock.spice import SimulationError, environment_path, run  # noqa: E402
 
 PERIOD = 1e-9
 ENABLE = 5e-9
-TUNE_STOP = ENABLE + 30e-9
 LOCK_SPAN = 600e-9
-TUNE_TOLERANCE = 1e-3
-FIRST_ERROR_AFTER = 3e-9
-RUNS = 8
-PLACE_RUNS = 3
-PLACE_STOP = ENABLE + FIRST_ERROR_AFTER + 5e-9
-PLACE_TOLERANCE = 5e-12
-KVCO_GUESS = 1.5e9
 FAILED = 9999.0
+
+# tuning: one survey run, every band at three controls, then runs from en
+# at the fitted control; a survey segment settles SURVEY_SETTLE after its
+# step. The 1.0 GHz setting is the mean frequency from 10 ns after en to
+# TUNE_STOP in a run from en, whose ring starts short and settles over
+# tens of ns: a band entered in the middle of the survey has band plates
+# charged by the bands before it, so the survey only starts the search.
+SURVEY_SETTLE = 3e-9
+SURVEY_SPAN = 5e-9
+TUNE_STOP = ENABLE + 30e-9
+TUNE_FROM = 10e-9
+TUNE_TOLERANCE = 1e-3
+TUNE_RUNS = 4
+
+# placement: the start error is taken at the first reference edge after
+# run rises, where the detector first compares; short free runs check it
+FIRST_ERROR_AFTER = 3e-9
+PLACE_RUNS = 3
+PLACE_STOP = ENABLE + 20e-9
+PLACE_TOLERANCE = 5e-12
+# a phase error beyond this fraction of a cycle counts as dwelling near T/2
+DWELL_FRACTION = 0.45
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
@@ -107,23 +123,42 @@ def pwl(points):
 # decks
 # ---------------------------------------------------------------------------
 
+def held_steps(steps, value):
+    """PWL of a value held from each (time, value) step, 40 ps ramps."""
+    points = [(0.0, value(steps[0][1]))]
+    for moment, level in steps[1:]:
+        points += [(moment, points[-1][1]), (moment + EDGE, value(level))]
+    return pwl(points)
+
+
 def deck(band, vpreset, stimulus, tune_volts=None, initial=None, snapshot=None):
     """The macro with its bench: drivers, supplies, bias, loads.
 
-    initial maps nodes to volts held while the operating point is found, for
-    a run that continues another. snapshot = (kept_from, cut_from, cut_to)
-    keeps every vector from kept_from on and writes all of them between
-    cut_from and cut_to, with their names, to state.txt.
+    band and tune_volts may each be a list of (time, value) steps, for the
+    survey run. initial maps nodes to volts held while the operating point
+    is found, for a run that continues another. snapshot = (kept_from,
+    cut_from, cut_to) keeps every vector from kept_from on and writes all of
+    them between cut_from and cut_to, with their names, to state.txt.
     """
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     vdd = float(environment_path("SIGNOFF_VDD"))
-    band1, band0 = (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
-    forced = f"Vtune xpll.vctrl vss {tune_volts:.6f}" if tune_volts is not None else "* vctrl free"
+    if isinstance(band, list):
+        band1 = held_steps(band, lambda number: vdd if number & 2 else 0.0)
+        band0 = held_steps(band, lambda number: vdd if number & 1 else 0.0)
+    else:
+        band1, band0 = (vdd if band & 2 else 0.0), (vdd if band & 1 else 0.0)
+    if isinstance(tune_volts, list):
+        forced = f"Vtune xpll.vctrl vss {held_steps(tune_volts, float)}"
+        vpreset = tune_volts[0][1]
+    elif tune_volts is not None:
+        forced = f"Vtune xpll.vctrl vss {tune_volts:.6f}"
+    else:
+        forced = "* vctrl free"
     held = " ".join(f"v({node})={volts:.9f}" for node, volts in (initial or {}).items())
     held = f".ic {held}" if held else "* no initial conditions"
     stop = stimulus.stop
-    saved, kept_from, written = "ref clk0 xpll.vctrl vdd#branch ibias en", 0.0, ""
+    saved, kept_from, written = "ref clk0 xpll.vctrl vdd#branch ibias en refok", 0.0, ""
     if snapshot is not None:
         kept_from, cut_from, cut_to = snapshot
         saved = "all"
@@ -167,14 +202,14 @@ set num_threads=1
 set wr_singlescale
 save {saved}
 tran 2p {stop:.15e} {kept_from:.15e} 5p
-wrdata wave.txt v(ref) v(clk0) v(xpll.vctrl) i(vdd) v(ibias) v(en)
+wrdata wave.txt v(ref) v(clk0) v(xpll.vctrl) i(vdd) v(ibias) v(en) v(refok)
 {written}
 .endc
 .end
 """
 
 
-COLUMNS = ["ref", "clk0", "vctrl", "ivdd", "vibias", "en"]
+COLUMNS = ["ref", "clk0", "vctrl", "ivdd", "vibias", "en", "refok"]
 
 
 def waveforms(folder, name):
@@ -199,31 +234,56 @@ def enable_time(data, vdd):
 
 
 # ---------------------------------------------------------------------------
-# tuning: band and preset for 1.000 GHz from short runs with vctrl forced
+# tuning: band and preset for 1.000 GHz with vctrl forced
 # ---------------------------------------------------------------------------
 
+def window_frequency(data, vdd, start, stop):
+    try:
+        return measure.frequency(edges(data, vdd), start, stop)
+    except MeasureError:
+        return 0.0
+
+
 def tune(folder, vdd):
-    runs, results = 0, {}
+    """(band, volts, data, frequency) within TUNE_TOLERANCE of 1 GHz, or None.
 
-    def frequency_at(band, volts):
-        nonlocal runs
-        runs += 1
-        data = simulate(folder, f"tune{runs}", deck(band, volts, Stimulus(0.3e-9, TUNE_STOP), tune_volts=volts))
-        start = enable_time(data, vdd)
-        if runs <= 2:
-            calibrate_reference(data, vdd, start)
-        try:
-            value = measure.frequency(edges(data, vdd), start + 10e-9, TUNE_STOP)
-        except MeasureError:
-            value = 0.0
-        results[(band, volts)] = data
-        return value
-
-    found = tuning.search(frequency_at, RUNS, tolerance=TUNE_TOLERANCE, kvco_guess=KVCO_GUESS)
-    if found is None:
+    One survey run steps every band through three controls; the band whose
+    frequency at 0.8 V lies nearest 1 GHz is taken and its control fitted.
+    Runs from en at the fitted control then close in, by a secant on the
+    survey's slope. The last run's data serve the placement, since up to
+    the detector's first compared edge the free loop holds vctrl at the
+    preset exactly as the forced one does.
+    """
+    plan = tuning.survey_plan(ENABLE, SURVEY_SETTLE, SURVEY_SPAN)
+    segments = [0.0] + [start - SURVEY_SETTLE for _, _, start, _ in plan[1:]]
+    bands = [(moment, band) for moment, (band, _, _, _) in zip(segments, plan)]
+    controls = [(moment, volts) for moment, (_, volts, _, _) in zip(segments, plan)]
+    stop = plan[-1][3] + 0.5e-9
+    data = simulate(folder, "survey", deck(bands, controls[0][1], Stimulus(0.3e-9, stop), tune_volts=controls))
+    calibrate_reference(data, vdd, enable_time(data, vdd), stop)
+    survey = {(band, volts): window_frequency(data, vdd, start, end) for band, volts, start, end in plan}
+    for (band, volts), value in sorted(survey.items()):
+        print(f"survey_b{band}_{volts:.2f}_ghz = {value / 1e9:.6f}".replace("0.", "0p", 1))
+    choice = tuning.choose(survey)
+    if choice is None:
         return None
-    band, volts, value = found
-    return band, volts, results[(band, volts)], value
+    band, volts = choice
+    slope = tuning.local_slope(survey, band, volts)
+    for attempt in range(TUNE_RUNS):
+        volts = min(1.1, max(0.5, volts))
+        data = simulate(folder, f"tune{attempt + 1}", deck(band, volts, Stimulus(0.3e-9, TUNE_STOP), tune_volts=volts))
+        if attempt == 0:
+            calibrate_reference(data, vdd, enable_time(data, vdd), TUNE_STOP)
+        value = window_frequency(data, vdd, enable_time(data, vdd) + TUNE_FROM, TUNE_STOP)
+        if value > 0 and abs(value / 1e9 - 1) <= TUNE_TOLERANCE:
+            return band, volts, data, value
+        if value <= 0 or slope <= 0:
+            return None
+        if attempt > 0 and value != last[1] and volts != last[0]:
+            slope = max(slope / 4, (value - last[1]) / (volts - last[0]))
+        last = (volts, value)
+        volts += (1e9 - value) / slope
+    return None
 
 
 def duty(data, vdd, node, start, stop):
@@ -232,47 +292,62 @@ def duty(data, vdd, node, start, stop):
     return measure.duty_cycle(rises, falls, start, stop)
 
 
-def calibrate_reference(data, vdd, start):
+def calibrate_reference(data, vdd, start, stop):
     """Source high time for a 50% reference at the macro's ref pin.
 
     The kit clock buffer delays its edges unequally, so a 50% source
-    reached the detector at 52%; the first two tuning runs correct it.
+    reached the detector at 52%; the survey and the first tuning run
+    correct it.
     """
-    measured = duty(data, vdd, "ref", start, TUNE_STOP)
+    measured = duty(data, vdd, "ref", start + 2e-9, stop)
     REF_HIGH[0] -= (measured - 0.5) * PERIOD
 
 
-def reference_delay(data, vdd, start_phase):
-    """Reference delay so that the first error after the VCO settles is start_phase x T."""
+def compared_edge(data, vdd):
+    """(time, error) at the first reference edge after run rises.
+
+    The qualifier holds the detector in reset until run rises, so this is
+    the first edge the detector compares; the error there is the start.
+    """
     start = enable_time(data, vdd)
-    feedback = [edge for edge in edges(data, vdd) if edge >= start + FIRST_ERROR_AFTER]
-    reference = [edge for edge in edges(data, vdd, "ref") if edge >= start + FIRST_ERROR_AFTER]
-    if not feedback or not reference:
-        raise MeasureError("no edges to place the reference from")
-    wanted = feedback[0] - start_phase * PERIOD
-    shift = measure.wrap(wanted - reference[0], PERIOD)
-    return (0.3e-9 + shift) % PERIOD
+    rises = [moment for moment in measure.crossings(data["time"], data["refok"], vdd / 2, "rise") if moment > start]
+    if not rises:
+        raise MeasureError("run never rises after en")
+    reference = [edge for edge in edges(data, vdd, "ref") if edge > rises[0]]
+    if not reference:
+        raise MeasureError("no reference edge after run rises")
+    errors = measure.phase_errors(reference[:1], edges(data, vdd), PERIOD)
+    return errors[0]
+
+
+def reference_delay(data, vdd, start_phase, delay=0.3e-9):
+    """Reference delay so that the error at the first compared edge is start_phase x T.
+
+    data is a run whose reference had `delay`; moving every reference edge
+    by the same amount leaves the ring's edges where they were.
+    """
+    _, error = compared_edge(data, vdd)
+    shift = measure.wrap(error - start_phase * PERIOD, PERIOD)
+    return (delay + shift) % PERIOD
 
 
 def first_error(data, vdd):
-    start = enable_time(data, vdd)
-    errors = measure.phase_errors(edges(data, vdd, "ref"), edges(data, vdd), PERIOD)
-    later = [error for moment, error in errors if moment >= start + FIRST_ERROR_AFTER]
-    if not later:
-        raise MeasureError("no phase error after the VCO has settled")
-    return later[0]
+    return compared_edge(data, vdd)[1]
 
 
 def place(folder, vdd, band, vpreset, delay, start_phase):
-    """Short free-running starts that correct the placement for the loop's own first moves.
+    """Short free runs from en that check the placement at the first compared edge.
 
-    The tuning runs hold vctrl, but from en the pump already acts on the
-    settling ring's first edges, so the first settled error differs by a
-    few tens of ps from the tuning runs' forecast.
+    The forced tuning run forecasts the error at the same edge within a few
+    ps, but moving the reference also moves run's rise, and the compared
+    edge can become the one before or after. The ring's periods there are
+    still 40-60 ps short of settled, so the error then jumps by that much;
+    runs with the loop free, stopped some ns after the edge, correct it.
     """
     wanted = start_phase * PERIOD
     for attempt in range(PLACE_RUNS):
-        data = simulate(folder, f"place{attempt + 1}", deck(band, vpreset, Stimulus(delay, PLACE_STOP)))
+        stimulus = Stimulus(delay, PLACE_STOP)
+        data = simulate(folder, f"place{attempt + 1}", deck(band, vpreset, stimulus))
         miss = measure.wrap(first_error(data, vdd) - wanted, PERIOD)
         if abs(miss) <= PLACE_TOLERANCE:
             break
@@ -307,8 +382,10 @@ def lock_report(data, vdd, origin, stop, start_phase=None):
     try:
         errors = measure.phase_errors(reference, feedback, PERIOD)
         if start_phase is not None:
-            first = [error for moment, error in errors if moment >= start + FIRST_ERROR_AFTER][0]
+            first = compared_edge(data, vdd)[1]
             figures["start_error_ps"] = abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12
+        figures["slips"] = len(measure.wraps(errors, PERIOD))
+        figures["dwell_ns"] = measure.dwell(errors, DWELL_FRACTION * PERIOD) * PERIOD * 1e9
         lock = measure.lock_figures(errors, origin, stop, PERIOD)
         output_frequency = measure.frequency(feedback, window, stop)
         locked = lock["steady"] and abs(output_frequency / 1e9 - 1) <= 1e-3
@@ -318,6 +395,8 @@ def lock_report(data, vdd, origin, stop, start_phase=None):
         locked, lock = False, None
         if start_phase is not None:
             figures.setdefault("start_error_ps", 0)
+        figures.setdefault("slips", FAILED)
+        figures.setdefault("dwell_ns", FAILED)
     figures["locked"] = 1 if locked else 0
     figures["lock_ns"] = lock["lock_time"] * 1e9 if locked else FAILED
     figures["spo_ps"] = lock["spo"] * 1e12 if locked else FAILED
