@@ -132,7 +132,7 @@ crossings: setup layout
 
 mismatch: setup layout
 	@$(RECORD); record runs/mismatch.txt signoff sim runs/mismatch.toml pll_lock --corner $(TT) \
-	  --samples 8 -j 4 --at start_phase=-0.45 --out build/mismatch
+	  --samples 8 -j 5 --at start_phase=-0.45 --out build/mismatch
 
 # ---------------------------------------------------------------------------
 # loop model records at typical: en-toggle relocks beside the transistors',
