@@ -8,7 +8,8 @@ then runs in Icarus.
 loop: prints crossover_mhz and phase_margin_deg, found by simulating the
     model with a phase-modulated reference, and the equation's values.
 lock: prints lock_ns, spo_ps, locked and start_error_ps from start_phase
-    (SIGNOFF_START_PHASE), as pll_lock.
+    (SIGNOFF_START_PHASE), as pll_lock: the start is the error at the first
+    reference edge after run rises. lock.txt keeps the placed run's record.
 toggle: the en-toggle relock (SIGNOFF_RELOCK_PS), as pll_record.
 jitter: jitter transfer, magnitude against modulation frequency.
 steps: a long phase-step record, steps of both signs to near half a cycle.
@@ -80,32 +81,60 @@ def block_deck(name, replace=None):
 
 
 def parameters(folder, vdd):
-    """Parameter file text and the block figures it came from."""
+    """Parameter file text, the block figures it came from, and the small-signal loop.
+
+    Every parameter comes from a block run at this corner: the detector's
+    level law (pd_char), the pump currents with the follower on the dummy
+    node (model_pump), the filter (lf_values), the VCO law about its 1.0 GHz
+    point with its start-up and lag (vco_step), the qualifier's release of
+    the preset at the corner's vpreset (model_release), and the
+    detector-plus-pump charge over the whole skew range at that vpreset
+    (pdcp, extracted).
+    """
     law = model.detector_law(run(block_deck("pd_char", DETECTOR_SWEEP), folder, "pd_char"))
-    pump = model.pump_currents(run(block_deck("cp_match"), folder, "cp_match"))
+    pump = model.pump_currents(run(block_deck("model_pump"), folder, "model_pump"))
     filter_values = model.first_values(run(block_deck("lf_values"), folder, "lf_values"),
                                        ["r_ohm", "c1_pf", "c2_pf"])
     try:
-        vco = model.vco_law(*vco_step.characterise(folder, vdd))
+        steps, start = vco_step.characterise(folder, vdd, model.LAW_OFFSETS)
     except vco_step.StepFailure as error:
         raise ModelError(f"VCO block run: {error}") from error
+    vco = model.vco_law(steps, start, start["law"])
+    level = vco["vpreset"]
+    preset = (".param level=0.8", f".param level={level:.6f}")
+    run(block_deck("model_release", preset), folder, "model_release")
+    release = model.release_figures(
+        measure.read_wrdata(os.path.join(folder, "release.txt"), ["ref", "clk0", "en", "run", "vctrl", "nzero"]), vdd)
     pdcp.calibrate(folder)
-    points = pdcp.charges(folder, 0.8, model.SHORT_SKEWS, "short")
-    short = model.short_pulse_charge(law, pump, points)
-    text = model.parameter_lines(law, pump, short, vco, filter_values)
+    points = pdcp.charges(folder, round(level, 4), model.SHORT_SKEWS, "short")
+    short = model.short_pulse_charge(law, pump, points, level)
+    text = model.parameter_lines(law, pump, short, vco, filter_values, release)
     near = [(skew, charge) for skew, charge in points if abs(abs(skew) - 20e-12) < 5e-12]
     if len(near) != 2:
         raise ModelError("no detector-plus-pump points at +-20 ps")
     (skew_low, charge_low), (skew_high, charge_high) = sorted(near)
     kpd = (charge_high - charge_low) / (skew_high - skew_low)
     far = sorted(points)
-    kpd_far = (far[-1][1] - far[-2][1]) / (far[-1][0] - far[-2][0])
-    figures = {"kvco_mhz_per_v": vco["k1"] / 1e6, "lag_ns": vco["lag"] * 1e9, "vpreset": vco["vpreset"],
+    # slope over the last two points within the remainder's reach
+    reached = [point for point in far if abs(point[0]) <= model.REMAINDER_REACH]
+    kpd_far = (reached[-1][1] - reached[-2][1]) / (reached[-1][0] - reached[-2][0])
+    figures = {"kvco_mhz_per_v": vco["k1"] / 1e6, "kvco_steps_mhz_per_v": steps["kvco_mhz_per_v"],
+               "f_tuned_ghz": vco["f_tuned"] / 1e9, "v_tuned": vco["v_tuned"],
+               "lag_ns": vco["lag"] * 1e9, "vpreset": vco["vpreset"],
                "d_ps": law["d_rise"] * 1e12, "stretch_ps": law["stretch"] * 1e12,
-               "iup_ua": model.interpolate(0.8, pump["levels"], pump["i_up"]) * 1e6,
-               "idn_ua": model.interpolate(0.8, pump["levels"], pump["i_dn"]) * 1e6,
+               "iup_ua": model.interpolate(level, pump["levels"], pump["i_up"]) * 1e6,
+               "idn_ua": model.interpolate(level, pump["levels"], pump["i_dn"]) * 1e6,
                "r_ohm": filter_values["r_ohm"], "c1_pf": filter_values["c1_pf"], "c2_pf": filter_values["c2_pf"],
+               "set_edges": release["set_edges"], "run_delay_ps": release["run_delay"] * 1e12,
+               "release_ctl_mv": release["release_ctl"] * 1e3, "release_c1_mv": release["release_c1"] * 1e3,
+               "clear_cycles": release["clear_cycles"],
                "kpd_near_fc_per_ps": kpd * 1e3, "kpd_far_fc_per_ps": kpd_far * 1e3}
+    for volts, value in start["law"]:
+        figures[f"law_{volts * 1e3:.0f}mv_ghz"] = value / 1e9
+    for skew, charge in far[:1] + far[-1:]:
+        side = "p" if skew > 0 else "m"
+        figures[f"q_{side}{abs(skew) * 1e12:.0f}_fc"] = charge * 1e15
+        figures[f"q_law_{side}{abs(skew) * 1e12:.0f}_fc"] = model.law_charge(law, pump, skew, level) * 1e15
     loop = {"kpd": kpd, "kvco": vco["k1"], "r": filter_values["r_ohm"], "c1": filter_values["c1_pf"] * 1e-12,
             "c2": filter_values["c2_pf"] * 1e-12, "lag": vco["lag"]}
     return text, figures, loop
@@ -128,8 +157,11 @@ def compile_model(folder):
     return image
 
 
-def simulate(folder, image, name, **settings):
-    """Run the model once; returns its record (reference, feedback, control, enable)."""
+def simulate(folder, image, name, events=None, **settings):
+    """Run the model once; returns its record (reference, feedback, control, enable).
+
+    The first en rise and the run rises go into the dict `events` when given.
+    """
     record = os.path.join(folder, f"{name}.txt")
     arguments = ["vvp", "-n", image, f"+params={os.path.join(folder, 'model.params')}", f"+edges={record}"]
     arguments += [f"+{key}={value}" for key, value in settings.items()]
@@ -139,7 +171,18 @@ def simulate(folder, image, name, **settings):
     if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
         raise ModelError(f"model run {name} did not finish: {(done.stdout + done.stderr).strip()[-300:]}")
     with open(record) as handle:
-        return model.read_edges(handle.read())
+        return model.read_edges(handle.read(), events)
+
+
+def compared_error(reference, feedback, runs, enable):
+    """(time, error) at the first reference edge after run rises, the detector's first comparison."""
+    rises = [moment for moment in runs if moment > enable]
+    if not rises:
+        raise ModelError("run never rises after en in the model")
+    later = [edge for edge in reference if edge > rises[0]]
+    if not later:
+        raise ModelError("no reference edge after run rises in the model")
+    return measure.phase_errors(later[:1], feedback, model.PERIOD)[0]
 
 
 def errors_after(reference, feedback, start):
@@ -156,11 +199,12 @@ def report(figures):
 # ---------------------------------------------------------------------------
 
 def lock(folder, image):
-    """Lock from en with the first error after FIRST_ERROR_AFTER placed at start_phase.
+    """Lock from en with the error at the detector's first compared edge placed at start_phase.
 
-    The ring's start-up excess moves its early edges, so a first run finds
-    the error there and a second run moves the reference by the difference,
-    as pll_lock places its reference from its tuning runs.
+    The first compared edge is the first reference edge after run rises, as
+    pll_lock takes it. A first run finds the error there and each further
+    run moves the reference by the miss, until it is within PLACE_TOLERANCE.
+    The lock time counts from en.
     """
     start_phase = float(environment_path("SIGNOFF_START_PHASE"))
     if not -0.5 < start_phase <= 0.5:
@@ -168,25 +212,30 @@ def lock(folder, image):
     stop = ENABLE + LOCK_STOP
     shift = 0.0
     for attempt in range(PLACE_RUNS):
+        events = {}
         reference, feedback, control, _ = simulate(
-            folder, image, f"lock{attempt}", start_phase=start_phase, shift_ps=f"{shift:.4f}",
+            folder, image, f"lock{attempt}", events, start_phase=start_phase, shift_ps=f"{shift:.4f}",
             stop_ns=stop * 1e9, enable_ns=ENABLE * 1e9)
-        errors = errors_after(reference, feedback, ENABLE)
-        first = [error for moment, error in errors if moment >= ENABLE + FIRST_ERROR_AFTER][0]
+        runs = events.get("run", [])
+        _, first = compared_error(reference, feedback, runs, ENABLE)
         miss = measure.wrap(first - start_phase * model.PERIOD, model.PERIOD)
         if abs(miss) <= PLACE_TOLERANCE:
             break
         shift += miss * 1e12
     else:
-        raise ModelError(f"no reference placement within {PLACE_RUNS} runs gives a first error of "
+        raise ModelError(f"no reference placement within {PLACE_RUNS} runs gives a first compared error of "
                          f"{start_phase * model.PERIOD * 1e12:.1f} ps (last {first * 1e12:.1f} ps)")
-    figures = {"start_error_ps": abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12}
+    shutil.copyfile(os.path.join(folder, f"lock{attempt}.txt"), os.path.join(folder, "lock.txt"))
+    errors = errors_after(reference, feedback, ENABLE)
+    figures = {"start_error_ps": abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12,
+               "placement_runs": attempt + 1}
     found = measure.lock_figures(errors, ENABLE, stop, model.PERIOD)
     frequency = measure.frequency(feedback, stop - 200e-9, stop)
     locked = found["steady"] and abs(frequency / 1e9 - 1) <= 1e-3
     figures["locked"] = 1 if locked else 0
     figures["lock_ns"] = found["lock_time"] * 1e9 if locked else FAILED
     figures["spo_ps"] = found["spo"] * 1e12 if locked else FAILED
+    figures["run_ns"] = (runs[0] - ENABLE) * 1e9
     figures["vctrl_final_v"] = control[-1][1]
     return figures
 

@@ -37,6 +37,10 @@ FIT_TAUS = 6
 FIT_SPAN = 5e-9
 STAGES = ["0", "1", "2"]
 FAILED = 9999.0
+# frequency law for the loop model: after the record, the control held at
+# each offset for LAW_HOLD, the frequency read over its last LAW_SPAN
+LAW_HOLD = 4e-9
+LAW_SPAN = 2.5e-9
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
@@ -147,8 +151,11 @@ def step_lag(base, stepped, frequency, step_time, stop):
 # decks
 # ---------------------------------------------------------------------------
 
-def deck(band, volts, step, stop):
-    """VCO, buffers and bias with the top level's loads; vctrl from a PWL through SOURCE_OHMS."""
+def deck(band, volts, step, stop, law=()):
+    """VCO, buffers and bias with the top level's loads; vctrl from a PWL through SOURCE_OHMS.
+
+    law lists control offsets held for LAW_HOLD each after STEP_STOP.
+    """
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     vdd = float(environment_path("SIGNOFF_VDD"))
@@ -172,7 +179,7 @@ Vb1   band1  0 {band1}
 Vb0   band0  0 {band0}
 
 * control: the edge is in every run, of size zero when unstepped
-Vc    vsrc   0 PWL(0 {volts:.6f} {STEP_AT:.6e} {volts:.6f} {STEP_AT + STEP_EDGE:.6e} {volts + step:.6f})
+Vc    vsrc   0 PWL(0 {volts:.6f} {STEP_AT:.6e} {volts:.6f} {STEP_AT + STEP_EDGE:.6e} {volts + step:.6f}{staircase(volts + step, law)})
 Rc    vsrc   vctrl {SOURCE_OHMS}
 
 Xvco  vctrl en band1 band0 nbias p0 n0 p1 n1 p2 n2 vdd 0 sololock_vco
@@ -201,6 +208,38 @@ wrdata wave.txt v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(clk0) v(vctrl) v(en) i(vdd
 .endc
 .end
 """
+
+
+def staircase(held, law):
+    """PWL points of the law's control levels after STEP_STOP."""
+    points, level = [], held
+    for index, offset in enumerate(law):
+        moment = STEP_STOP + index * LAW_HOLD
+        points += [(moment, level), (moment + STEP_EDGE, held + offset)]
+        level = held + offset
+    return "".join(f" {moment:.6e} {value:.6f}" for moment, value in points)
+
+
+def law_points(crossings, volts, law):
+    """(control, frequency) at each law level from the ring crossings.
+
+    Each of the six crossing labels gives its own mean period over the
+    level's last LAW_SPAN; their frequencies are averaged.
+    """
+    points = []
+    for index, offset in enumerate(law):
+        stop = STEP_STOP + (index + 1) * LAW_HOLD
+        start = stop - LAW_SPAN
+        values = []
+        for label in {label for _, label in crossings}:
+            times = [t for t, name in crossings if name == label and start <= t <= stop]
+            if len(times) < 2:
+                raise MeasureError(f"ring crossings missing at the law level {offset * 1e3:+.0f} mV")
+            values.append((len(times) - 1) / (times[-1] - times[0]))
+        if len(values) != 6:
+            raise MeasureError(f"{len(values)} ring crossing labels at the law level {offset * 1e3:+.0f} mV, 6 wanted")
+        points.append((volts + offset, sum(values) / len(values)))
+    return points
 
 
 COLUMNS = ["p0", "n0", "p1", "n1", "p2", "n2", "clk0", "vctrl", "en", "ivdd", "ivbuf"]
@@ -285,19 +324,21 @@ class StepFailure(RuntimeError):
         self.figures = figures
 
 
-def characterise(folder, vdd):
+def characterise(folder, vdd, law=()):
     """Figures of the tuned 1.000 GHz point and of the +-STEP_VOLTS steps.
 
     Returns the figures and the unstepped run's start: en's time and
-    clk0's rising edges. Raises StepFailure with the figures found
-    before the failure.
+    clk0's rising edges. With law offsets, the unstepped run goes on past
+    STEP_STOP through them and the start also carries the settled
+    (control, frequency) points under "law"; nothing else changes. Raises
+    StepFailure with the figures found before the failure.
     """
     tuned = tune(folder, vdd)
     if tuned is None:
         raise StepFailure("no band reaches 1.000 GHz inside 0.5-1.1 V", {})
     band, volts = tuned
 
-    base = simulate(folder, "base", deck(band, volts, 0.0, STEP_STOP))
+    base = simulate(folder, "base", deck(band, volts, 0.0, STEP_STOP + len(law) * LAW_HOLD, law))
     start = enable_time(base, vdd)
     frequency = clock_frequency(base, vdd, start + TUNE_FROM, STEP_AT)
     figures = {"band": band, "vctrl": volts, "f_ghz": frequency / 1e9}
@@ -307,13 +348,14 @@ def characterise(folder, vdd):
     # power before the step, duty over the whole settled record
     figures["vco_power_mw"] = mean_power(base, "ivdd", vdd, STEP_AT - 5e-9, STEP_AT)
     figures["buf_power_mw"] = mean_power(base, "ivbuf", vdd, STEP_AT - 5e-9, STEP_AT) / 3
-    rises = measure.crossings(base["time"], base["clk0"], vdd / 2, "rise")
-    falls = measure.crossings(base["time"], base["clk0"], vdd / 2, "fall")
+    rises = [t for t in measure.crossings(base["time"], base["clk0"], vdd / 2, "rise") if t <= STEP_STOP]
+    falls = [t for t in measure.crossings(base["time"], base["clk0"], vdd / 2, "fall") if t <= STEP_STOP]
     duty = 100 * measure.duty_cycle(rises, falls, start + TUNE_FROM, STEP_STOP)
     figures["clk0_duty_pct"] = duty
     figures["clk0_duty_error_pct"] = abs(duty - 50)
 
-    base_crossings = ring_crossings(base)
+    every_crossing = ring_crossings(base)
+    base_crossings = [crossing for crossing in every_crossing if crossing[0] <= STEP_STOP]
     settled = [t for t, _ in base_crossings if t >= start + TUNE_FROM]
     if len(settled) < 12:
         raise StepFailure("the tuned point's ring does not run", figures)
@@ -333,7 +375,13 @@ def characterise(folder, vdd):
     figures["kvco_mhz_per_v"] = (results["up"]["df"] - results["down"]["df"]) / (2 * STEP_VOLTS) / 1e6
     figures["lag_ns"] = measure.worst([figures["lag_up_ns"], figures["lag_down_ns"]], key=lambda x: x)
     figures["lag63_ns"] = measure.worst([figures["lag63_up_ns"], figures["lag63_down_ns"]], key=lambda x: x)
-    return figures, {"enable": start, "rises": rises, "stop": STEP_STOP}
+    found = {"enable": start, "rises": rises, "stop": STEP_STOP}
+    if law:
+        try:
+            found["law"] = law_points(every_crossing, volts, law)
+        except MeasureError as error:
+            raise StepFailure(f"law: {error}", figures) from error
+    return figures, found
 
 
 def main():

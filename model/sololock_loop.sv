@@ -11,56 +11,51 @@ module sololock_loop (
 );
 
   // -------------------------------------------------------------------------
-  // parameters: typical values from the block runs of benches/model.py at
-  // tt_027C_1v80 (commit 486fff6), without the ring's start-up record;
-  // +params=FILE replaces them with a corner's full set
+  // parameters: every one from the block runs of benches/model.py at one
+  // corner, read from +params=FILE; a missing one stops the run
   // -------------------------------------------------------------------------
   localparam int TABLE = 16;    // detector and short-pulse tables, at most
   localparam int LEVELS = 7;    // pump current table
   localparam int START = 64;    // ring start-up record
+  localparam real STEP = 5e-12; // solver step
 
   // VCO: f = f_tuned + k1 (v - v_tuned) + k2 (v - v_tuned)^2, in this band
-  real f_tuned   = 0.99572e9;
-  real v_tuned   = 0.81743;
-  real k1        = 1.4638e9;
-  real k2        = 1.0275e9;
-  real lag       = 0.13412e-9;  // control to frequency, first order
-  real vpreset   = 0.82035;
+  real f_tuned, v_tuned, k1, k2;
+  real lag;                     // control to frequency, first order
+  real vpreset;
 
   // ring start-up: excess phase in cycles against time from en, from the
   // unstepped block run; held at its last value beyond
   real start_time   [START];
   real start_excess [START];
-  int  start_points = 1;
+  int  start_points;
 
   // detector level law
-  real d_rise    = 137.61e-12;  // input to delayed input, rising
-  real stretch   = 55.557e-12;  // delayed input stays high this much longer
-  real reset_min = 55.557e-12;  // overlap of both delayed inputs that resets
-  real set_up    = 177.72e-12;  // a rising to up rising
-  real set_dn    = 194.58e-12;  // b rising to dn rising
-  int  skew_points = 7;
+  real d_rise;                  // input to delayed input, rising
+  real stretch;                 // delayed input stays high this much longer
+  real reset_min;               // overlap of both delayed inputs that resets
+  real set_up;                  // a rising to up rising
+  real set_dn;                  // b rising to dn rising
+  int  skew_points;
   real skew_table  [TABLE];
   real reset_up    [TABLE];
   real reset_dn    [TABLE];
 
   // pump: static currents against vctrl, short-pulse charge against skew
-  real level_table [LEVELS] = '{0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1};
-  real i_up        [LEVELS] = '{45.12e-6, 45.11e-6, 45.1e-6, 45.09e-6, 45.08e-6, 45.05e-6, 44.99e-6};
-  real i_dn        [LEVELS] = '{44.52e-6, 44.97e-6, 45.31e-6, 45.55e-6, 45.68e-6, 45.73e-6, 45.77e-6};
+  real level_table [LEVELS];
+  real i_up        [LEVELS];
+  real i_dn        [LEVELS];
   real q_short     [TABLE];
 
   // filter
-  real r_filter  = 996.89;
-  real c1        = 30.112e-12;
-  real c2        = 3.0214e-12;
+  real r_filter, c1, c2;
 
-  // reference-present qualifier
-  real set_edges    = 5;      // the cell's counts; qual_check holds them
-  real clear_cycles = 3.95;
-
-  // solver step
-  real step      = 5e-12;
+  // reference-present qualifier and the preset release
+  real set_edges;               // reference edges that raise run
+  real run_delay;               // that edge to run
+  real clear_cycles;            // missing cycles that drop run
+  real release_ctl;             // step on vctrl as the preset gates open
+  real release_c1;              // step on the C1 plate
 
   // -------------------------------------------------------------------------
   // state
@@ -72,7 +67,8 @@ module sololock_loop (
   logic run, hold_pump;
   logic vco_on = 1'b0;
   real t_enable = 0.0;
-  logic up, dn, core_up, core_dn, a_delayed, b_delayed;
+  logic up, dn, core_up, core_dn;
+  wire  a_delayed, b_delayed;
   real t_a_delayed, t_b_delayed;
 
   // simulation time in seconds
@@ -131,6 +127,21 @@ module sololock_loop (
   // -------------------------------------------------------------------------
   // parameter file: one "name value" a line
   // -------------------------------------------------------------------------
+  string loaded [$];
+
+  function automatic bit was_loaded(input string name);
+    foreach (loaded[k]) if (loaded[k] == name) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  task automatic need(input string name);
+    if (!was_loaded(name)) $fatal(1, "sololock_loop: parameter %s was not loaded", name);
+  endtask
+
+  task automatic need_table(input string prefix, input int count);
+    for (int k = 0; k < count; k++) need($sformatf("%s_%0d", prefix, k));
+  endtask
+
   task automatic load(input string path);
     int file, count, index;
     string name;
@@ -145,9 +156,18 @@ module sololock_loop (
       else if ($sscanf(name, "reset_up_%d", index) == 1) reset_up[index] = value;
       else if ($sscanf(name, "reset_dn_%d", index) == 1) reset_dn[index] = value;
       else if ($sscanf(name, "q_short_%d", index) == 1)  q_short[index] = value;
-      else if ($sscanf(name, "level_%d", index) == 1)    level_table[index] = value;
-      else if ($sscanf(name, "i_up_%d", index) == 1)     i_up[index] = value;
-      else if ($sscanf(name, "i_dn_%d", index) == 1)     i_dn[index] = value;
+      else if ($sscanf(name, "level_%d", index) == 1) begin
+        if (index >= LEVELS) $fatal(1, "sololock_loop: %s beyond its table", name);
+        level_table[index] = value;
+      end
+      else if ($sscanf(name, "i_up_%d", index) == 1) begin
+        if (index >= LEVELS) $fatal(1, "sololock_loop: %s beyond its table", name);
+        i_up[index] = value;
+      end
+      else if ($sscanf(name, "i_dn_%d", index) == 1) begin
+        if (index >= LEVELS) $fatal(1, "sololock_loop: %s beyond its table", name);
+        i_dn[index] = value;
+      end
       else if ($sscanf(name, "start_time_%d", index) == 1) begin
         if (index >= START) $fatal(1, "sololock_loop: %s beyond its table", name);
         start_time[index] = value;
@@ -175,12 +195,32 @@ module sololock_loop (
       else if (name == "c1")           c1 = value;
       else if (name == "c2")           c2 = value;
       else if (name == "set_edges")    set_edges = value;
+      else if (name == "run_delay")    run_delay = value;
       else if (name == "clear_cycles") clear_cycles = value;
-      else if (name == "step")         step = value;
+      else if (name == "release_ctl")  release_ctl = value;
+      else if (name == "release_c1")   release_c1 = value;
       else $fatal(1, "sololock_loop: unknown parameter %s", name);
       if (index < 0 || index >= TABLE) $fatal(1, "sololock_loop: %s beyond its table", name);
+      loaded.push_back(name);
     end
     $fclose(file);
+
+    need("f_tuned"); need("v_tuned"); need("k1"); need("k2"); need("lag"); need("vpreset");
+    need("start_points"); need("d_rise"); need("stretch"); need("reset_min"); need("set_up");
+    need("set_dn"); need("skew_points"); need("r_filter"); need("c1"); need("c2");
+    need("set_edges"); need("run_delay"); need("clear_cycles"); need("release_ctl");
+    need("release_c1");
+    if (start_points < 1 || start_points > START) $fatal(1, "sololock_loop: start_points %0d", start_points);
+    if (skew_points < 2 || skew_points > TABLE) $fatal(1, "sololock_loop: skew_points %0d", skew_points);
+    need_table("start_time", start_points);
+    need_table("start_excess", start_points);
+    need_table("skew", skew_points);
+    need_table("reset_up", skew_points);
+    need_table("reset_dn", skew_points);
+    need_table("q_short", skew_points);
+    need_table("level", LEVELS);
+    need_table("i_up", LEVELS);
+    need_table("i_dn", LEVELS);
   endtask
 
   // -------------------------------------------------------------------------
@@ -252,55 +292,26 @@ module sololock_loop (
 
   initial begin
     string path;
-    // typical tables, replaced from the file
-    skew_table[0] = -300.2e-12;
-    skew_table[1] = -100.2e-12;
-    skew_table[2] = -20.16e-12;
-    skew_table[3] = -0.1605e-12;
-    skew_table[4] = 19.84e-12;
-    skew_table[5] = 99.87e-12;
-    skew_table[6] = 299.9e-12;
-    reset_up[0] = 158.4e-12;
-    reset_up[1] = 155.5e-12;
-    reset_up[2] = 166.3e-12;
-    reset_up[3] = 169e-12;
-    reset_up[4] = 171.9e-12;
-    reset_up[5] = 183.7e-12;
-    reset_up[6] = 184.5e-12;
-    reset_dn[0] = 195.9e-12;
-    reset_dn[1] = 194.9e-12;
-    reset_dn[2] = 195.3e-12;
-    reset_dn[3] = 195.5e-12;
-    reset_dn[4] = 194.3e-12;
-    reset_dn[5] = 189.5e-12;
-    reset_dn[6] = 192.3e-12;
-    q_short[0] = 2.356e-15;
-    q_short[1] = 1.028e-15;
-    q_short[2] = 0.4558e-15;
-    q_short[3] = 0.5088e-15;
-    q_short[4] = 0.5972e-15;
-    q_short[5] = 0.3981e-15;
-    q_short[6] = 0.442e-15;
-    if ($value$plusargs("params=%s", path)) load(path);
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "sololock_loop: no parameter file; run with +params=FILE from benches/model.py");
+    load(path);
     vctrl = vpreset;
     v_c1 = vpreset;
     v_lag = vpreset;
     charge_total = (c1 + c2) * vpreset;
     phase = 0.4;                // held: clk0 and clk120 high
-    start_time[0] = 0.0;
-    start_excess[0] = 0.0;
     i_pump = 0.0;
     t_last = 0.0;
     hold_pump = 1'b0;
     set_outputs(phase);
 
     forever begin
-      #(step * 1e12);
+      #(STEP * 1e12);
       advance();
       if (vco_on) begin
         next_edge = next_threshold(phase);
-        rate = frequency(v_lag) + (excess(now() + step - t_enable) - excess(now() - t_enable)) / step;
-        if (next_edge - phase <= rate * step)
+        rate = frequency(v_lag) + (excess(now() + STEP - t_enable) - excess(now() - t_enable)) / STEP;
+        if (next_edge - phase <= rate * STEP)
           fork
             schedule_edge(next_edge, (next_edge - phase) / rate);
           join_none
@@ -327,11 +338,24 @@ module sololock_loop (
   // -------------------------------------------------------------------------
   // reference-present qualifier
   // -------------------------------------------------------------------------
-  // run rises on the set_edges-th reference edge in a row and falls once the
-  // reference has missed for clear_cycles output cycles; while it is low the
-  // cores are reset and the filter is preset.
+  // run rises run_delay after the set_edges-th reference edge in a row and
+  // falls once the reference has missed for clear_cycles output cycles;
+  // while it is low the cores are reset and the filter is preset. The
+  // preset gates, opening, step vctrl and the C1 plate.
   int edges_in_row;
   real t_ref_edge;
+  int generation;
+
+  task automatic raise_run(input int ticket);
+    #(run_delay * 1e12);
+    if (ticket == generation && en && !run) begin
+      advance();
+      run = 1'b1;
+      vctrl = vctrl + release_ctl;
+      v_c1 = v_c1 + release_c1;
+      charge_total = c1 * v_c1 + c2 * vctrl;
+    end
+  endtask
 
   always @(posedge refclk or negedge en) begin
     if (!en) begin
@@ -339,20 +363,23 @@ module sololock_loop (
     end else begin
       edges_in_row = edges_in_row + 1;
       t_ref_edge = now();
-      if (edges_in_row >= set_edges && !run) begin
-        advance();
-        run = 1'b1;
-      end
+      if (edges_in_row == int'(set_edges) && !run)
+        fork
+          raise_run(generation);
+        join_none
     end
   end
 
   initial begin
     run = 1'b0;
     edges_in_row = 0;
+    generation = 0;
     t_ref_edge = 0.0;
     forever begin
-      #(step * 1e12);
-      if (!en || (now() - t_ref_edge > clear_cycles / f_tuned)) begin
+      #(STEP * 1e12);
+      // clear_cycles is counted in clk0 cycles
+      if (!en || (now() - t_ref_edge > clear_cycles / frequency(v_lag))) begin
+        if (edges_in_row > 0) generation = generation + 1;
         edges_in_row = 0;
         if (run) begin
           advance();
@@ -376,8 +403,41 @@ module sololock_loop (
   // and reset while both delayed inputs are high. The output stage delays
   // the set by set_up and the reset by a time that depends on which delayed
   // input came last (the reset stacks are not symmetric).
-  always @(refclk) a_delayed <= #((refclk ? d_rise : d_rise + stretch) * 1e12) refclk;
-  always @(clk0)   b_delayed <= #((clk0 ? d_rise : d_rise + stretch) * 1e12) clk0;
+  // While run is low both delayed inputs are forced high. As run rises a
+  // high input keeps its delayed copy high, so the edge that raised run is
+  // never compared; a low input lets it fall d + stretch later.
+  logic a_chain, b_chain, a_held, b_held;
+
+  always @(refclk) a_chain <= #((refclk ? d_rise : d_rise + stretch) * 1e12) refclk;
+  always @(clk0)   b_chain <= #((clk0 ? d_rise : d_rise + stretch) * 1e12) clk0;
+
+  int hold_ticket;
+
+  task automatic release_held(input int ticket);
+    #((d_rise + stretch) * 1e12);
+    if (ticket == hold_ticket && run) begin
+      if (!refclk && !a_chain) a_held = 1'b0;
+      if (!clk0 && !b_chain)   b_held = 1'b0;
+    end
+  endtask
+
+  always @(posedge run) begin
+    hold_ticket = hold_ticket + 1;
+    fork
+      release_held(hold_ticket);
+    join_none
+  end
+  always @(negedge run) begin
+    hold_ticket = hold_ticket + 1;
+    a_held = 1'b1;
+    b_held = 1'b1;
+  end
+  // a held copy also ends where the chain's own copy falls
+  always @(negedge a_chain) if (run) a_held = 1'b0;
+  always @(negedge b_chain) if (run) b_held = 1'b0;
+
+  assign a_delayed = a_chain | a_held;
+  assign b_delayed = b_chain | b_held;
 
   always @(posedge a_delayed) t_a_delayed = now();
   always @(posedge b_delayed) t_b_delayed = now();
@@ -457,8 +517,11 @@ module sololock_loop (
     core_dn = 1'b0;
     up = 1'b0;
     dn = 1'b0;
-    a_delayed = 1'b0;
-    b_delayed = 1'b1;
+    a_chain = 1'b0;
+    b_chain = 1'b1;
+    a_held = 1'b1;
+    b_held = 1'b1;
+    hold_ticket = 0;
     t_a_delayed = 0.0;
     t_b_delayed = 0.0;
     skew_at_reset = 0.0;

@@ -4,22 +4,29 @@
 """Parameters of the loop model from block runs, and figures of its runs.
 
 Block outputs are read as ngspice prints them; the model's edge records as
-tb/sololock_loop_tb.sv writes them ("ref t", "clk0 t vctrl", "en t").
+tb/sololock_loop_tb.sv writes them ("ref t", "clk0 t vctrl", "en t",
+"run t").
 """
 
 import cmath
 import math
 import re
 
+from . import measure
 from .measure import MeasureError
 
 PERIOD = 1e-9
 LEVELS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 DETECTOR_SKEWS = (-300, -100, 0, 100, 300)
-SHORT_SKEWS = (-300, -200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200, 300)
+# the whole skew range: the starts reach the detector near +-450 ps
+SHORT_SKEWS = (-499, -450, -300, -200, -100, -20, 0, 20, 100, 200, 300, 450, 499)
 SKEW_POINTS = 16
 STEP_VOLTS = 0.02
 START_POINTS = 64
+# the short-pulse remainder is taken up to this skew and held beyond
+REMAINDER_REACH = 460e-12
+# VCO law: settled frequency at these offsets from the tuned control (V)
+LAW_OFFSETS = (-0.05, -0.025, 0.0, 0.025, 0.05)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -97,6 +104,8 @@ def pump_currents(text):
     down = [found[round(level, 3)][1] for level in LEVELS]
     if min(up + down) <= 0:
         raise MeasureError("a pump current is not positive")
+    if "unsettled" in dict(printed_values(text)) and first_values(text, ["unsettled"])["unsettled"] != 0:
+        raise MeasureError("a pump current did not settle within 0.5%")
     return {"levels": list(LEVELS), "i_up": up, "i_dn": down}
 
 
@@ -122,33 +131,49 @@ def law_charge(law, pump, skew, level=0.8):
     return i_up * width_up - i_dn * width_dn
 
 
-def short_pulse_charge(law, pump, points):
+def short_pulse_charge(law, pump, points, level=0.8, reach=REMAINDER_REACH):
     """Measured charge per cycle less the law's, at each measured skew.
 
-    points are (skew, charge) of the detector plus pump at 0.8 V. Returns
-    (skews, charges), sorted by skew.
+    points are (skew, charge) of the detector plus pump with vctrl and
+    vpreset at `level`. Beyond `reach` a cycle's charge depends on the
+    cycle before (that cycle's delayed input is still high when the next
+    edge comes), which the level law's true overlap carries; the block run
+    repeats one skew, so its remainder there is not one cycle's and the
+    remainder at the farthest skew within reach is held. Returns (skews,
+    charges), sorted by skew.
     """
     if len(points) < 3:
         raise MeasureError("too few detector-plus-pump points")
     ordered = sorted(points)
-    return ([skew for skew, _ in ordered],
-            [charge - law_charge(law, pump, skew) for skew, charge in ordered])
+    inside = [(skew, charge - law_charge(law, pump, skew, level)) for skew, charge in ordered if abs(skew) <= reach]
+    if not any(skew < 0 for skew, _ in inside) or not any(skew > 0 for skew, _ in inside):
+        raise MeasureError("no detector-plus-pump point within reach on one side")
+    charges = []
+    for skew, charge in ordered:
+        if abs(skew) <= reach:
+            charges.append(charge - law_charge(law, pump, skew, level))
+        else:
+            held = inside[0] if skew < 0 else inside[-1]
+            charges.append(held[1])
+    return [skew for skew, _ in ordered], charges
 
 
-def start_excess(start, settled_cycles=5):
+def start_excess(start, frequency=None, settled_cycles=5):
     """Excess phase of the ring after en, from an unstepped run (cycles).
 
     start holds en's time, clk0's rising edges and the run's stop. The ring
     restarts from a third of its high half-cycle (phase 0.4 of a cycle in
     the model, whose clk0 rises at whole cycles), so edge k after en is at
-    phase 1 + k; the excess is that less 0.4 + f t, with f the frequency
-    of the last settled_cycles periods. Returns (f, [(t from en, excess)]).
+    phase 1 + k; the excess is that less 0.4 + f t, with f the given
+    frequency (the law's at the run's control), or else that of the last
+    settled_cycles periods. Returns (f, [(t from en, excess)]).
     """
     rises = [edge for edge in start["rises"] if edge > start["enable"]]
     if len(rises) < settled_cycles + 10:
         raise MeasureError("too few clk0 edges after en for the start-up record")
-    tail = rises[-(settled_cycles + 1):]
-    frequency = settled_cycles / (tail[-1] - tail[0])
+    if frequency is None:
+        tail = rises[-(settled_cycles + 1):]
+        frequency = settled_cycles / (tail[-1] - tail[0])
     table = [(0.0, 0.0)]
     for index, edge in enumerate(rises):
         moment = edge - start["enable"]
@@ -156,21 +181,51 @@ def start_excess(start, settled_cycles=5):
     return frequency, table
 
 
-def vco_law(figures, start, window=(10e-9, 30e-9)):
-    """f(v) = f_settled + k1 dv + k2 dv^2 from the two steps, and the start-up.
+def law_fit(points, centre):
+    """Least-squares f = f0 + k1 (v - centre) + k2 (v - centre)^2 over (v, f) points."""
+    if len(points) < 3:
+        raise MeasureError("fewer than three VCO law points to fit")
+    if len({volts for volts, _ in points}) < 3:
+        raise MeasureError("VCO law points share a control")
+    # normal equations of the three coefficients
+    rows = [[(volts - centre) ** power for power in range(3)] for volts, _ in points]
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    vector = [sum(row[i] * value for row, (_, value) in zip(rows, points)) for i in range(3)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda row: abs(matrix[row][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(column + 1, 3):
+            share = matrix[row][column] / matrix[column][column]
+            matrix[row] = [a - share * b for a, b in zip(matrix[row], matrix[column])]
+            vector[row] -= share * vector[column]
+    found = [0.0, 0.0, 0.0]
+    for row in (2, 1, 0):
+        found[row] = (vector[row] - sum(matrix[row][k] * found[k] for k in range(row + 1, 3))) / matrix[row][row]
+    return tuple(found)
 
-    vpreset is the control that gives 1.000 GHz averaged over `window`
-    after en, start-up included, as pll_lock's tuning asks of its runs.
+
+def vco_law(figures, start, points, window=(15e-9, 25e-9)):
+    """f(v) = f_tuned + k1 dv + k2 dv^2 about the tuned control, and the start-up.
+
+    points are the settled (control, frequency) pairs about the 1.0 GHz
+    point, fitted by least squares; the lag comes from the steps. vpreset
+    is the control that gives 1.000 GHz averaged over `window` after en,
+    start-up included, as pll_lock's tuning asks of its runs.
     """
-    for name in ("vctrl", "df_up_mhz", "df_down_mhz", "lag_ns"):
+    for name in ("vctrl", "lag_ns"):
         if name not in figures:
             raise MeasureError(f"VCO figures have no {name}")
-    up, down = figures["df_up_mhz"] * 1e6, figures["df_down_mhz"] * 1e6
-    if up <= 0 or down >= 0 or figures["lag_ns"] <= 0:
-        raise MeasureError("VCO step of the wrong sign, or no lag")
-    k1 = (up - down) / (2 * STEP_VOLTS)
-    k2 = (up + down) / (2 * STEP_VOLTS ** 2)
-    settled, table = start_excess(start)
+    if figures["lag_ns"] <= 0:
+        raise MeasureError("no VCO control lag")
+    centre = figures["vctrl"]
+    span = max(volts for volts, _ in points) - min(volts for volts, _ in points) if points else 0.0
+    if span < 0.08:
+        raise MeasureError("the VCO law points span less than 80 mV")
+    settled, k1, k2 = law_fit(points, centre)
+    if k1 <= 0:
+        raise MeasureError("the VCO law does not rise with the control")
+    _, table = start_excess(start, settled)
     if table[-1][0] < window[1]:
         raise MeasureError("the start-up record ends before the tuning window")
     times = [t for t, _ in table]
@@ -182,12 +237,47 @@ def vco_law(figures, start, window=(10e-9, 30e-9)):
         dv = wanted / k1
     else:
         dv = (-k1 + math.sqrt(k1 * k1 + 4 * k2 * wanted)) / (2 * k2)
-    return {"f_tuned": settled, "v_tuned": figures["vctrl"], "k1": k1, "k2": k2,
-            "lag": figures["lag_ns"] * 1e-9, "vpreset": figures["vctrl"] + dv, "start": table}
+    return {"f_tuned": settled, "v_tuned": centre, "k1": k1, "k2": k2,
+            "lag": figures["lag_ns"] * 1e-9, "vpreset": centre + dv, "start": table}
 
 
-def parameter_lines(law, pump, short, vco, filter_values, qualifier=None):
-    """The model's parameter file, one `name value` a line."""
+def release_figures(data, vdd, after=0.5e-9, before=0.1e-9):
+    """The qualifier's release of the filter from model_release's record.
+
+    data holds ref, en, run, vctrl and nzero (the C1 plate). Returns
+    set_edges (reference rises from en up to run, that one included),
+    run_delay (that edge to run, 50% points), release_ctl and release_c1
+    (each node's move from `before` run rises to `after` it, the preset
+    gates being off by then) and clear_cycles (the last reference rise to
+    run falling, in periods).
+    """
+    level = vdd / 2
+    enable = measure.crossings(data["time"], data["en"], level, "rise")
+    if not enable:
+        raise MeasureError("en never rises in the release record")
+    rises = [t for t in measure.crossings(data["time"], data["run"], level, "rise") if t > enable[0]]
+    if not rises:
+        raise MeasureError("run never rises after en")
+    release = rises[0]
+    reference = [t for t in measure.crossings(data["time"], data["ref"], level, "rise") if t > enable[0]]
+    counted = [t for t in reference if t < release]
+    if not counted:
+        raise MeasureError("no reference edge before run rises")
+    falls = [t for t in measure.crossings(data["time"], data["run"], level, "fall") if t > release]
+    if not falls:
+        raise MeasureError("run never falls after the reference stops")
+    last = [t for t in reference if t < falls[0]]
+    if last[-1] <= release or falls[0] - last[-1] < PERIOD:
+        raise MeasureError("run falls while the reference still runs")
+    _, previous = measure.row_at(data, release - before)
+    _, later = measure.row_at(data, release + after)
+    return {"set_edges": len(counted), "run_delay": release - counted[-1],
+            "release_ctl": later["vctrl"] - previous["vctrl"], "release_c1": later["nzero"] - previous["nzero"],
+            "clear_cycles": (falls[0] - last[-1]) / PERIOD}
+
+
+def parameter_lines(law, pump, short, vco, filter_values, release):
+    """The model's parameter file, one `name value` a line; every one is needed."""
     lines = []
 
     def put(name, value):
@@ -222,9 +312,8 @@ def parameter_lines(law, pump, short, vco, filter_values, qualifier=None):
     put("r_filter", filter_values["r_ohm"])
     put("c1", filter_values["c1_pf"] * 1e-12)
     put("c2", filter_values["c2_pf"] * 1e-12)
-    if qualifier:
-        for name in ("set_edges", "clear_cycles"):
-            put(name, qualifier[name])
+    for name in ("set_edges", "run_delay", "clear_cycles", "release_ctl", "release_c1"):
+        put(name, release[name])
     return "\n".join(lines) + "\n"
 
 
@@ -232,8 +321,13 @@ def parameter_lines(law, pump, short, vco, filter_values, qualifier=None):
 # model records
 # ---------------------------------------------------------------------------
 
-def read_edges(text):
-    """(reference rises, clk0 rises, [(t, vctrl)], en rises) from a model record."""
+def read_edges(text, events=None):
+    """(reference rises, clk0 rises, [(t, vctrl)], en rises) from a model record.
+
+    en rises are those after a toggle. Lines "on t" (the first en rise)
+    and "run t" (run rises) go into the dict `events` under "on" and
+    "run" when it is given.
+    """
     reference, feedback, control, enable = [], [], [], []
     for number, line in enumerate(text.split("\n"), 1):
         words = line.split()
@@ -247,6 +341,10 @@ def read_edges(text):
                 control.append((float(words[1]), float(words[2])))
             elif words[0] == "en" and len(words) == 2:
                 enable.append(float(words[1]))
+            elif words[0] in ("run", "on") and len(words) == 2:
+                moment = float(words[1])
+                if events is not None:
+                    events.setdefault(words[0], []).append(moment)
             else:
                 raise ValueError
         except ValueError:

@@ -18,7 +18,7 @@ module sololock_loop_tb;
   // -------------------------------------------------------------------------
   real stop_ns = 600.0;
   real enable_ns = 1.0;
-  real start_phase = 0.0;        // first error after en, in cycles
+  real start_phase = 0.0;        // first compared error, in cycles
   real modulation_hz = 0.0;      // sinusoidal phase of the reference
   real amplitude_ps = 0.0;
   real toggle_ns = 0.0;          // en low at this time, for toggle_low_ns
@@ -63,7 +63,8 @@ module sololock_loop_tb;
   // -------------------------------------------------------------------------
   // The held VCO restarts from a third of its high half-cycle, so its first
   // rising edge comes 0.6 of its period after en, less its start-up excess;
-  // shift_ps corrects the placement from a first run.
+  // shift_ps corrects the placement from a first run, for the error at the
+  // first reference edge after run rises.
   real first_feedback, grid, next_rise, restart_delay;
 
   initial begin
@@ -107,6 +108,7 @@ module sololock_loop_tb;
   initial begin
     #(enable_ns * 1e3);
     en = 1'b1;
+    $fwrite(edges, "on %.6e\n", $realtime * 1e-12);
     if (toggle_ns > 0.0) begin
       #(toggle_ns * 1e3 - $realtime);
       en = 1'b0;
@@ -125,6 +127,7 @@ module sololock_loop_tb;
   // -------------------------------------------------------------------------
   always @(posedge refclk) $fwrite(edges, "ref %.6e\n", $realtime * 1e-12);
   always @(posedge clk0)   $fwrite(edges, "clk0 %.6e %.6e\n", $realtime * 1e-12, dut.vctrl);
+  always @(posedge dut.run) $fwrite(edges, "run %.6e\n", $realtime * 1e-12);
 
   initial begin
     #(stop_ns * 1e3);

@@ -113,3 +113,60 @@ def test_fit_line_known_answer():
     assert intercept == pytest.approx(1)
     with pytest.raises(MeasureError):
         vco_step.fit_line([(1, 1), (1, 2), (1, 3)])
+
+
+# ---------------------------------------------------------------------------
+# frequency law after the record, for the loop model
+# ---------------------------------------------------------------------------
+
+LAW = (-0.05, -0.025, 0.0, 0.025, 0.05)
+
+
+def law_crossings(frequencies, start=vco_step.STEP_STOP):
+    """Six labelled crossings a cycle, each level's frequency held for LAW_HOLD."""
+    found, moment, phase_now, k = [], 0.0, 0.0, 0
+    stops = [start + (index + 1) * vco_step.LAW_HOLD for index in range(len(frequencies))]
+    while True:
+        target = k // 6 + OFFSETS[k % 6] + 0.2
+        # advance piecewise: frequency F0 before the law, then each level's
+        while True:
+            index = next((i for i, stop in enumerate(stops) if moment < stop), None)
+            if moment < start:
+                rate, limit = F0, start
+            elif index is None:
+                return found
+            else:
+                rate, limit = frequencies[index], stops[index]
+            if phase_now + rate * (limit - moment) >= target:
+                moment += (target - phase_now) / rate
+                phase_now = target
+                break
+            phase_now += rate * (limit - moment)
+            moment = limit
+        found.append((moment, LABELS[k % 6]))
+        k += 1
+
+
+def test_law_points_known_frequencies_either_order():
+    rising = [0.93e9, 0.965e9, 1.0e9, 1.035e9, 1.07e9]
+    points = vco_step.law_points(law_crossings(rising), 0.82, LAW)
+    assert [volts for volts, _ in points] == pytest.approx([0.77, 0.795, 0.82, 0.845, 0.87])
+    assert [value for _, value in points] == pytest.approx(rising, rel=1e-6)
+    falling = list(reversed(rising))
+    points = vco_step.law_points(law_crossings(falling), 0.82, LAW)
+    assert [value for _, value in points] == pytest.approx(falling, rel=1e-6)
+
+
+def test_law_points_missing_level_fails():
+    with pytest.raises(MeasureError):
+        vco_step.law_points(law_crossings([0.93e9, 0.965e9, 1.0e9]), 0.82, LAW)
+
+
+def test_staircase_holds_each_level_from_the_record_end():
+    words = [float(word) for word in vco_step.staircase(0.82, (-0.05, 0.05)).split()]
+    points = list(zip(words[::2], words[1::2]))
+    assert points[0] == pytest.approx((vco_step.STEP_STOP, 0.82))
+    assert points[1] == pytest.approx((vco_step.STEP_STOP + vco_step.STEP_EDGE, 0.77))
+    assert points[2] == pytest.approx((vco_step.STEP_STOP + vco_step.LAW_HOLD, 0.77))
+    assert points[3] == pytest.approx((vco_step.STEP_STOP + vco_step.LAW_HOLD + vco_step.STEP_EDGE, 0.87))
+    assert vco_step.staircase(0.82, ()) == ""
