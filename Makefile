@@ -9,7 +9,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
-.PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps starts crossings \
+.PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps starts trajectory crossings \
         mismatch model-toggle jitter-transfer phase-step plots clean
 
 # ---------------------------------------------------------------------------
@@ -133,6 +133,22 @@ crossings: setup layout
 mismatch: setup layout
 	@$(RECORD); record runs/mismatch.txt signoff sim runs/mismatch.toml pll_lock --corner $(TT) \
 	  --samples 8 -j 5 --at start_phase=-0.45 --out build/mismatch
+
+# ---------------------------------------------------------------------------
+# model against transistors over the first 100 ns from both starts at
+# typical: doc/trajectory_typical.png, its figures in runs/trajectory.txt
+# ---------------------------------------------------------------------------
+TRAJ := build/trajectory
+
+trajectory: setup layout
+	signoff sim signoff/sololock.toml model_lock --corner $(TT) --out $(TRAJ)/model
+	signoff sim signoff/sololock.toml pll_lock --corner $(TT) --at start_phase=-0.45 --out $(TRAJ)/pll_m045
+	signoff sim signoff/sololock.toml pll_lock --corner $(TT) --at start_phase=0.45 --out $(TRAJ)/pll_p045
+	$(PY) -m sololock.plot_trajectory doc/trajectory_typical.png \
+	  -0.45 $(TRAJ)/model/spec/model_lock/$(TT)_start_phase_-0.45 $(TRAJ)/pll_m045/spec/pll_lock/$(TT)_start_phase_-0.45 \
+	  0.45 $(TRAJ)/model/spec/model_lock/$(TT)_start_phase_0.45 $(TRAJ)/pll_p045/spec/pll_lock/$(TT)_start_phase_0.45
+	{ echo "==== $$(date -u +%Y-%m-%dT%H:%MZ) commit $$(git rev-parse --short HEAD)"; cat doc/trajectory_typical.txt; } >> runs/trajectory.txt
+	rm -f doc/trajectory_typical.txt
 
 # ---------------------------------------------------------------------------
 # loop model records at typical: en-toggle relocks beside the transistors',
