@@ -5,8 +5,8 @@
 """Tunes band and preset for 1.000 GHz, places the reference, then locks.
 
 Prints locked, lock_ns, spo_ps, power_mw, start_error_ps, band, vpreset,
-both inputs' duty at the detector, the cycle slips and the cycles spent
-beyond 0.45 of a cycle (dwell_ns). start_error_ps is the error at the
+both inputs' duty at the detector, and from the first compared edge the
+cycle slips and the cycles spent beyond 0.45 of a cycle (dwell_ns). start_error_ps is the error at the
 first reference edge after run rises, the detector's first comparison. With SIGNOFF_REF_LATE_NS the reference
 is held low until that long after en and nothing is placed; it then prints
 late_locked and late_lock_ns, the lock time from the first reference edge.
@@ -384,8 +384,11 @@ def lock_report(data, vdd, origin, stop, start_phase=None):
         if start_phase is not None:
             first = compared_edge(data, vdd)[1]
             figures["start_error_ps"] = abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12
-        figures["slips"] = len(measure.wraps(errors, PERIOD))
-        figures["dwell_ns"] = measure.dwell(errors, DWELL_FRACTION * PERIOD) * PERIOD * 1e9
+        # from the first compared edge: before it the detector is held and the
+        # ring's short first periods sweep the error freely
+        compared = [(moment, error) for moment, error in errors if moment >= compared_edge(data, vdd)[0]]
+        figures["slips"] = len(measure.wraps(compared, PERIOD))
+        figures["dwell_ns"] = measure.dwell(compared, DWELL_FRACTION * PERIOD) * PERIOD * 1e9
         lock = measure.lock_figures(errors, origin, stop, PERIOD)
         output_frequency = measure.frequency(feedback, window, stop)
         locked = lock["steady"] and abs(output_frequency / 1e9 - 1) <= 1e-3

@@ -230,3 +230,70 @@ same form.
        four ``clk0`` cycles without one.
      - project rows ``qual_runt``, ``qual_clear``; ``make records`` (runt,
        stopped reference)
+
+4. Third revision
+-----------------
+
+The landed design was run again on a clean clone, run outside its own benches
+(transistor jitter transfer, slow-corner starts, crossings, an independent
+detector-plus-pump bench) and read line by line. The cases below are those
+where a row passed on a narrower case than it claims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The ring's first periods after ``en`` run short and the detector first
+       compares when ``run`` rises, so starts of -0.45 and +0.45 placed 3 ns
+       after ``en`` reached that edge as +0.38 to +0.40 of a cycle: one case,
+       and the early side was never captured from ``en``.
+     - high
+     - The start error is the error at the first reference edge after
+       ``run`` rises; ``pll_lock`` and ``model_lock`` place both starts
+       there. From -0.45 at tt the ring's short periods carry the error
+       through half a cycle and the loop captures after one slip (design
+       failures, entry 16).
+     - project row ``start_error`` on the compared edge at every corner;
+       ``make starts`` (-0.47 and -0.49 at ss, recorded runs section 7)
+   * - T2
+     - The model locked 49% faster than the transistors: its detector
+       compared the edge that raises ``run``, and its VCO law, pump currents
+       and charge law were idealised.
+     - medium
+     - The model holds its detector while ``run`` is low; ``run``'s delay,
+       the release step, the VCO law over +-50 mV of the locked control, the
+       pump with the follower and the charge over +-499 ps come from block
+       runs at the corner; the model has no default parameters.
+     - goal ``model_lock_error_pct``; ``make trajectory`` (first 100 ns,
+       both starts, ``doc/trajectory_typical.png``)
+   * - T3
+     - The lock detector asserted on the 128th expected sample, its bench
+       read the expected counts from the design, and the sample depends on
+       where ``clk_ref8`` falls.
+     - medium
+     - ``lock`` on the 64th equal sample, cleared on the first that differs,
+       hold-off only while ``en`` or ``ref_ok`` is low; the bench's counts
+       are the specification's numbers; ``clk_ref8`` window stated in the
+       datasheet.
+     - ``lockdet_bench`` (cases with ``clk_ref8`` late by 0-0.8 ns and the
+       tap at 0.875 and 1.125 GHz; misses listed)
+   * - T4
+     - The follower of ``vctrl`` is a feedback amplifier whose stability was
+       never shown at ss.
+     - medium
+     - None needed: small steps with the drawn pump on its output give at
+       most 2.9% overshoot at every corner and level.
+     - project row ``follower_stability`` on ``fol_dc``, every corner
+   * - T5
+     - CI repeated the same work: 17 tuning searches and 5 sets of model
+       block runs, 64-93 minutes.
+     - low
+     - The lock bench's band survey is one run; its placement starts from
+       the last tuning run; the model's block runs take no longer than before.
+     - CI wall time and each bench's time at ss in the README
