@@ -2,40 +2,73 @@
 # ===========================================================================
 # benches/lockdet_bench.py : lock detector bench and reset test, Icarus
 # ===========================================================================
+"""The loop model's parameters come from this corner's block runs, as the
+model benches take them; the lock detector's bench then runs around the
+model in Icarus, and its reset test beside it.
+
+Prints failures, misses (each listed case as a `miss:` line) and
+unknown_after_reset, and the clk_ref8 window that the bench measured.
+"""
 import os
 import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, ROOT)
+sys.path.insert(0, HERE)
 
 from sololock import icarus                          # noqa: E402
 from sololock.icarus import IcarusError              # noqa: E402
+from sololock.measure import MeasureError            # noqa: E402
 from sololock.spice import SimulationError, environment_path  # noqa: E402
+import model as loop_model                           # noqa: E402
 
 DETECTOR = os.path.join(ROOT, "rtl", "sololock_lockdet.sv")
 MODEL = os.path.join(ROOT, "model", "sololock_loop.sv")
 BENCH = os.path.join(ROOT, "tb", "sololock_lockdet_tb.sv")
 RESET = os.path.join(ROOT, "tb", "sololock_lockdet_reset_tb.sv")
+WINDOW = ("ref8_window_early_ps", "ref8_window_late_ps")
 
 
 def main():
     folder = environment_path("SIGNOFF_DIR")
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    # both tools before the block runs, which take minutes
+    icarus.tool("iverilog")
+    icarus.tool("vvp")
 
-    output = icarus.run("sololock_lockdet_tb", [MODEL, DETECTOR, BENCH], folder, "lockdet_tb")
+    text, _, _ = loop_model.parameters(folder, vdd)
+    params = os.path.join(folder, "model.params")
+    with open(params, "w") as handle:
+        handle.write(text)
+
+    output = icarus.run("sololock_lockdet_tb", [MODEL, DETECTOR, BENCH], folder, "lockdet_tb",
+                        [f"+params={params}"])
     failures = icarus.read_failures(output)
-    for line in icarus.failed_checks(output):
+    failed = icarus.failed_checks(output)
+    misses = icarus.read_misses(output)
+    listed = icarus.missed_cases(output)
+    # the window is printed only where it was measured
+    window = {} if any(line.split()[1] == "ref8_window" for line in failed) else \
+        {name: icarus.read_value(output, name) for name in WINDOW}
+    for line in failed:
         print(f"lockdet_bench: {line}", file=sys.stderr)
 
     output = icarus.run("sololock_lockdet_reset_tb", [RESET, DETECTOR], folder, "lockdet_reset_tb")
     unknown = icarus.read_count(output, "unknown_after_reset")
 
+    for line in listed:
+        print(line)
     print(f"failures = {failures}")
+    print(f"misses = {misses}")
     print(f"unknown_after_reset = {unknown}")
+    for name, value in window.items():
+        print(f"{name} = {value:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (IcarusError, SimulationError) as error:
+    except (IcarusError, SimulationError, MeasureError, loop_model.ModelError) as error:
         print(f"lockdet_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,7 +8,6 @@
 
 module sololock_lockdet #(
   parameter int unsigned LOCK_COUNT = 64,   // expected samples in a row
-  parameter int unsigned HOLD_OFF   = 64,   // expected samples before counting
   parameter bit          LOCK_LEVEL = 1'b0  // tap level at the reference edge at true lock
 ) (
   input  wire  clk_ref8,   // reference / 8, aligned with the reference
@@ -93,34 +92,28 @@ module sololock_lockdet #(
   assign active = !high_meta[1] && !low_meta[1];
 
   // -------------------------------------------------------------------------
-  // hold-off, then the count of expected samples
+  // count of expected samples in a row
   // -------------------------------------------------------------------------
-  // The tap reads the lock level over a window of about 500 ps, so the
-  // loop can still be settling while every sample is good. The hold-off
-  // restarts on en and on every unexpected sample: a relock after a phase
-  // step or a lost reference then gets the same margin as a start from en.
-  localparam int unsigned HW = $clog2(HOLD_OFF + 1);
+  // Held at zero only while en or the reference-present flag is low, after
+  // their synchronisers; an unexpected sample or a stopped tap restarts the
+  // count and clears lock. The tap reads the lock level over a 500 ps
+  // window, so the count starts as the phase error enters it, a few tens of
+  // ns before the loop settles within 25 ps.
   localparam int unsigned CW = $clog2(LOCK_COUNT + 1);
 
-  logic [HW-1:0] hold;
   logic [CW-1:0] count;
-  logic held_off, good;
+  logic good;
 
-  assign held_off = hold == HW'(HOLD_OFF);
-  assign good     = active && tap_level == LOCK_LEVEL;
+  assign good = active && tap_level == LOCK_LEVEL;
 
   always_ff @(posedge clk_ref8 or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      hold  <= '0;
       count <= '0;
       lock  <= 1'b0;
     end else if (!en_sync[1] || !good) begin
-      hold  <= '0;
       count <= '0;
       lock  <= 1'b0;
-    end else if (!held_off)
-      hold <= hold + 1'b1;
-    else if (count != CW'(LOCK_COUNT)) begin
+    end else if (count != CW'(LOCK_COUNT)) begin
       count <= count + 1'b1;
       lock  <= count == CW'(LOCK_COUNT - 1);
     end

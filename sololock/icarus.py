@@ -18,9 +18,10 @@ def tool(name):
     return found
 
 
-def run(top, sources, folder, name):
+def run(top, sources, folder, name, arguments=()):
     """Compile `sources` with iverilog -g2012 around `top`, run it with vvp, return its output.
 
+    `arguments` go to vvp after the image (plusargs such as +params=FILE).
     Both logs are kept in `folder` as NAME.compile.log and NAME.log. A
     missing tool, a compile error or a non-zero exit raises IcarusError.
     """
@@ -36,13 +37,30 @@ def run(top, sources, folder, name):
     if done.returncode != 0 or not os.path.isfile(image):
         raise IcarusError(f"iverilog exited {done.returncode} on {top}")
 
-    done = subprocess.run([simulator, "-n", image], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run([simulator, "-n", image] + list(arguments), cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
     if done.returncode != 0:
         raise IcarusError(f"vvp exited {done.returncode} on {top}")
     return output
+
+
+def read_value(output, name):
+    """The one figure `NAME = X` in a bench's output, as a float.
+
+    A figure that is missing, printed twice or not a number raises
+    IcarusError.
+    """
+    lines = [line for line in output.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+    if not lines:
+        raise IcarusError(f"no line {name} = X")
+    if len(lines) > 1:
+        raise IcarusError(f"{len(lines)} lines {name} = X")
+    found = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*([-+]?\d+(\.\d*)?([eE][-+]?\d+)?)\s*", lines[0])
+    if found is None:
+        raise IcarusError(f"unparsed figure: {lines[0].strip()}")
+    return float(found.group(1))
 
 
 def read_count(output, name):
@@ -73,4 +91,28 @@ def read_failures(output):
     listed = len(failed_checks(output))
     if listed != count:
         raise IcarusError(f"failures = {count} but {listed} FAIL lines")
+    return count
+
+
+def missed_cases(output):
+    """Lines of the cases that a bench listed as known misses, `miss: CASE: WHAT`.
+
+    A miss line without a case and a description, or one that reads as a
+    figure (holds '='), raises IcarusError.
+    """
+    lines = [line.strip() for line in output.splitlines() if line.startswith("miss:")]
+    for line in lines:
+        if re.fullmatch(r"miss: [A-Za-z0-9_]+: \S.*", line) is None:
+            raise IcarusError(f"unparsed miss: {line}")
+        if "=" in line:
+            raise IcarusError(f"miss line reads as a figure: {line}")
+    return lines
+
+
+def read_misses(output):
+    """The bench's count of listed misses, which must agree with its miss lines."""
+    count = read_count(output, "misses")
+    listed = len(missed_cases(output))
+    if listed != count:
+        raise IcarusError(f"misses = {count} but {listed} miss lines")
     return count

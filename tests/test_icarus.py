@@ -62,6 +62,61 @@ def test_empty_output_fails():
         icarus.read_failures("")
 
 
+# listed misses
+
+MISSED = """ok    late_300ps_locks             rose on ref8 edge 66 after en, expected 66
+miss: late_500ps_locks: lock never rose at true lock; clk_ref8 500 ps late is outside the window
+miss: alias_875mhz: lock rose on ref8 edge 66 after en; its samples alias to a constant
+failures = 0
+misses = 2
+"""
+
+
+def test_misses_are_counted_and_listed():
+    assert icarus.read_misses(MISSED) == 2
+    names = [line.split(":")[1].strip() for line in icarus.missed_cases(MISSED)]
+    assert names == ["late_500ps_locks", "alias_875mhz"]
+
+
+def test_misses_are_not_failures():
+    assert icarus.read_failures(MISSED) == 0
+
+
+def test_no_miss_reads_zero():
+    assert icarus.read_misses(case("icarus_bench_good.txt").replace("failures = 0", "misses = 0")) == 0
+
+
+@pytest.mark.parametrize("output, message", [
+    (MISSED.replace("misses = 2", "misses = 3"), "3 but 2 miss lines"),
+    (MISSED.replace("misses = 2", "misses = 1"), "1 but 2 miss lines"),
+    (MISSED.replace("misses = 2\n", ""), "no line"),
+    (MISSED.replace("miss: alias_875mhz: lock", "miss: alias 875 mhz lock"), "unparsed miss"),
+    (MISSED.replace("miss: alias_875mhz: lock rose", "miss: alias_875mhz: lock = 1 rose"), "reads as a figure"),
+])
+def test_bad_miss_output_fails(output, message):
+    with pytest.raises(IcarusError, match=message):
+        icarus.read_misses(output)
+
+
+# figures
+
+def test_figure_is_read_with_its_sign():
+    output = "ref8_window_early_ps = -167\nref8_window_late_ps = 332.5\n"
+    assert icarus.read_value(output, "ref8_window_early_ps") == -167.0
+    assert icarus.read_value(output, "ref8_window_late_ps") == 332.5
+
+
+@pytest.mark.parametrize("output, message", [
+    ("ref8_window_late_ps = \n", "unparsed"),
+    ("ref8_window_late_ps = 33x\n", "unparsed"),
+    ("ref8_window_late_ps = 1\nref8_window_late_ps = 2\n", "2 lines"),
+    ("ref8_window_early_ps = 1\n", "no line"),
+])
+def test_bad_figure_fails(output, message):
+    with pytest.raises(IcarusError, match=message):
+        icarus.read_value(output, "ref8_window_late_ps")
+
+
 # runs
 
 def test_known_bench_runs(tmp_path):
@@ -69,6 +124,27 @@ def test_known_bench_runs(tmp_path):
     assert icarus.read_failures(output) == 1
     assert icarus.read_count(output, "unknown_after_reset") == 0
     assert (tmp_path / "counts.log").is_file()
+
+
+PLUSARGS = """module icarus_plusargs;
+  int failed;
+  initial begin
+    if (!$value$plusargs("failed=%d", failed)) failed = 0;
+    repeat (failed) $display("FAIL  known_check                from a plusarg");
+    $display("failures = %0d", failed);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_plusargs_reach_the_bench(tmp_path):
+    source = tmp_path / "icarus_plusargs.sv"
+    source.write_text(PLUSARGS)
+    output = icarus.run("icarus_plusargs", [str(source)], str(tmp_path), "plusargs", ["+failed=3"])
+    assert icarus.read_failures(output) == 3
+    output = icarus.run("icarus_plusargs", [str(source)], str(tmp_path), "plain")
+    assert icarus.read_failures(output) == 0
 
 
 def test_compile_error_fails(tmp_path):
@@ -93,8 +169,10 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
 
 
 def test_bench_without_its_tools_prints_no_figure(tmp_path):
-    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path))
+    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lockdet_bench.py")],
                           env=environment, capture_output=True, text=True)
     assert done.returncode != 0
+    assert "iverilog is not on PATH" in done.stderr
     assert "=" not in done.stdout
+    assert not (tmp_path / "model.params").exists()
