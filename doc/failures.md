@@ -221,3 +221,36 @@ from phase steps of +-0.4 of a cycle, since the tap reads the lock level over a 
 500 ps while the loop still settles inside it. The hold-off now restarts on every unexpected
 sample as well as on `en`, so `lock` rises on the 128th expected sample in a row (64 of hold-off
 and 64 counted), at least 959 ns after settling in every case of the bench.
+
+## 16. Both lock starts were one case
+
+The lock bench placed its start 3 ns after `en`, but the qualifier holds the detector until `run`
+rises, about 4.5 ns after `en`, and the ring's first periods after `en` run 60-130 ps short. So
+starts of -0.45 and +0.45 both reached the detector's first compared edge as +0.38 to +0.40 of a
+cycle, and the early side was never captured from `en`. The start is now placed at that edge, the
+first reference edge after `run` rises, by the same short free runs, and `run` (the pin `refok`)
+is saved in the lock run. Moving the reference also moves `run`'s rise, so the compared edge can
+become the one before or after, where the error differs by the ring's period deficit: the first
+placement run misses by 55-75 ps and the second corrects it (`signoff sim ... pll_lock` at tt and
+ss, run folders under `build/lead` and `build/records`). From -0.45 at tt (-448.5 ps at that edge)
+the next error is +450 ps, since the ring is still fast, and the loop captures from the late side
+in 57-67 ns against 28.5 ns before; at ss the `clk0` spacing at that edge is 927 ps, so no error
+beyond 463 ps can be placed there (recorded runs, section 8).
+
+## 17. Loop model compared the edge that raises run
+
+Attempts four and five on entry 14 read each first-cycle parameter from a block run at the corner
+(`run`'s delay of 171 ps after the fifth reference edge and the -0.06 mV step its release puts on
+`vctrl`, from `benches/model_release.sp`; the VCO law from five settled points over +-50 mV of the
+tuned control; the pump currents with the follower on `vdum`, `benches/model_pump.sp`; the charge
+per cycle at 13 skews from -499 to +499 ps at the corner's preset). The cause of the model's early
+rise of `vctrl` at the fifth reference edge was in its detector: while `run` is low the cell holds
+both delayed inputs high, so the edge that raises `run` is never compared, but the model compared
+it and gave a pulse of about 400 ps of up. The model now holds its detector while `run` is low and
+releases it d + x after `run` rises. With the far charge points used as measured (attempt four)
+the model locked in 79.3 and 70.4 ns from -0.45 and +0.45 at tt; in attempt five the detector
+law's correction beyond +-450 ps is held at its +-450 ps value, because the block bench repeats
+one skew every cycle and near half a cycle one cycle's charge depends on the cycle before, so the
+measured far points are not the charge of the single cycle the loop passes through: 77.3 and
+70.4 ns (`signoff sim ... model_lock`, tt). Against the transistors' 67.4 ns from -0.45 in the run
+beside it that is 14.8%. The model has no default parameters left: it stops when one is missing.

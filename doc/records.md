@@ -282,3 +282,34 @@ time to within 25 ps of the final error and the overshoot beyond it.
 
 No step slipped a cycle, up to 480 ps on either side. The overshoot is 24-28% of the step at
 every size, as a linear loop with this margin gives.
+
+The records of sections 7.1-7.3 were made with the model before the changes of design failures,
+entry 14, attempts four and five (commit cbf86df); they were not run again on the present model.
+
+## 8. Starts near half a cycle at the slow corner
+
+`make starts` runs the whole PLL at ss (1.62 V, -40 C) with the reference placed so that the error
+at the detector's first compared edge, the first reference edge after `run` rises, is -0.47 and
+-0.49 of a cycle (`runs/records_start.txt`, commit c7cc832 with the model and lock detector files
+still being edited, which this bench does not use). The ring's first periods after `en` run short,
+and at that edge the two `clk0` edges about the reference are 927 ps apart, so the nearest-edge
+error there can be no larger than 463 ps. The placement therefore ends with the reference 469.9
+and 490.0 ps after the preceding `clk0` edge, as asked, which the nearest-edge error reads as
++457.0 and +436.8 ps: the row `start_error` of these runs fails for that reason. The table below
+gives what each start did. Slips and the dwell (reference edges with |e| of at least 450 ps) are
+counted from the first compared edge, read from the same runs' waveforms after the bench was
+changed to count from that edge; the record itself printed one slip in each, counted from `en`,
+where the detector is still held.
+
+| Start at the compared edge (ps after the preceding `clk0` edge) | 469.9 | 490.0 |
+|---|---|---|
+| Nearest-edge error there (ps) | +457.0 | +436.8 |
+| Lock time from `en` (ns) | 51.7 | 52.7 |
+| Cycle slips after the first compared edge | 0 | 0 |
+| Dwell at or beyond 450 ps (edges) | 1 (the start itself) | 0 |
+| Static phase offset (ps) | 7.55 | 7.55 |
+
+In both the ring's short periods carry the error from the early side onto the late one before the
+detector acts, and the loop pulls in from there without a slip: the region from -442 to -499 ps,
+where the extracted cell's charge at ss has the wrong sign, is not entered from `en`. At tt the
+start of -0.45 (-448.5 ps at the compared edge) crosses to +450 ps at the next edge the same way.
