@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt                      # noqa: E402
 from sololock import measure                          # noqa: E402
 
 PERIOD = 1e-9
-COLUMNS = ["ref", "clk0", "vctrl", "ivdd", "vibias", "en"]
+COLUMNS = ["ref", "clk0", "vctrl", "ivdd", "vibias", "en", "refok"]
 
 
 def main(folder, output):

@@ -181,12 +181,14 @@ inverters and no clock-tree buffer, and the flow's constraints hold the tap's ar
 and hold, inside that window at the slow and fast corners after routing. No flop is clocked by the
 1 GHz tap, since no `sky130_fd_sc_hd` flop meets a 1 ns period at ss 1.60 V 100 C: two flags, set
 on every `clk_ref8` edge and cleared while the tap is high and while it is low, must both read back
-cleared for a sample to count. `lock` rises on the 128th expected, active sample in a row, 64 of
-hold-off and 64 counted, and falls on any other sample, on the third `clk_ref8` edge after `en`
-falls or the tap sticks high, the fourth after it sticks low, and within one qualifier clear time (about 4 ns) of the reference
-stopping, through `ref_ok`. The hold-off restarts on every unexpected sample, so after a start, a
-phase step or a lost reference `lock` rises no sooner than 512 ns after the loop has settled
-within 25 ps (design failures, entry 15).
+cleared for a sample to count. `lock` rises on the 64th expected, active sample in a row, 512 ns of
+samples, and falls on the first sample that differs: on the third `clk_ref8` edge after `en`
+falls, a phase step or the tap sticking high, the fourth after it sticks low, and within one
+qualifier clear time (about 4 ns) of the reference stopping, through `ref_ok`. The count is held
+at zero only while `en` (synchronised) or `ref_ok` is low. Because the tap reads the lock level
+over a window of 500 ps, the 64 samples start when the phase error enters that window, which can
+be before the loop has settled within 25 ps: `lock` rises 522-545 ns after the error enters the
+window and 448-517 ns after the loop has settled within 25 ps, never before it has settled.
 
 The table below gives the lock detector's timing after routing in OpenROAD-flow-scripts on
 `sky130_fd_sc_hd` (`lockdet_flow` in the `.ci/run` of section 5, each corner's figures read from
@@ -210,12 +212,24 @@ reset test found no unknown output (`lockdet_bench` in the `.ci/run` of section 
 
 | Case | Expected and seen |
 |---|---|
-| Lock from en, starts +0.45, -0.45 and inside the window (-0.25) | `lock` rises on the 130th `clk_ref8` edge after `en`, 959-976 ns after the loop settled within 25 ps |
+| Lock from en, starts +0.45, -0.45 and inside the window (-0.25) | `lock` rises on the 66th `clk_ref8` edge after `en` (two of synchroniser, 64 counted), 522-545 ns after the error entered the tap's window |
 | `en` low | never rises; falls on the 3rd edge after `en` falls |
 | Tap stuck high or low, after lock and from `en` | falls on the 3rd (high) or 4th (low) edge; never rises while stuck |
-| Phase steps of +-0.4 of a cycle after lock | falls on the 3rd edge, rises again no sooner than 512 ns after settling |
+| Phase steps of +-0.4 of a cycle after lock | falls on the 3rd edge, rises again on the 64th expected sample |
+| `clk_ref8` 0 and 0.3 ns late | locks at true lock, stays clear half a cycle off |
+| `clk_ref8` 0.5 and 0.8 ns late | listed misses: outside the window below, `lock` never rises at true lock and rises half a cycle off |
+| Tap at 0.875 and 1.125 GHz, reference at 1.0 GHz | listed misses: the samples alias to a constant at the lock level and `lock` rises on the 66th edge; only a count of the output against the reference can tell |
 | Loop held half a cycle off (pump held) | never rises in 2000 cycles |
 | Reference lost for 3 us, restored | falls 3.97 ns after the last reference edge, through `ref_ok`; rises again after relock |
+
+The detector's logic locks at true lock and stays clear at half a cycle for `clk_ref8` from
+0.165 ns early to 0.330 ns late against the reference edge (the bench around the loop model at tt,
+in 5 ps steps). Its routed sampling flop, with setup, hold, 25 ps of offset, 1% of duty and the 5%
+derate, narrows this at the pin to 0.10 ns early to 0.10 ns late at ss 1.60 V 100 C (0.13 ns early
+to 0.22 ns late at ff 1.95 V -40 C). `clk_ref8` must therefore rise within 0.10 ns of the
+reference's rising edge at the pin, which a divide-by-eight of `sky130_fd_sc_hd` flops, 0.3-0.7 ns
+late, does not meet. The bench prints the listed misses as `miss:` lines and their count as
+`misses`, apart from `failures`.
 
 ## 7. Loop model
 

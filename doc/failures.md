@@ -254,3 +254,13 @@ one skew every cycle and near half a cycle one cycle's charge depends on the cyc
 measured far points are not the charge of the single cycle the loop passes through: 77.3 and
 70.4 ns (`signoff sim ... model_lock`, tt). Against the transistors' 67.4 ns from -0.45 in the run
 beside it that is 14.8%. The model has no default parameters left: it stops when one is missing.
+
+## 18. Lock detector counted 128 samples
+
+The hold-off of entry 15 made `lock` rise on the 128th expected sample in a row, about 1.04 us,
+against the specification's 64, and the bench took its expected counts from the design's own
+parameters, so a wrong count could not fail it. The hold-off is gone: the count restarts on every
+unexpected sample and is held at zero only while `en` or `ref_ok` is low, and the bench's counts
+are the specification's numbers written as literals (`lockdet_bench`, tt: `lock` on the 66th
+`clk_ref8` edge after `en`, two of them the synchroniser's). The planted fault that counts 63
+samples now fails four of its cases.
