@@ -93,13 +93,22 @@ run at the crossings of these ranges (SoloLock recorded runs, section 1).
 ## 4. Start-up and enable
 
 Before `en` rises, the band and `vpreset` are set to the corner's 1.0 GHz point. `pll_lock` finds
-them as a tuning block would: the band whose frequency at 0.8 V lies nearest 1.0 GHz, then a
-secant on `vpreset` until the VCO runs at 1.000 GHz +- 0.1%, averaged from 10 to 30 ns after `en`,
-in at most eight short runs of the VCO and buffers. The ring starts deterministically from its held
-state, with its first full-swing `clk0` edge within 0.9 ns of `en` at every corner, but its first
-periods are short (880-960 ps at tt) and reach the settled period only after about 30 ns, about
-0.8 of a cycle of excess phase (design failures, entry 14), so the phase error of the first
-cycles is not the phase at `en`.
+them as a tuning block would. One survey run from `en`, with `vctrl` forced, holds each band at
+0.7, 0.8 and 0.9 V in turn; the band whose frequency at 0.8 V lies nearest 1.0 GHz is taken, and a
+quadratic through its three points gives the first `vpreset`. Runs from `en` at that control then
+close in by a secant until the VCO runs at 1.000 GHz +- 0.1%, averaged from 10 to 30 ns after
+`en` (two runs at each corner in the runs of section 5). The survey only starts the search,
+because a band entered in the middle of it has its capacitor plates charged by the bands before.
+The ring starts deterministically from its held state, with its first full-swing `clk0` edge
+within 0.9 ns of `en` at every corner, but its first periods are short (870-960 ps at tt) and
+reach the settled period only after about 30 ns, about 0.8 of a cycle of excess phase (design
+failures, entry 14), so the phase error of the first cycles is not the phase at `en`.
+
+The start of a lock is the phase error at the detector's first compared edge, the first reference
+edge after `refok` rises, about 4.5 ns after `en` (design failures, entry 16). There the two
+`clk0` edges about the reference are 930-940 ps apart at tt and 927 ps at ss, so the error can be
+placed up to about +-463 ps; from -0.45 of a cycle the ring's short periods carry the error to
+the late side at the next edge, and the loop captures from there.
 
 The detector and pump act only once `refok` is high: five consecutive reference edges after `en`,
 each within about four `clk0` cycles of the one before. A reference that starts late therefore finds the VCO at its
@@ -238,17 +247,22 @@ ports `en`, `refclk`, `clk0` and `clk120`, for Icarus Verilog (`iverilog -g2012`
 detector's level law with the true overlap: each delayed input rises d after its input and falls
 d + x after it, a core is set while its input is high and its delayed copy low, and both cores
 reset once both delayed inputs have been high together for x; the outputs fall after the measured
-reset delay, which depends on which delayed input came last. The pump adds its static up and down
+reset delay, which depends on which delayed input came last. While `run` is low both delayed
+inputs are held high, as the cell holds them, so the edge that raises `run` is never compared;
+they are released d + x after `run` rises (design failures, entry 17). The pump adds its static up and down
 currents against `vctrl` while the outputs are high, and the measured detector-plus-pump charge
-beyond that at 13 skews, so the gain near the crossing (0.056 fC/ps at tt) and far from it
-(0.041-0.045 fC/ps) are both the extracted cell's. The filter is solved exactly between events,
-the VCO's frequency is a quadratic in `vctrl` from steps of +-20 mV about its 1.0 GHz point, with
-the measured control lag and the ring's start-up excess phase. The qualifier acts with the
-cell's design counts, five edges to set and 3.95 `clk0` cycles to clear, which the qualifier's
-own rows measure at every corner (3.85-4.20 cycles) but the model's block runs do not repeat. Every other parameter comes from block runs at the
-corner being modelled, made by
-`benches/model.py` through the sign-off header and netlist of that corner; `+params=FILE` loads
-them, and without it the model takes typical values.
+beyond that at 13 skews from -499 to +499 ps at the corner's preset, so the gain near the
+crossing (0.056 fC/ps at tt) and far from it are both the extracted cell's; beyond +-450 ps the
+correction to the level law is held at its +-450 ps value, since the block bench repeats one skew
+every cycle and there one cycle's charge depends on the cycle before. The pump currents are
+measured with the follower on `vdum`. The filter is solved exactly between events, the VCO's
+frequency is fitted to five settled points over +-50 mV of its 1.0 GHz control, with the
+measured control lag and the ring's start-up excess phase. The qualifier's counts, `run`'s delay
+after the fifth reference edge (171 ps at tt) and the step its release puts on `vctrl` come from
+a block run of the qualifier and filter with the 1 kOhm preset source. Every parameter comes
+from block runs at the corner being modelled, made by `benches/model.py` through the sign-off
+header and netlist of that corner; `+params=FILE` loads them, and the model stops if one is
+missing.
 
 The model's crossover and phase margin are found by simulating it with a reference phase-modulated
 by 5 ps at nine frequencies about the crossover, L = theta_out / (-e) at each; the equation
