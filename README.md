@@ -172,23 +172,27 @@ the mismatch rerun and `make plots` shared the machine for most of it.
 `make crossings` kept every block working at the crossings of the ranges. The buffer's `clk0`
 duty, which missed its 1% at ss 1.62 V 85 C (2.73%) and ff 1.98 V -40 C (1.06%), is within
 0.36% at every crossing since the buffer was mended (design failures, entry 13), and the
-detector-plus-pump crossing was recorded again with the follower in place. `make mismatch` gave
-a whole-PLL offset of 14.1 ps at worst over 8 seeded samples (mean 9.2 ps, sigma 3.2 ps) on
-commit 7a519c6 with uncommitted changes (as its record says), before the follower and the buffer
-mend; a rerun on commit a12285a was stopped for lack of time after two samples (6.07 and 6.86 ps)
-and left no record (SoloLock recorded runs, section 2).
-`make records` (before the follower, on the records bench's own commits) relocked after a 20 ns
-`en` toggle from first errors placed within 10 ps from -400 to +450 ps; a first error of -490,
--470, +470 or +490 ps cannot be placed 3 ns after `en`, because the ring's first periods after
-`en` run up to 120 ps short. Those relocks were recorded instead from a reference phase step after
-lock (`make steps`, commit a12285a): from -499 to +488 ps
-every start relocked within 80-92 ns without a cycle slip, and a start at +495 ps, beyond the late
-side's 490.2 ps sign range, slipped one cycle and relocked; none dwelt at half a cycle. The
-reference stopped for 200 ns and restarted relocked in 74 ns, and the detector's sign range with
-either input at 49 or 51% duty was at least 489.9 ps on each side at typical. On the loop model
-(`make model-toggle`, `make jitter-transfer`, `make phase-step`, commit cbf86df) the `en`-toggle
-relocks from -200 to +300 ps agree with the transistors' within 3-9%, the jitter transfer peaks
-at 2.49 dB with a -3 dB point at 20.8 MHz, and phase steps up to +-480 ps relock without a slip.
+detector-plus-pump crossing was recorded again with the follower in place.
+
+`make mismatch` on the present design (commit c7cc832, `runs/mismatch.txt`) gave a whole-PLL
+offset of 20.9 ps at worst over eight seeded samples at tt, from 0.53 to 20.9 ps, against 2.35 ps
+without mismatch; every sample locked, within 26-85 ns. The record before the follower and the
+drawn cell gave 14.1 ps at worst.
+
+`make starts` placed the reference 0.47 and 0.49 of a cycle after the `clk0` edge before the
+detector's first compared edge at ss. The ring's short first periods carry both onto the late
+side before the detector acts, and both locked in 52-53 ns with no slip, so the wrong-sign region
+of the extracted cell at ss, from -442 to -499 ps, is not entered from `en` (SoloLock recorded
+runs, section 8).
+
+`make steps` (commit a12285a) relocked from reference phase steps of -499 to +488 ps within
+80-92 ns without a cycle slip; a step to +495 ps, beyond the late side's sign range then read on
+a coarse grid, slipped one cycle and relocked, and none dwelt at half a cycle. The reference
+stopped for 200 ns and restarted relocked in 74 ns, and the detector's sign range with either
+input at 49 or 51% duty was at least 489.9 ps on each side at typical. The loop model's records
+(`make model-toggle`, `make jitter-transfer`, `make phase-step`, commit cbf86df) predate its
+present first-cycle parameters and were not run again: the jitter transfer then peaked at
+2.49 dB with a -3 dB point at 20.8 MHz, and phase steps up to +-480 ps relocked without a slip.
 The design document "SoloLock recorded runs" gives the tables and the runs.
 
 ## 7. Repository

@@ -164,6 +164,10 @@ time on 8 cores), except the crossings and recorded runs, which name their own.
 | Lock detector: routing violations / setup / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 0.090 / 0.082, worst of ss and ff | | | layout (flow) |
 | `sololock_pdcp`: DRC (KLayout, Magic) / LVS | clean / match | clean / match | | | layout |
 
+The whole PLL over eight seeded mismatch samples at tt (`make mismatch`, commit c7cc832) gave a
+static phase offset of 20.9 ps at worst, 8.1 ps on average, against 2.35 ps without mismatch,
+every sample locked within 85 ns (SoloLock recorded runs, section 2).
+
 The crossings of the ranges (slow transistors hot at 1.62 V, fast transistors cold at 1.98 V and
 hot at 1.62 V, passives against typical transistors) kept every block working, with `clk0`'s duty
 within 0.36% of 50% at every one of them (SoloLock recorded runs, section 1). The tuning curves of
@@ -349,6 +353,9 @@ with their best figures and recorded attempts.
 | Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.72 ps tt, 3.46 ps ff, 6.47 ps ss | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8) |
 | Model lock time against the transistors' | within 20% at tt | 14.5 ns against 28.5 ns, 49% | the transistors' undershoot crosses the 25 ps band and the model's does not (entry 14) |
 
-Records are at typical only where they say so: the relocks from near half a cycle by a reference
-step ran at tt, and at ss, where the extracted cell has the wrong sign on the early side beyond
-450 ps, none was run.
+Records are at typical only where they say so. The relocks from near half a cycle by a reference
+step ran at tt. At ss, where the extracted cell's charge has the wrong sign on the early side
+beyond 442 ps (441.7-444.5 ps over 0.5-1.1 V, +1.0 to +3.7 fC from -450 to -499 ps), starts
+placed 0.47 and 0.49 of a cycle after the `clk0` edge before the first compared edge locked in
+52-53 ns without a slip, because the ring's short first periods carry the error to the late side
+before the detector acts (SoloLock recorded runs, section 8); no reference step was run there.

@@ -57,13 +57,15 @@ within 0.36% of 50% at every crossing (design failures, entry 13).
 ## 2. Mismatch
 
 `make mismatch` runs the whole PLL at typical from a start of -0.45 of a cycle over 8 seeded
-mismatch samples (`runs/mismatch.toml`, `runs/mismatch.txt`, commit 7a519c6, before the follower
-and the buffer mend). The static phase offset was 14.08 ps at worst, 9.15 ps on average, with a
-sigma of 3.15 ps, against 25 ps. Over the same samples `clk0`'s duty at the detector spread from
-47.7% to 51.2%. A rerun on commit a12285a was stopped for lack of time after its nominal run and
-the first two of its eight samples had finished (2.35, 6.07 and 6.86 ps, read from the run
-folders' logs); it left no record in `runs/`, and the whole-PLL mismatch of the present design
-stays unrecorded beyond those two samples. The pump's own
+mismatch samples (`runs/mismatch.toml`, `runs/mismatch.txt`). On the present design (commit
+c7cc832, with the follower, the mended buffer and the extracted `sololock_pdcp`; its `+changes`
+were edits to the model and the lock detector, which this bench does not use) the static phase
+offset was 20.94 ps at worst (sample 4), 8.10 ps on average, with a sigma of 6.77 ps, against
+25 ps, and 2.35 ps without mismatch. Every sample locked, in 26.3-85.4 ns, and `clk0`'s duty at
+the detector spread from 46.6% to 51.3%. The earlier record, on commit 7a519c6 before the follower
+and the buffer mend, gave 14.08 ps at worst. A first start of this rerun was stopped by hand after
+20 minutes, because the lock bench's file was edited while it ran and its later samples would have
+run other bench code; it left no record. The pump's own
 mismatch over 30 seeded samples is the project row `pump_mismatch_seeded` in CI.
 
 ## 3. Relock after an `en` toggle
