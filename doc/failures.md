@@ -264,3 +264,9 @@ unexpected sample and is held at zero only while `en` or `ref_ok` is low, and th
 are the specification's numbers written as literals (`lockdet_bench`, tt: `lock` on the 66th
 `clk_ref8` edge after `en`, two of them the synchroniser's). The planted fault that counts 63
 samples now fails four of its cases.
+In the `.ci/run` on commit df218a7 the transistors locked in 57.4 ns from -0.45 at tt, from a
+preset of 0.8347 V, where the run beside attempt five had 0.8360 V, both inside the tuning's 0.1%
+of 1.000 GHz; against 57.4 ns the model's 77.3 ns is 34.8% apart. The transistors' lock time from
+that start moves by 10 ns with 1.3 mV of preset, since their undershoot of about -40 ps leaves the
+25 ps band for longer or shorter, so the goal is decided by the tuning's tolerance as much as by
+the model. It stays pending.
