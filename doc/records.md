@@ -315,3 +315,26 @@ In both the ring's short periods carry the error from the early side onto the la
 detector acts, and the loop pulls in from there without a slip: the region from -442 to -499 ps,
 where the extracted cell's charge at ss has the wrong sign, is not entered from `en`. At tt the
 start of -0.45 (-448.5 ps at the compared edge) crosses to +450 ps at the next edge the same way.
+
+## 9. Model against transistors over the first 100 ns
+
+`make trajectory` runs `model_lock` and `pll_lock` from both starts at tt and plots the phase error
+at each reference edge over the first 100 ns (`sololock/plot_trajectory.py`). The record in
+`runs/trajectory.txt` and `doc/trajectory_typical.png` were drawn from the run folders of the
+`.ci/run` on commit df218a7 rather than from a run of their own, with the same script. The table
+below gives the comparison.
+
+| Start at the compared edge | -0.45 | +0.45 |
+|---|---|---|
+| `run` after `en`, model / transistors (ns) | 4.514 / 4.561 | 4.558 / 4.605 |
+| First compared error, model / transistors (ps) | -450.0 / -448.4 | +450.0 / +450.2 |
+| Undershoot from the final error, model / transistors (ps) | -50.5 / -26.7 | -38.1 / -16.3 |
+| Lock time, model / transistors (ns) | 77.3 / 57.4 | 70.4 / 21.4 |
+| RMS difference of the error over 100 ns (ps) | 13.5 | 14.6 |
+
+The first cycles now agree within 2-20 ps, through the ring's crossing to the late side, but the
+model undershoots about twice as deep as the transistors, where before its fourth revision it
+undershot less. Its lock time therefore leaves the 25 ps band later, and the lock times, decided
+by whether the undershoot crosses that band, differ by 35% and by a factor of three.
+
+![Model against transistors](trajectory_typical.png)
