@@ -44,20 +44,18 @@ the locked `vctrl` drifts from `vpreset` (design failures, entry 12).
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a12285a, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit df218a7, with an
 empty HOME and `../shared` beside the clone, so the copy of the locked limits was compared, and
-passed: `signoff run` ended SIGNOFF OPEN for `signoff/sololock.toml` (every failing item listed in
-`signoff/pending`) and SIGNOFF PASS for `signoff/sololock_pdcp.toml`, and the run took 5563 s of
-wall time on 8 cores while four recorded whole-PLL runs (`make steps`) shared the machine
-throughout. Source "extracted" means that the bench simulated the extracted `sololock_pdcp`
-(capacitance only) with the other blocks as schematics; `signoff` labels these figures
-"schematic". Only SIGNOFF PASS is signed off.
+passed; section 5 gives its verdicts and wall time. Source "extracted" means that the bench
+simulated the extracted `sololock_pdcp` (capacitance only) with the other blocks as schematics;
+`signoff` labels these figures "schematic". Each start is placed at the detector's first compared
+edge, the first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | State |
 |---|---|---|---|---|---|---|
 | Whole PLL locks from `en`, starts -0.45 and +0.45 | 1 | 1 | 1 | 1 | extracted | met |
-| Static phase offset (ps) | <= 25 | 2.35 | 7.53 | 3.14 | extracted | met |
-| Lock time (ns), worst start | <= 400 (stretch 250 at tt) | 28.5 | 57.8 | 18.4 | extracted | met |
+| Static phase offset (ps) | <= 25 | 2.35 | 7.55 | 3.13 | extracted | met |
+| Lock time (ns), starts -0.45 / +0.45 | <= 400 (stretch 250 at tt) | 57.4 / 21.4 | 32.7 / 52.7 | 82.3 / 27.3 | extracted | met |
 | Power locked (mW) | <= 12 at tt | 6.85 | | | extracted | met |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | met |
 | Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | met |
@@ -65,22 +63,23 @@ throughout. Source "extracted" means that the bench simulated the extracted `sol
 | Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted | met |
 | VCO best band, f at 0.5 V / 1.1 V (GHz) | <= 0.85 / >= 1.15 | 0.641 / 1.317 | 0.623 / 1.408 | 0.718 / 1.346 | schematic | met |
 | VCO start-up from `en` (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic | met |
-| Loop model phase margin (deg) | >= 45 | 53.6 | 53.6 | 48.4 | model | met |
-| Loop model lock time (ns), against the transistors' at tt | within 20% | 14.5 (49% short) | | | model | not met, pending |
-| Lock detector bench failures / unknowns after reset | 0 / 0 | 0 / 0 | | | logic | met |
-| Lock detector after routing: violations / setup / hold slack (ns), worst of ss and ff | 0 / >= 0 / >= 0 | 0 / 0.090 / 0.082 | | | layout | met |
+| Loop model phase margin (deg) | >= 45 | 53.7 | 53.7 | 48.1 | model | met |
+| Loop model lock time (ns), starts -0.45 / +0.45, against the transistors' at tt | within 20% | 77.3 / 70.4 (35% long) | | | model | not met, pending |
+| Lock detector bench failures / unknowns after reset (listed misses) | 0 / 0 | 0 / 0 (6) | | | logic | met |
+| Lock detector after routing: violations / setup / hold slack (ns), worst of ss and ff | 0 / >= 0 / >= 0 | 0 / 0.101 / 0.094 | | | layout | met |
 | Pump mismatch, worst of 30 seeded samples (%), project row | <= 6 | 5.41 | | | extracted | met |
-| Detector sign range (ps), project row | >= 490 | 490.2 | 400.3 | 489.8 | extracted | not met at ss and ff, pending |
+| Detector sign range, read to 2 ps (ps), project row | >= 490 | 497.1 | 441.7 | 497.5 | extracted | not met at ss, pending |
 | Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.20 | 5.30 | 1.86 | extracted | met |
 | Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.72 | 6.47 | 3.46 | schematic | not met at ss, pending |
-| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 81.0 | 51.0 | 139 | extracted | met |
+| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 81.0 | 50.0 | 136 | extracted | met |
 | VCO control lag, time to 63% (ns), project row | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic | met |
 | `clk0` duty error at the detector (%), project row | <= 1 | 0.24 | 0.43 | 0.19 | schematic | met |
 | VCO coverage margin (%), project row | >= 3 | 14.6 | 22.4 | 15.5 | schematic | met |
-| First error after `en` (ps), project row | 440-460 | 449.6-450.1 | 449.9-450.0 | 450.0-451.4 | extracted | met |
+| Error at the first compared edge (ps), starts -0.45 / +0.45, project row | 440-460 | 448.4 / 450.2 | 450.1 / 451.5 | 448.6 / 450.3 | extracted | met |
+| Follower of `vctrl`: overshoot of a 10 mV step, worst of 0.5/0.8/1.1 V (%), project row | <= 23 | 2.36 | 1.11 | 2.90 | extracted pump load | met |
 | Qualifier: edges to set / cycles to clear / runt / glitches, project rows | >= 3 / 2-5 / 0 / 0 | 5 / 3.95 / 0 / 0 | 5 / 4.20 / 0 / 0 | 5 / 3.85 / 0 / 0 | schematic | met |
-| Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, its own row | 0, match | clean, match | | | extracted | met (SIGNOFF PASS) |
-| Planted faults: pump dummy gate, layout pump unit, filter resistor, lock detector count | caught | 4 of 4 | | | | met |
+| Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, its own row | 0, match | see section 5 | | | extracted | |
+| Planted faults: pump dummy gate, layout pump unit, filter resistor, lock detector count | caught | see section 5 | | | | |
 
 The plot shows the typical lock from a start of -0.45 of a cycle (same run, `pll_lock`, drawn by `sololock/plot_lock.py`,
 tt_027C_1v80): the phase error at each reference edge and `vctrl`.
@@ -139,8 +138,10 @@ The tests run the unit tests of the measurement code, draw the detector and pump
 
 The runs too long for CI are make targets that append what they print, failures too, to `runs/`
 with the commit and the command: `make records` (mode changes, with the relocks from near half a
-cycle started by a reference phase step), `make crossings` (each block's shortest benches at the
-crossings of the ranges), `make mismatch` (the whole PLL over seeded mismatch), and on the loop
+cycle started by a reference phase step, and `make starts`, the starts near half a cycle at ss),
+`make crossings` (each block's shortest benches at the crossings of the ranges), `make mismatch`
+(the whole PLL over seeded mismatch), `make trajectory` (the model against the transistors over
+the first 100 ns from both starts, `doc/trajectory_typical.png`), and on the loop
 model `make model-toggle` (the `en`-toggle relocks beside the transistors'), `make jitter-transfer`
 and `make phase-step`. `make plots` draws the datasheet's plots from those records. `make lockdet`
 runs the lock detector's bench around the model in Icarus, and `make flow` takes the lock

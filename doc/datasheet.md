@@ -127,23 +127,23 @@ it. Source "extracted" means the detector and pump as the extracted `sololock_pd
 only) with the other blocks as schematics; "schematic" means every block as a schematic with
 estimated wire loads; "model" means the loop model with parameters from that corner's block runs.
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit a12285a with an
-empty HOME and `../shared` beside the clone (`signoff run` on both configurations, 5563 s of wall
-time on 8 cores), except the crossings and recorded runs, which name their own.
+All figures in this table come from one run of `.ci/run` on a clean clone of commit df218a7 with an
+empty HOME and `../shared` beside the clone (`signoff run` on both configurations), except the
+crossings and recorded runs, which name their own.
 
 | Characteristic | Limit | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 85 C | Source |
 |---|---|---|---|---|---|
 | Locks from `en`, starts -0.45 and +0.45 of a cycle | 1 | 1, 1 | 1, 1 | 1, 1 | extracted |
-| Static phase offset (ps) | <= 25 | 2.35 | 7.53 | 3.14 | extracted |
-| Lock time from `en` (ns), starts -0.45 / +0.45 | <= 400 (250 stretch, tt) | 28.5 / 27.6 | 56.8 / 57.8 | 18.4 / 17.4 | extracted |
-| Lock with the reference 50 ns late, from its first edge (ns) | <= 400 | 81.0 | 51.0 | 139 | extracted |
-| First error after `en` (ps) | 440-460 | 449.6 / 450.1 | 449.9 / 450.0 | 450.0 / 451.4 | extracted |
+| Static phase offset (ps) | <= 25 | 2.35 | 7.55 | 3.13 | extracted |
+| Lock time from `en` (ns), starts -0.45 / +0.45 | <= 400 (250 stretch, tt) | 57.4 / 21.4 | 32.7 / 52.7 | 82.3 / 27.3 | extracted |
+| Lock with the reference 50 ns late, from its first edge (ns) | <= 400 | 81.0 | 50.0 | 136 | extracted |
+| Error at the first compared edge (ps), starts -0.45 / +0.45 | 440-460 | 448.4 / 450.2 | 450.1 / 451.5 | 448.6 / 450.3 | extracted |
 | Power locked, `vdd` and `ibias` (mW) | <= 12 at tt | 6.85 | 5.29 | 9.02 | extracted |
 | `clk0` / `ref` duty at the detector, locked (%) | | 49.81 / 50.00 | 49.58 / 49.99 | 49.86 / 50.00 | extracted |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted |
 | Charge of correct sign and monotonic, 5-300 ps | 1 | 1 | 1 | 1 | extracted |
 | Detector-plus-pump gain near the crossing (fC/ps) | > 0, within 25% of tt | 0.0564 | 0.0588 (1.04) | 0.0577 (1.02) | extracted |
-| Sign range of the charge (ps) | >= 490 | 490.2 | 400.3, not met | 489.8, not met | extracted |
+| Sign range of the charge, read to 2 ps (ps) | >= 490 | 497.1 | 441.7, not met | 497.5 | extracted |
 | Crossing with `vctrl` 100 mV off `vpreset` (ps) | <= 25 | 0.20 | 5.30 | 1.86 | extracted |
 | Crossing move for 10 fF on one switch gate (ps) | <= 5 | 3.72 | 6.47, not met | 3.46 | schematic |
 | Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted |
@@ -152,16 +152,17 @@ time on 8 cores), except the crossings and recorded runs, which name their own.
 | VCO best band, f at 0.5 V / 1.1 V (GHz) | <= 0.85 / >= 1.15 | 0.641 / 1.317 | 0.623 / 1.408 | 0.718 / 1.346 | schematic |
 | VCO coverage margin beyond 0.85-1.15 GHz (%) | >= 3 | 14.6 | 22.4 | 15.5 | schematic |
 | Kvco at 1.0 GHz (GHz/V, `vco_step`) | | 1.46 | 1.87 | 1.21 | schematic |
+| Follower of `vctrl`, overshoot of a 10 mV step, worst of 0.5/0.8/1.1 V (%) | <= 23 | 2.36 | 1.11 | 2.90 | schematic, extracted pump as load |
 | VCO start-up from `en`, worst band and control (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic |
 | VCO control lag, time to 63% (ns) | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic |
 | `clk0` duty error at 1.0 GHz (%) | <= 1 | 0.24 | 0.43 | 0.19 | schematic |
 | Qualifier: edges to set / `clk0` cycles to clear | >= 3 / 2-5 | 5 / 3.95 | 5 / 4.20 | 5 / 3.85 | schematic |
 | Qualifier: a runt sets `refok` / glitches | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic |
-| Loop phase margin (deg) | >= 45 | 53.6 | 53.6 | 48.4 | model |
-| Loop crossover (MHz) | | 12.97 | 17.34 | 10.80 | model |
-| Lock time from `en`, starts -0.45 / +0.45 (ns) | within 20% of the transistors' at tt | 14.5 / 14.5, 49% apart, not met | | | model |
-| Lock detector: bench failures / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
-| Lock detector: routing violations / setup / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 0.090 / 0.082, worst of ss and ff | | | layout (flow) |
+| Loop phase margin (deg) | >= 45 | 53.7 | 53.7 | 48.1 | model |
+| Loop crossover (MHz) | | 13.01 | 17.21 | 10.56 | model |
+| Lock time from `en`, starts -0.45 / +0.45 (ns) | within 20% of the transistors' at tt | 77.3 / 70.4, 35% apart, not met | | | model |
+| Lock detector: bench failures / unknowns after reset (listed misses) | 0 / 0 | 0 / 0 (6) | | | logic |
+| Lock detector: routing violations / setup / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 0.101 / 0.094, worst of ss and ff | | | layout (flow) |
 | `sololock_pdcp`: DRC (KLayout, Magic) / LVS | clean / match | clean / match | | | layout |
 
 The whole PLL over eight seeded mismatch samples at tt (`make mismatch`, commit c7cc832) gave a
@@ -278,16 +279,20 @@ The table below gives the model's crossover and margin at each corner beside the
 
 | Corner | Crossover, model (MHz) | Phase margin, model (deg) | Crossover, equation (MHz) | Phase margin, equation (deg) |
 |---|---|---|---|---|
-| tt_027C_1v80 | 12.97 | 53.6 | 12.63 | 52.1 |
-| ss_n40C_1v62 | 17.34 | 53.6 | 17.09 | 52.4 |
-| ff_085C_1v98 | 10.80 | 48.4 | 10.59 | 46.8 |
+| tt_027C_1v80 | 13.01 | 53.7 | 12.69 | 52.1 |
+| ss_n40C_1v62 | 17.21 | 53.7 | 17.15 | 52.4 |
+| ff_085C_1v98 | 10.56 | 48.1 | 10.59 | 46.8 |
 
-The lock time from `en`, the one figure the specification compares, is 14.5 ns on the model from
-both starts against 28.5 and 27.6 ns on transistors at tt, 49% apart against the 20% asked: both
-slip half a cycle during the ring's start-up and pull in from near +0.4 of a cycle along the same
-path, the first errors agreeing within 20 ps, but the transistors' undershoot reaches -36 to -38 ps
-from the final error and leaves the 25 ps band until about 28 ns, while the model's stops at
--16 ps (design failures, entry 14). The en-toggle relocks are compared below at the phases that
+The lock time from `en`, the one figure the specification compares, is 77.3 and 70.4 ns on the
+model from -0.45 and +0.45 against 57.4 and 21.4 ns on transistors at tt, 35% apart on the worst
+starts against the 20% asked. The first cycles agree within 2-20 ps, through the ring's crossing
+to the late side, but the model undershoots to about -50 ps from the final error where the
+transistors reach -27 ps, so it leaves the 25 ps band later (design failures, entries 14 and 17;
+SoloLock recorded runs, section 9).
+
+![Model against transistors](trajectory_typical.png)
+
+The en-toggle relocks are compared below, recorded with the model before its first-cycle parameters, at the phases that
 the transistors' records reached (`make model-toggle`, commit cbf86df; transistors `make toggle`,
 commit a456741, before the follower and the buffer mend; both at tt).
 
@@ -349,9 +354,9 @@ with their best figures and recorded attempts.
 
 | Figure | Limit | Best figure | Reason |
 |---|---|---|---|
-| Sign range of the detector-plus-pump charge | >= 490 ps, every corner | 490.2 ps tt, 489.8 ps ff, 400.3 ps ss | the chain's stretch, strengthened for the drawn wire, lets the spurious reset window of the previous cycle reset too at ss (design failures, entries 9 and 11) |
+| Sign range of the detector-plus-pump charge | >= 490 ps, every corner | 497.1 ps tt, 497.5 ps ff, 441.7 ps ss, read to 2 ps | the chain's stretch, strengthened for the drawn wire, lets the spurious reset window of the previous cycle reset too at ss, on the early side (design failures, entries 9 and 11) |
 | Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.72 ps tt, 3.46 ps ff, 6.47 ps ss | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8) |
-| Model lock time against the transistors' | within 20% at tt | 14.5 ns against 28.5 ns, 49% | the transistors' undershoot crosses the 25 ps band and the model's does not (entry 14) |
+| Model lock time against the transistors' | within 20% at tt | 77.3 ns against 57.4 ns, 35% | the first cycles now agree within 2-20 ps, but the model's undershoot is about twice the transistors', and the transistors' lock time moves by 10 ns within the tuning's tolerance (entries 14 and 17) |
 
 Records are at typical only where they say so. The relocks from near half a cycle by a reference
 step ran at tt. At ss, where the extracted cell's charge has the wrong sign on the early side
