@@ -157,16 +157,31 @@ Magic's full rules, LVS with Magic and Netgen, one row on the cell alone). Its l
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending` with its reason and best figure.
 
-`.ci/run` on commit a12285a (section 2) took 5563 s of wall time on 8 cores, with four recorded
-whole-PLL runs on the machine throughout; its longest parts are the six whole-PLL locks and three
-late-reference locks of `pll_lock` (20-30 min each at ss on an idle machine) and the loop model's
-block runs (about 5 min for each of `model_loop` at three corners, `model_lock` at two starts and
-the planted filter fault's three reruns). The aim is 30 minutes, which the run does not meet; the
-earlier landing of this design line took 3046 s before the model, the lock detector and its flow
-were added.
-A second `.ci/run`, on a clean clone of the same commit with nothing beside it and an empty HOME
-(so no lock was compared), gave the same verdicts and every row's figure the same in 5890 s, while
-the mismatch rerun and `make plots` shared the machine for most of it.
+`.ci/run` on commit df218a7 (section 2), on a clean clone with `../shared` beside it and an empty
+HOME, on an otherwise idle machine with 8 cores, exited 0 in 6069 s: `signoff run` ended SIGNOFF
+OPEN for `signoff/sololock.toml` (spec 32 of 34, goals 4 of 5, both faults caught; what failed is
+in `signoff/pending`) after 4472 s of rows and 1571 s of fault reruns, and SIGNOFF PASS for
+`signoff/sololock_pdcp.toml` (DRC, LVS, pex, its two rows, both layout faults caught). The aim is
+30 minutes, which the run misses by far. The table below gives each bench's time at ss in that
+run, from the first to the last file of its run folder.
+
+| Bench at ss_n40C_1v62 | Time (min) |
+|---|---|
+| `pll_lock`, each start and the late reference | 28.9-30.9 |
+| `pdcp_gain` | 11.3 |
+| `model_loop` | 10.1 |
+| `qual_check` | 8.2 |
+| `vco_step` | 3.9 |
+| `vco_tune` | 3.4 |
+| `pdcp_gatenet` / `pdcp_drift` / `vco_start` | 1.9 / 1.6 / 1.5 |
+| `cp_match`, `fol_dc` | under 1 |
+| `lockdet_bench` (tt only) | 29.4 |
+| `model_lock` (tt only, each start) | 6.7-7.1 |
+
+The lock detector's bench now makes the model's block runs itself and then about 20 minutes of
+Icarus, and its planted fault reruns it after the rows, so with the whole-PLL locks it sets the
+wall time. The lock bench's band search is one survey run and two runs from `en` in place of six
+to eight.
 
 ## 6. Recorded runs
 
