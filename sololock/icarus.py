@@ -46,21 +46,26 @@ def run(top, sources, folder, name, arguments=()):
     return output
 
 
+def _one_line(output, name, number, symbol, kind):
+    """The text of the number on the one line `NAME = <number>`; IcarusError otherwise."""
+    lines = [line for line in output.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+    if not lines:
+        raise IcarusError(f"no line {name} = {symbol}")
+    if len(lines) > 1:
+        raise IcarusError(f"{len(lines)} lines {name} = {symbol}")
+    found = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*({number})\s*", lines[0])
+    if found is None:
+        raise IcarusError(f"unparsed {kind}: {lines[0].strip()}")
+    return found.group(1)
+
+
 def read_value(output, name):
     """The one figure `NAME = X` in a bench's output, as a float.
 
     A figure that is missing, printed twice or not a number raises
     IcarusError.
     """
-    lines = [line for line in output.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
-    if not lines:
-        raise IcarusError(f"no line {name} = X")
-    if len(lines) > 1:
-        raise IcarusError(f"{len(lines)} lines {name} = X")
-    found = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*([-+]?\d+(\.\d*)?([eE][-+]?\d+)?)\s*", lines[0])
-    if found is None:
-        raise IcarusError(f"unparsed figure: {lines[0].strip()}")
-    return float(found.group(1))
+    return float(_one_line(output, name, r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", "X", "figure"))
 
 
 def read_count(output, name):
@@ -69,15 +74,7 @@ def read_count(output, name):
     A count that is missing, printed twice, negative or not a whole number
     raises IcarusError.
     """
-    lines = [line for line in output.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
-    if not lines:
-        raise IcarusError(f"no line {name} = N")
-    if len(lines) > 1:
-        raise IcarusError(f"{len(lines)} lines {name} = N")
-    found = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\d+)\s*", lines[0])
-    if found is None:
-        raise IcarusError(f"unparsed count: {lines[0].strip()}")
-    return int(found.group(1))
+    return int(_one_line(output, name, r"\d+", "N", "count"))
 
 
 def failed_checks(output):
