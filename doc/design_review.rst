@@ -61,8 +61,9 @@ low: cost or reporting).
        and the +-0.45 starts are not what the rows claim.
      - medium
      - Held state with ``clk0`` and ``clk120`` high, deterministic start from
-       ``en``, reference placed from the settled phase of the tuning runs.
-     - project row ``start_error``; ``make records`` (``en`` toggle at 16
+       ``en``, reference placed at the detector's first compared edge, the
+       first reference edge after ``run`` rises (third revision, T1).
+     - project row ``start_error`` on that edge; ``make records`` (``en`` toggle at 16
        relock phases, late reference, runt, stopped reference)
    * - R5
      - The margin budget counted R once, although the margin follows
