@@ -6,7 +6,11 @@
 then runs in Icarus.
 
 loop: prints crossover_mhz and phase_margin_deg, found by simulating the
-    model with a phase-modulated reference, and the equation's values.
+    model with a phase-modulated reference, and the equation's values; and
+    phase_margin_low_kvco_deg, the equation's margin at the lowest Kvco the
+    acquisition can end on (its band choice at mid code over references of
+    0.90-1.10 GHz, inside the DAC's range, from block runs of the VCO's law
+    in every band and of the DAC).
 lock: prints lock_ns, spo_ps, locked and start_error_ps from start_phase
     (SIGNOFF_START_PHASE), as pll_lock: the start is the error at the first
     reference edge after run rises. lock.txt keeps the placed run's record.
@@ -26,7 +30,7 @@ ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, HERE)
 
-from sololock import measure, model                    # noqa: E402
+from sololock import acq, measure, model               # noqa: E402
 from sololock.measure import MeasureError             # noqa: E402
 from sololock.spice import SimulationError, environment_path, run  # noqa: E402
 import pdcp                                           # noqa: E402
@@ -256,11 +260,38 @@ def modulated_gain(folder, image, name, frequency, amplitude_ps):
     return model.open_loop(errors, phase, frequency, SETTLE, stop)
 
 
+# references the acquisition may be asked to meet, and where it may end
+SEARCH_REFERENCES = tuple(0.90e9 + 5e6 * k for k in range(41))
+
+
+def lowest_kvco(folder):
+    """The acquisition's end with the lowest Kvco, and the references it cannot reach."""
+    law = acq.vco_law(run(block_deck("acq_vco_law"), folder, "acq_vco_law"))
+    dac = acq.dac_law(run(block_deck("dac_check"), folder, "dac_check"))
+    table = {band: list(zip(acq.CONTROLS, law[band])) for band in law}
+    high = dac["dac_zero"] + 127 * dac["dac_step"]
+    ends, unreached = model.search_ends(table, dac["dac_zero"] + 64 * dac["dac_step"], SEARCH_REFERENCES,
+                                        dac["dac_zero"], high)
+    if not ends:
+        raise ModelError("the acquisition reaches none of the references")
+    return min(ends, key=lambda end: end["kvco"]), unreached
+
+
 def loop(folder, image, values):
     delay = model.PERIOD / 2
     equation = model.equation_crossover(values["kpd"], values["kvco"], values["r"], values["c1"],
                                         values["c2"], values["lag"], delay)
     figures = {"crossover_equation_mhz": equation[0] / 1e6, "phase_margin_equation_deg": equation[1]}
+    try:
+        end, unreached = lowest_kvco(folder)
+    except acq.AcqError as error:
+        raise ModelError(f"acquisition's ends: {error}") from error
+    low = model.equation_crossover(values["kpd"], end["kvco"], values["r"], values["c1"],
+                                   values["c2"], values["lag"], delay)
+    figures.update({"low_kvco_mhz_per_v": end["kvco"] / 1e6, "low_kvco_band": end["band"],
+                    "low_kvco_volts": end["volts"], "low_kvco_reference_ghz": end["reference"] / 1e9,
+                    "crossover_low_kvco_mhz": low[0] / 1e6, "phase_margin_low_kvco_deg": low[1],
+                    "search_unreached": len(unreached)})
     points = []
     for index, ratio in enumerate(PROBE_RATIOS):
         frequency = equation[0] * ratio

@@ -31,7 +31,7 @@ Vens  ens  vss PWL(0 0 1.94n 0 1.98n {vdd})
 Xden  ens  vss vss vbench vbench en   sky130_fd_sc_hd__clkbuf_4
 
 * qualifier, detector and pump held by still inputs, follower, filter
-Xqual ref clk0 en run vddm vss sololock_qual
+Xqual ref clk0 en vss run refp vddm vss sololock_qual
 Xpdcp vss vss run nbias vdum vctrl vddm vss sololock_pdcp
 Xfol  vctrl vdum nbias vddm vss sololock_fol
 Xlf   vctrl vpreset run vddm vss sololock_lf

@@ -10,6 +10,15 @@ cycle slips and the cycles spent beyond 0.45 of a cycle (dwell_ns). start_error_
 first reference edge after run rises, the detector's first comparison. With SIGNOFF_REF_LATE_NS the reference
 is held low until that long after en and nothing is placed; it then prints
 late_locked and late_lock_ns, the lock time from the first reference edge.
+
+With the argument `acq` it measures the phase loop's pull-in and the
+hand-over of the acquisition mode: after the same tuning, the reference
+offset by +PULL_IN and -PULL_IN from the tuned frequency, from en in pin
+mode (pullin_plus_*, pullin_minus_*); then in acq mode, at the DAC code
+whose level is nearest the tuned preset, the reference HAND_OVER off that
+code's frequency on the side that locked slower, hold released HOLD_FALL
+after en (handover_*, lock time from hold's fall). With `pullin` it makes
+the two pull-in runs only, at SIGNOFF_PULLIN_PCT if given, for records.
 """
 
 import math
@@ -24,8 +33,20 @@ from sololock.spice import SimulationError, environment_path, run  # noqa: E402
 
 PERIOD = 1e-9
 ENABLE = 5e-9
+# a lock run stops SHORT_SPAN after its origin; one not steady over the
+# last 200 ns by then is run again to LOCK_SPAN, where a lock at 400 ns
+# still has its 200 ns of steady record
+SHORT_SPAN = 400e-9
 LOCK_SPAN = 600e-9
 FAILED = 9999.0
+
+# pull-in and hand-over (acq mode): the reference offset from the
+# preset's frequency at which the phase loop must lock within 400 ns, and
+# the acquisition's end bound, half of it; hold falls HOLD_FALL after en.
+# A pull-in record may ask another offset (SIGNOFF_PULLIN_PCT).
+PULL_IN = 0.01
+HAND_OVER = PULL_IN / 2
+HOLD_FALL = 30e-9
 
 # tuning: one survey run, every band at three controls, then runs from en
 # at the fitted control; a survey segment settles SURVEY_SETTLE after its
@@ -70,8 +91,9 @@ class Stimulus:
     after `at` by shift (positive: later).
     """
 
-    def __init__(self, ref_delay, stop, ref_start=0.0, gaps=(), runts=(), enable=((ENABLE, None),), step=None):
-        self.ref_delay, self.stop, self.ref_start = ref_delay, stop, ref_start
+    def __init__(self, ref_delay, stop, ref_start=0.0, gaps=(), runts=(), enable=((ENABLE, None),), step=None,
+                 period=PERIOD):
+        self.ref_delay, self.stop, self.ref_start, self.period = ref_delay, stop, ref_start, period
         self.gaps, self.runts, self.enable = list(gaps), list(runts), list(enable)
         if step is not None and not -PERIOD / 2 <= step[1] <= PERIOD / 2:
             raise ValueError(f"a reference step of {step[1] * 1e12:g} ps is beyond half a cycle")
@@ -80,11 +102,12 @@ class Stimulus:
     def step_edge(self):
         """Source rise of the first reference edge at the new phase."""
         at, shift = self.step
-        count = max(0, math.ceil((at - shift - self.ref_delay) / PERIOD - 1e-9))
-        return self.ref_delay + count * PERIOD + shift
+        count = max(0, math.ceil((at - shift - self.ref_delay) / self.period - 1e-9))
+        return self.ref_delay + count * self.period + shift
 
     def reference(self, vdd):
-        high = REF_HIGH[0]
+        # the calibrated high time, stretched with the period: duty kept
+        high = REF_HIGH[0] + (self.period - PERIOD) / 2
         points, moment = [(0.0, 0.0)], self.ref_delay
         pulses = []
         # the cycle before the step is stretched by it, duty kept: a step
@@ -93,13 +116,13 @@ class Stimulus:
         while moment < self.stop:
             held = moment < self.ref_start or any(a <= moment < b for a, b in self.gaps)
             if not held:
-                if moment >= first - PERIOD / 2:
+                if moment >= first - self.period / 2:
                     pulses.append((moment + shift, high))
-                elif moment >= first - 3 * PERIOD / 2:
+                elif moment >= first - 3 * self.period / 2:
                     pulses.append((moment, high + shift / 2))
                 else:
                     pulses.append((moment, high))
-            moment += PERIOD
+            moment += self.period
         pulses += [(moment, 100e-12 - EDGE) for moment in self.runts]
         for rise, width in sorted(pulses):
             points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + width, vdd), (rise + 2 * EDGE + width, 0.0)]
@@ -131,8 +154,13 @@ def held_steps(steps, value):
     return pwl(points)
 
 
-def deck(band, vpreset, stimulus, tune_volts=None, initial=None, snapshot=None):
+def deck(band, vpreset, stimulus, tune_volts=None, initial=None, snapshot=None, acq=None):
     """The macro with its bench: drivers, supplies, bias, loads.
+
+    acq = (code, hold_fall) drives the acquisition logic's nets as the
+    logic leaves them at the end of a search: acq high, the DAC code, and
+    hold high until hold_fall (None: held for the whole run). Without it
+    the macro is in pin mode: acq, hold and the code low.
 
     band and tune_volts may each be a list of (time, value) steps, for the
     survey run. initial maps nodes to volts held while the operating point
@@ -155,6 +183,19 @@ def deck(band, vpreset, stimulus, tune_volts=None, initial=None, snapshot=None):
         forced = f"Vtune xpll.vctrl vss {tune_volts:.6f}"
     else:
         forced = "* vctrl free"
+    if acq is None:
+        # the DAC beside the macro is off in pin mode and holds vpdac at vss
+        mode = "* pin mode: acq and hold low, the DAC off\nVacq acq vss 0\nVhold hold vss 0\nVdac vpdac vss 0"
+    else:
+        code, hold_fall = acq
+        if not 0 <= code <= 127:
+            raise ValueError(f"DAC code {code} outside 0-127")
+        hold = f"{vdd}" if hold_fall is None else pwl([(0.0, vdd), (hold_fall, vdd), (hold_fall + EDGE, 0.0)])
+        # the DAC runs whatever en is, as the bias does, so the filter is
+        # preset when en rises
+        mode = f"* acq mode, code {code}, the DAC beside the macro\nVacq acq vss {vdd}\nVhold hold vss {hold}\n" + \
+            "\n".join(f"Vc{bit} c{bit} vss {vdd if code >> bit & 1 else 0}" for bit in range(7)) + \
+            "\nXdac c6 c5 c4 c3 c2 c1 c0 acq nbias vpdac vddm vss sololock_dac"
     held = " ".join(f"v({node})={volts:.9f}" for node, volts in (initial or {}).items())
     held = f".ic {held}" if held else "* no initial conditions"
     stop = stimulus.stop
@@ -187,7 +228,10 @@ Xden  ens  vss vss vbench vbench en  sky130_fd_sc_hd__clkbuf_4
 Vb1   band1 vss {band1}
 Vb0   band0 vss {band0}
 
-Xpll ref en band1 band0 vpreset ibias clk0 clk120 refok vddm vss sololock_pll
+{mode}
+
+Xpll ref en band1 band0 vpreset ibias acq hold vpdac nbias
++ clk0 clk120 refok refp ref8 fb8 tap_s vddm vss sololock_pll
 {forced}
 {held}
 
@@ -196,6 +240,16 @@ Xl0  clk0   vss vss vbench vbench out0   sky130_fd_sc_hd__clkbuf_4
 Xl1  clk120 vss vss vbench vbench out120 sky130_fd_sc_hd__clkbuf_4
 * refok into a kit clock buffer, more load than the lock detector's one input gate
 Xl2  refok  vss vss vbench vbench outok  sky130_fd_sc_hd__clkbuf_4
+* the logic's inputs: divided clocks, tap sample and reference flag, each
+* a standard-cell input (about 2.4 fF, a clkbuf_4's) and 20 fF of wire
+Cl3  ref8   vss 22f
+Cl4  fb8    vss 22f
+Cl5  tap_s  vss 22f
+Cl6  refp   vss 22f
+
+* KLU: the same solution as the default solver on this macro, about 15%
+* sooner (a 15 ns run from en compared at two clk0 edges and vctrl)
+.options klu
 
 .control
 set num_threads=1
@@ -364,8 +418,11 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def lock_report(data, vdd, origin, stop, start_phase=None):
-    """Figures of one lock run; origin is where lock time counts from."""
+def lock_report(data, vdd, origin, stop, start_phase=None, period=PERIOD):
+    """Figures of one lock run; origin is where lock time counts from.
+
+    period is the reference's: the output must run at its frequency.
+    """
     start = enable_time(data, vdd)
     reference = [edge for edge in edges(data, vdd, "ref") if edge >= start]
     feedback = edges(data, vdd)
@@ -380,18 +437,18 @@ def lock_report(data, vdd, origin, stop, start_phase=None):
     except MeasureError:
         figures["ref_duty_pct"] = figures["clk0_duty_pct"] = FAILED
     try:
-        errors = measure.phase_errors(reference, feedback, PERIOD)
+        errors = measure.phase_errors(reference, feedback, period)
         if start_phase is not None:
             first = compared_edge(data, vdd)[1]
             figures["start_error_ps"] = abs(first) * 1e12 if first * start_phase > 0 else -abs(first) * 1e12
         # from the first compared edge: before it the detector is held and the
         # ring's short first periods sweep the error freely
         compared = [(moment, error) for moment, error in errors if moment >= compared_edge(data, vdd)[0]]
-        figures["slips"] = len(measure.wraps(compared, PERIOD))
-        figures["dwell_ns"] = measure.dwell(compared, DWELL_FRACTION * PERIOD) * PERIOD * 1e9
-        lock = measure.lock_figures(errors, origin, stop, PERIOD)
+        figures["slips"] = len(measure.wraps(compared, period))
+        figures["dwell_ns"] = measure.dwell(compared, DWELL_FRACTION * period) * period * 1e9
+        lock = measure.lock_figures(errors, origin, stop, period)
         output_frequency = measure.frequency(feedback, window, stop)
-        locked = lock["steady"] and abs(output_frequency / 1e9 - 1) <= 1e-3
+        locked = lock["steady"] and abs(output_frequency * period - 1) <= 1e-3
         figures["f_ghz"] = output_frequency / 1e9
         figures["final_error_ps"] = lock["final"] * 1e12
     except (MeasureError, IndexError):
@@ -406,11 +463,117 @@ def lock_report(data, vdd, origin, stop, start_phase=None):
     return figures
 
 
+def first_arrival(data, vdd):
+    arrivals = [edge for edge in edges(data, vdd, "ref") if edge >= ENABLE]
+    if not arrivals:
+        raise MeasureError("no reference edge after en")
+    return arrivals[0]
+
+
+def lock_run(folder, vdd, build, start, origin=None, **report_args):
+    """Figures of a lock run from build(stop), stopped SHORT_SPAN after
+    start, or LOCK_SPAN where the short run was not steady. Lock time
+    counts from origin(data), or from start."""
+    for span in (SHORT_SPAN, LOCK_SPAN):
+        stop = start + span
+        data = simulate(folder, "lock", build(stop))
+        figures = lock_report(data, vdd, origin(data) if origin else start, stop, **report_args)
+        if figures["locked"]:
+            break
+    figures["span_ns"] = span * 1e9
+    return figures
+
+
+def dac_levels(folder, vdd):
+    """DAC output at every code, acq high, from operating points."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    sources = "\n".join(f"Vc{bit} c{bit} vss 0" for bit in range(7))
+    text = f"""* sololock dac levels
+.include "{header}"
+.include "{netlist}"
+Vss  vss  0 0
+Vdd  vdd  vss {vdd}
+Vbch vbench vss {vdd}
+Ibias vbench ibias 50u
+Vacq acq  vss {vdd}
+Ven  en   vss {vdd}
+{sources}
+Xbias ibias en nbias vdd vss sololock_bias
+Xdac  c6 c5 c4 c3 c2 c1 c0 acq nbias vpdac vdd vss sololock_dac
+Rld   vpdac vss 1g
+.control
+set num_threads=1
+let k = 0
+while k < 128
+  let b = k
+  foreach bit 0 1 2 3 4 5 6
+    let level = (b - 2 * floor(b / 2)) * {vdd}
+    alter vc$bit dc = $&level
+    let b = floor(b / 2)
+  end
+  op
+  let v = v(vpdac)
+  echo "dac $&k $&v"
+  let k = k + 1
+end
+.endc
+.end
+"""
+    run(text, folder, "dac_levels")
+    levels = {}
+    with open(os.path.join(folder, "dac_levels.log")) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 3 and words[0] == "dac":
+                levels[int(float(words[1]))] = float(words[2])
+    if sorted(levels) != list(range(128)):
+        raise MeasureError(f"DAC levels: {len(levels)} of 128 codes read")
+    return levels
+
+
+def pull_in(folder, vdd, band, vpreset, tuned_frequency, offset=PULL_IN, hand_over=True):
+    """Pull-in both ways in pin mode, then the hand-over in acq mode on the slower side."""
+    figures = {"pullin_pct": offset * 100}
+    lock_ns = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        period = 1 / (tuned_frequency * (1 + sign * offset))
+        result = lock_run(folder, vdd, lambda stop: deck(band, vpreset, Stimulus(0.3e-9, stop, period=period)),
+                          ENABLE, origin=lambda data: enable_time(data, vdd), period=period)
+        os.replace(os.path.join(folder, "lock.txt"), os.path.join(folder, f"pullin_{name}.txt"))
+        lock_ns[sign] = result["lock_ns"] if result["locked"] else math.inf
+        figures.update({f"pullin_{name}_{key}": result[key] for key in ("locked", "lock_ns", "spo_ps", "slips", "span_ns")})
+    if not hand_over:
+        return figures
+
+    # the code whose level is nearest the tuned preset; its frequency from en, held open
+    levels = dac_levels(folder, vdd)
+    code = min(levels, key=lambda number: abs(levels[number] - vpreset))
+    data = simulate(folder, "acq_tune", deck(band, vpreset, Stimulus(0.3e-9, TUNE_STOP), acq=(code, None)))
+    code_frequency = window_frequency(data, vdd, enable_time(data, vdd) + TUNE_FROM, TUNE_STOP)
+    if code_frequency <= 0:
+        raise MeasureError(f"no frequency at DAC code {code} with hold high")
+    sign = 1 if lock_ns[1] >= lock_ns[-1] else -1
+    period = 1 / (code_frequency * (1 + sign * HAND_OVER))
+    release = ENABLE + HOLD_FALL
+    result = lock_run(folder, vdd, lambda stop: deck(band, vpreset, Stimulus(0.3e-9, stop, period=period),
+                                                      acq=(code, release)), release, period=period)
+    figures.update({"handover_code": code, "handover_level_v": levels[code], "code_ghz": code_frequency / 1e9,
+                    "handover_offset_pct": sign * HAND_OVER * 100,
+                    "dac_low_v": levels[0], "dac_high_v": levels[127]})
+    figures.update({f"handover_{key}": result[key] for key in ("locked", "lock_ns", "spo_ps", "slips", "span_ns", "power_mw")})
+    return figures
+
+
 def main():
     folder = environment_path("SIGNOFF_DIR")
     vdd = float(environment_path("SIGNOFF_VDD"))
     late = os.environ.get("SIGNOFF_REF_LATE_NS")
-    if late is None:
+    acquisition = sys.argv[1:] in (["acq"], ["pullin"])
+    if sys.argv[1:] not in ([], ["acq"], ["pullin"]):
+        raise SystemExit(f"pll_lock: unknown arguments {sys.argv[1:]}")
+    offset = float(os.environ.get("SIGNOFF_PULLIN_PCT", PULL_IN * 100)) / 100
+    if late is None and not acquisition:
         start_phase = float(environment_path("SIGNOFF_START_PHASE"))
         if not -0.5 < start_phase <= 0.5:
             raise SystemExit(f"start_phase {start_phase} outside (-0.5, 0.5]")
@@ -418,29 +581,31 @@ def main():
     tuned = tune(folder, vdd)
     if tuned is None:
         failed = {"late_locked": 0, "late_lock_ns": FAILED} if late is not None else {
+            "pullin_plus_lock_ns": FAILED, "pullin_minus_lock_ns": FAILED, "handover_lock_ns": FAILED,
+            "handover_spo_ps": FAILED} if acquisition else {
             "locked": 0, "lock_ns": FAILED, "spo_ps": FAILED, "power_mw": FAILED, "start_error_ps": 0}
         report({**failed, "band": -1, "vpreset": 0, "tune_runs_failed": 1})
         return
     band, vpreset, data, tuned_frequency = tuned
     figures = {"band": band, "vpreset": vpreset, "tuned_ghz": tuned_frequency / 1e9}
 
+    if acquisition:
+        figures.update(pull_in(folder, vdd, band, vpreset, tuned_frequency, offset, sys.argv[1:] == ["acq"]))
+        report(figures)
+        return
+
     if late is not None:
         # reference from en + late; lock time from its first edge
         first_edge = ENABLE + float(late) * 1e-9
-        stop = first_edge + LOCK_SPAN
-        data = simulate(folder, "lock", deck(band, vpreset, Stimulus(0.3e-9, stop, ref_start=first_edge)))
-        arrivals = [edge for edge in edges(data, vdd, "ref") if edge >= ENABLE]
-        if not arrivals:
-            raise MeasureError("no reference edge after en")
-        late_figures = lock_report(data, vdd, arrivals[0], stop)
+        late_figures = lock_run(folder, vdd, lambda stop: deck(band, vpreset, Stimulus(0.3e-9, stop, ref_start=first_edge)),
+                                first_edge, origin=lambda data: first_arrival(data, vdd))
         figures.update({f"late_{name}": value for name, value in late_figures.items()})
         report(figures)
         return
 
     delay = place(folder, vdd, band, vpreset, reference_delay(data, vdd, start_phase), start_phase)
-    stop = ENABLE + LOCK_SPAN
-    data = simulate(folder, "lock", deck(band, vpreset, Stimulus(delay, stop)))
-    figures.update(lock_report(data, vdd, enable_time(data, vdd), stop, start_phase))
+    figures.update(lock_run(folder, vdd, lambda stop: deck(band, vpreset, Stimulus(delay, stop)), ENABLE,
+                            origin=lambda data: enable_time(data, vdd), start_phase=start_phase))
     report(figures)
 
 

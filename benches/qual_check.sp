@@ -6,7 +6,9 @@ qual_check: reference-present qualifier, set, clear, runt and power
 * duty settings; run 1 is phase 0 at 50% duty.  Run 10 is one sequence:
 * a 100 ps runt at 15 ns, the reference from 55 ns, stopped low from 79 to
 * 280 ns, held high from 295 to 310.5 ns, running again from 311 ns, and
-* en falling at 318.3 ns.  Crossings are taken from the waveforms, so a
+* en falling at 318.3 ns.  Run 11: hold high until 70.3 ns, the reference
+* from 55 ns: run stays low, refp rises as run does in run 1, and run
+* rises on a reference edge once hold has fallen.  Crossings are taken from the waveforms, so a
 * missing event gives a failing value and never a stale one.
 
 * supplies: qualifier, bench drivers, loads on run
@@ -28,7 +30,10 @@ Xdc  pck  0 0 vdrv vdrv clk0 sky130_fd_sc_hd__clkbuf_4
 Ven  pen  0 PWL(0 0 4.98n 0 5.02n {vdd} 318.28n {vdd} 318.32n 0)
 Xde  pen  0 0 vdrv vdrv en   sky130_fd_sc_hd__clkbuf_4
 
-Xq   ref clk0 en run vdd 0 sololock_qual
+* hold from the acquisition logic, high from 0 to 70.3 ns in run 11 only
+Vhd  hold 0 PULSE(0 0 70.3n 40p 40p 1u 2u)
+Xq   ref clk0 en hold run refp vdd 0 sololock_qual
+Cwp  refp 0 5f
 
 * run loads: detector hold, filter preset switches, wire
 Xpd  ref clk0 run up upb dn dnb vld 0 sololock_pd
@@ -45,7 +50,7 @@ Cwr  ref  0 10f
 Cwc  clk0 0 10f
 
 .csparam vsup={vdd}
-.save v(ref) v(en) v(run) i(vdd)
+.save v(ref) v(en) v(run) i(vdd) v(refp)
 
 .control
 set num_threads=1
@@ -57,9 +62,9 @@ let tper = 1e-9
 let bad  = 9999
 
 * run settings: clk0 phase and reference high time at 50%, in ps
-compose phv values 0   100 250 500 750 900 990 0   0   0
-compose hiv values 500 500 500 500 500 500 500 490 510 500
-compose endv values 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 320e-9
+compose phv values 0   100 250 500 750 900 990 0   0   0      0
+compose hiv values 500 500 500 500 500 500 500 490 510 500    500
+compose endv values 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 64e-9 320e-9 80e-9
 
 let set_edges      = 0
 let set_delay_ps   = bad
@@ -74,9 +79,12 @@ let clear_high     = bad
 let relatch_high   = bad
 let en_clear_ps    = bad
 let qual_power_mw  = bad
+let hold_run       = 1
+let hold_release_ns = bad
+let refp_edges     = bad
 
 let i = 0
-foreach k 1 2 3 4 5 6 7 8 9 10
+foreach k 1 2 3 4 5 6 7 8 9 10 11
   let ph  = phv[i]
   let hi  = hiv[i]
   let tend = endv[i]
@@ -90,6 +98,12 @@ foreach k 1 2 3 4 5 6 7 8 9 10
     let vrunt = vsup
   end
   alter @vrr[pulse] = [ 0 $&vrunt 14.98n 40p 40p 60p 1u 1 ]
+  * hold only in run 11
+  let vhold = 0
+  if $k eq 11
+    let vhold = vsup
+  end
+  alter @vhd[pulse] = [ $&vhold 0 70.3n 40p 40p 1u 2u ]
   tran 5p $&tend
 
   * crossings, linear between time points
@@ -158,6 +172,29 @@ foreach k 1 2 3 4 5 6 7 8 9 10
     let dly = (trun - tlast)*1e12
   end
   echo "case run $k phase_ps $&ph high_ps $&hi edges $&nedge delay_ps $&dly glitches $&g"
+
+  * run 11: run low while hold is high, refp set as run is without
+  * hold, run set on a reference rise once hold has fallen
+  if $k eq 11
+    let vmax = vecmax(v(run)*(time lt 70.3e-9))
+    let {$resplot}.hold_run = vmax gt vh
+    if trun lt tend
+      let {$resplot}.hold_release_ns = (trun - 70.3e-9)*1e9
+    end
+    let q  = v(refp) - vh
+    let q0 = q[0,n-2]
+    let q1 = q[1,n-1]
+    let tcq = t0 - q0*(t1 - t0)/(q1 - q0 + (q1 eq q0))
+    let m = (q0 le 0)*(q1 gt 0)*(tcq gt 54e-9)
+    let tq = vecmin(tcq*m + (1 - m))
+    if tq lt tend
+      let m = er*(tce gt 54e-9)*(tce lt tq)
+      let {$resplot}.refp_edges = floor(mean(m)*(n - 1) + 0.5)
+    end
+    echo "case hold vmax_held_v $&vmax refp_rise_s $&tq run_rise_s $&trun"
+    let nedge = {$resplot}.set_edges
+    let dly = 0
+  end
 
   * worst cases, kept in the results plot
   if $k eq 1
@@ -263,5 +300,8 @@ echo "clear_high_cycles = $&clear_high"
 echo "relatch_high_edges = $&relatch_high"
 echo "en_clear_ps = $&en_clear_ps"
 echo "qual_power_mw = $&qual_power_mw"
+echo "hold_run = $&hold_run"
+echo "hold_release_ns = $&hold_release_ns"
+echo "refp_edges = $&refp_edges"
 .endc
 .end

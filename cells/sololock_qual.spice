@@ -4,6 +4,9 @@
 * The presence count is released by a reference falling edge, so the
 * rising edge before it never counts: run rises on the fifth rising edge
 * of a reference that starts from low, and never before the fourth.
+* hold (the acquisition logic's) keeps run low; it is sampled as the
+* reference falls, so run rises on a whole reference high phase. refp is
+* the run latch without hold: the reference-present flag for the logic.
 * Devices are minimum size unless a comment gives the reason.
 
 * ---------------------------------------------------------------------------
@@ -84,7 +87,7 @@ XKn2 sfn  q    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * ---------------------------------------------------------------------------
 * qualifier
 * ---------------------------------------------------------------------------
-.subckt sololock_qual ref clk0 en run vdd vss
+.subckt sololock_qual ref clk0 en hold run refp vdd vss
 
 * presence clock, stopped while run is high: the count is full and static
 * then. rclkb = not(ref and clrn), drives four latches
@@ -182,27 +185,55 @@ XLk2 m1   rclkb lkp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XLk3 m1   rclk lkn  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLk4 lkn  armed vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* run latch: set while ref high and armed, cleared while missing or en low
-* setn = not(ref and armed and en), 1.5 nfets: three in series on the
-* run path; ref nearest the output
+* hold, sampled as the reference falls, so run never rises part-way
+* through a reference high phase; cleared while en is low
+XPh1 refii refi vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNh1 refii refi vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH   hold holdq refi refii en enb vdd vss sololock_qual_dffr
+XPh2 holdqb holdq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNh2 holdqb holdq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* run latch: set while ref high and armed, cleared while missing, en low
+* or hold high. setn = not(ref and armed and en), 1.5 nfets: three in
+* series on the run path; ref nearest the output
 XPo1 setn ref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPo2 setn armed vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPo3 setn en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNo1 setn ref  on1  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNo2 on1  armed on2 vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNo3 on2  en   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* clrn = not(pres and en and run), from pres for a short clear path
+* clrn = not(pres and en and run and not holdq), from pres for a short
+* clear path
 XPo4 clrn pres vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XPo5 clrn en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XPo6 clrn run  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPo9 clrn holdqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNo4 clrn run  on3  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNo5 on3  pres on4  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNo6 on4  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* run = not(setn and clrn): 3 um pfet and 2 um series nfets for about
-* 50 fF (detector hold, filter preset, wire)
-XPo7 run  setn vdd  vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNo6 on4  en   on6  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNo9 on6  holdqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* run = not((setn or holdq) and clrn): series pfets at 2 x 3 um, as the
+* one 3 um pfet before hold; holdq, static while the loop runs, nearest
+* vdd. 2 um nfets for about 50 fF (detector hold, filter preset, wire)
+XPoh rp   holdq vdd vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPo7 run  setn rp   vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPo8 run  clrn vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNo7 run  setn on5  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNoh run  holdq on5 vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNo8 on5  clrn vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference present before the hold gate, for the acquisition logic: the
+* run latch without hold, minimum size for one gate input
+* refp = not(setn and clrp), clrp = not(refp and pres and en)
+XPq1 clrp refp vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPq2 clrp pres vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPq3 clrp en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNq1 clrp refp qn1  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNq2 qn1  pres qn2  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNq3 qn2  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XPq4 refp setn vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPq5 refp clrp vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNq4 refp setn qn3  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNq5 qn3  clrp vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends sololock_qual

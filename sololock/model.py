@@ -419,3 +419,41 @@ def equation_crossover(kpd, kvco, r, c1, c2, lag, delay, low=1e5, high=1e9, poin
     ratio = (high / low) ** (1 / (points - 1))
     grid = [low * ratio ** k for k in range(points)]
     return crossover([(f, equation_loop(kpd, kvco, r, c1, c2, lag, delay, f)) for f in grid])
+
+
+# ---------------------------------------------------------------------------
+# acquisition's ending points
+# ---------------------------------------------------------------------------
+
+def search_ends(table, mid_volts, references, low_volts, high_volts):
+    """Band, control and Kvco where the acquisition can end, for each reference.
+
+    table maps each band to its (volts, Hz) law, in rising volts. The
+    band is the one whose frequency at mid_volts is nearest the reference
+    (the acquisition's choice); the control is where that band's law,
+    linear between points, meets the reference inside [low_volts,
+    high_volts], and Kvco is the slope of the segment there. Returns the
+    ends and the references that the chosen band cannot reach inside the
+    range (the search would end off them).
+    """
+    if not table:
+        raise MeasureError("no VCO law for the acquisition's ends")
+    ends, unreached = [], []
+    for reference in references:
+        band = min(table, key=lambda number: abs(interpolate(mid_volts, *zip(*table[number])) - reference))
+        points = table[band]
+        if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise MeasureError(f"band {band}: VCO law needs two or more points in rising volts")
+        found = None
+        for (v0, f0), (v1, f1) in zip(points, points[1:]):
+            if f1 <= f0:
+                raise MeasureError(f"band {band}: frequency falls from {v0:g} to {v1:g} V")
+            if f0 <= reference <= f1:
+                volts = v0 + (reference - f0) * (v1 - v0) / (f1 - f0)
+                found = (volts, (f1 - f0) / (v1 - v0))
+                break
+        if found is None or not low_volts <= found[0] <= high_volts:
+            unreached.append(reference)
+            continue
+        ends.append({"reference": reference, "band": band, "volts": found[0], "kvco": found[1]})
+    return ends, unreached

@@ -420,3 +420,49 @@ def test_undershoot_either_side():
     assert plot_trajectory.undershoot(falling, 0, -5) == -35
     with pytest.raises(MeasureError):
         plot_trajectory.undershoot([(k, e) for k, e in enumerate([450, 300, 200, 100])], 0, 0)
+
+
+# ---------------------------------------------------------------------------
+# acquisition's ending points
+# ---------------------------------------------------------------------------
+
+SEARCH_TABLE = {
+    0: [(0.5, 0.5e9), (0.8, 0.8e9), (1.1, 1.1e9)],          # 1 GHz/V
+    1: [(0.5, 0.7e9), (0.8, 1.0e9), (1.1, 1.3e9)],          # 1 GHz/V
+    2: [(0.5, 0.9e9), (0.7, 1.3e9), (1.1, 1.5e9)],          # 2, then 0.5 GHz/V
+}
+
+
+def test_search_ends_band_nearest_at_mid_and_its_slope():
+    ends, unreached = model.search_ends(SEARCH_TABLE, 0.8, [1.0e9, 1.1e9, 1.2e9], 0.55, 1.05)
+    assert unreached == []
+    # 1.2 GHz: band 2 (1.35 GHz at 0.8 V) is nearer than band 1 (1.0 GHz)
+    assert [end["band"] for end in ends] == [1, 1, 2]
+    assert [end["volts"] for end in ends] == pytest.approx([0.8, 0.9, 0.65])
+    assert [end["kvco"] for end in ends] == pytest.approx([1e9, 1e9, 2e9])
+
+
+def test_search_ends_slope_of_the_segment_met():
+    # band 2 is nearest 1.4 GHz at 0.8 V (1.35 GHz); 1.4 GHz is met on its 0.5 GHz/V segment
+    ends, _ = model.search_ends(SEARCH_TABLE, 0.8, [1.4e9], 0.55, 1.05)
+    assert ends[0]["band"] == 2
+    assert ends[0]["volts"] == pytest.approx(0.9)
+    assert ends[0]["kvco"] == pytest.approx(0.5e9)
+    lowest = min(model.search_ends(SEARCH_TABLE, 0.8, [1.4e9, 1.0e9], 0.55, 1.05)[0], key=lambda end: end["kvco"])
+    assert lowest["kvco"] == pytest.approx(0.5e9)
+    lowest = min(model.search_ends(SEARCH_TABLE, 0.8, [1.0e9, 1.4e9], 0.55, 1.05)[0], key=lambda end: end["kvco"])
+    assert lowest["kvco"] == pytest.approx(0.5e9)
+
+
+def test_search_ends_unreachable_listed():
+    # band 0 meets 0.52 GHz at 0.52 V, below the range; 1.0 GHz is reached
+    ends, unreached = model.search_ends(SEARCH_TABLE, 0.8, [0.52e9, 1.0e9], 0.55, 1.05)
+    assert unreached == [0.52e9]
+    assert [end["reference"] for end in ends] == [1.0e9]
+
+
+def test_search_ends_garbled_fails():
+    with pytest.raises(MeasureError):
+        model.search_ends({0: [(0.8, 1e9), (0.5, 0.5e9)]}, 0.8, [0.7e9], 0.55, 1.05)
+    with pytest.raises(MeasureError):
+        model.search_ends({}, 0.8, [1e9], 0.55, 1.05)
