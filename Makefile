@@ -9,8 +9,8 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
-.PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps starts trajectory crossings \
-        mismatch model-toggle jitter-transfer phase-step plots clean
+.PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps starts acquire trajectory \
+        crossings mismatch handover pullin model-toggle jitter-transfer phase-step plots clean
 
 # ---------------------------------------------------------------------------
 # set-up
@@ -118,6 +118,14 @@ starts: setup layout
 	  record runs/records_start.txt signoff sim signoff/sololock.toml pll_lock --corner $(XS) \
 	    --at start_phase=$$phase --out build/records/start_$$phase & done; wait
 
+# the whole acquisition on transistors at typical, the logic in Icarus
+# inside ngspice: 10-30 us of the whole PLL, about an hour of wall time a
+# microsecond. ACQ_STOP_US=n stops it at n us (a part-run, recorded as such)
+ACQ_STOP_US :=
+acquire: setup layout
+	@$(RECORD); record runs/acquire.txt signoff sim signoff/sololock.toml acq_transistor --corner $(TT) \
+	  $(if $(ACQ_STOP_US),--at acq_stop_us=$(ACQ_STOP_US)) --out build/records/acquire
+
 sign: setup layout
 	@$(RECORD); for duty in $(SIGN_DUTY); do $(SLOT); \
 	  record runs/records_sign.txt signoff sim signoff/sololock.toml pdcp_sign --corner $(TT) \
@@ -133,6 +141,21 @@ crossings: setup layout
 mismatch: setup layout
 	@$(RECORD); record runs/mismatch.txt signoff sim runs/mismatch.toml pll_lock --corner $(TT) \
 	  --samples 8 -j 5 --at start_phase=-0.45 --out build/mismatch
+
+# the pull-in and hand-over rows of runs/acquisition.toml at the three
+# corners: each a tuning and three whole-PLL lock runs, about 80 min at tt
+HANDOVER_CORNERS := $(TT) $(XS) $(XF)
+handover: setup layout
+	@$(RECORD); for corner in $(HANDOVER_CORNERS); do $(SLOT); \
+	  record runs/handover.txt signoff sim runs/acquisition.toml pll_acq --corner $$corner \
+	    --out build/records/handover_$$corner & done; wait
+
+# the phase loop's pull-in beyond the rows' 1%, both signs, at typical
+PULLIN_PCT := 1.5 2 2.5 3
+pullin: setup layout
+	@$(RECORD); for pct in $(PULLIN_PCT); do $(SLOT); \
+	  record runs/pullin.txt signoff sim signoff/sololock.toml pll_pullin --corner $(TT) \
+	    --at pullin_pct=$$pct --out build/records/pullin_$$pct & done; wait
 
 # ---------------------------------------------------------------------------
 # model against transistors over the first 100 ns from both starts at

@@ -113,6 +113,9 @@ def main():
         name = f"in_step_{'early' if step < 0 else 'late'}"
         reports[name] = run_case(folder, params, name, step_ps=step)
     reports["pin_mode"] = run_case(folder, params, "pin_mode", acquires=False, pin_mode=1, **middle)
+    # the datasheet's trace: 0.95 GHz from the filter at code 127
+    reports["traced"] = run_case(folder, params, "traced", ref_ghz=0.95, start_band=0, start_code=127,
+                                 trace=os.path.join(folder, "trace.txt"))
 
     total = acq.summary(reports, KNOWN_MISSES)
 

@@ -298,3 +298,73 @@ where a row passed on a narrower case than it claims.
      - The lock bench's band survey is one run; its placement starts from
        the last tuning run; the model's block runs take no longer than before.
      - CI wall time and each bench's time at ss in the README
+
+5. Acquisition mode
+-------------------
+
+The plan's acquisition mode (the macro finds its band and preset from
+``en``) was read against the landed design before it was built. Each
+finding below names the block that answers it and the row or bench that
+covers it; the figures are in the README's results table and the
+datasheet, section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - A divider rated to 1.4 GHz drops pulses when the search drives the
+       VCO to 1.67 GHz, and sampling ``fb8`` with ``ref8`` aliases 1.10 GHz
+       onto 0.90 GHz.
+     - high
+     - ``sololock_div8``: a ripple of single-clock toggle stages, every
+       state legal, sized for 1.8 GHz at ss. The logic counts both edges of
+       ``fb8`` in its own domain and passes the counts across Gray-coded
+       through two flops.
+     - project rows ``div8_ratio`` (0.35-1.8 GHz) and ``div8_start`` at
+       every corner; ``acq_bench`` (a start in band 3 at code 127 at ff);
+       ``acq_setup_slack`` with ``fb8`` timed at 225 MHz
+   * - U2
+     - A standard-cell flop clocked by ``ref8`` samples the tap outside its
+       500 ps window at ss.
+     - high
+     - A transistor flop inside the reference's divider, clocked by the
+       reference itself, samples ``clk120`` once in eight cycles, four
+       cycles from ``ref8``'s edge, and holds it (``tap_s``); the lock
+       detector reads ``tap_s`` as a plain synchronous input.
+     - project rows ``div8_tap_margin`` and ``div8_tap_hold`` at every
+       corner; ``lockdet_bench``
+   * - U3
+     - Exact count equality chatters at true lock.
+     - medium
+     - The lock detector's count check in ``acq`` mode accepts 64 +- 1
+       counts of ``fb8`` over a 64-cycle window of ``ref8``.
+     - ``lockdet_bench`` cases: ``fb8`` in step, one count and two counts
+       off, and the tap at 0.875 and 1.125 GHz in ``acq`` mode
+   * - U4
+     - The hand-over error sits at the edge of the pull-in, and the search
+       can end where the margin fails.
+     - high
+     - The band is chosen at mid code nearest the reference; the search
+       ends within 0.5%, half the 1% pull-in that the rows hold at every
+       corner; the margin is computed at the lowest Kvco the search can end
+       on.
+     - project rows ``pull_in_plus``, ``pull_in_minus``, ``handover_lock``,
+       ``handover_spo``, ``acq_final_error``, ``margin_low_kvco`` and the
+       DAC's ``dac_step``
+   * - U5
+     - A reference lost during a window corrupts a decision, and nothing
+       restarts the search.
+     - high
+     - ``sololock_qual`` gives ``refp``, its reference-present flag before
+       the ``hold`` gate; a window in which it fell is repeated; ``acq_en``
+       is taken as ``en`` rises.
+     - ``acq_bench`` cases: the reference lost inside the first and the
+       last window, ``en`` and ``acq_en`` toggled; project rows
+       ``qual_hold``, ``qual_hold_release``, ``qual_refp_edges``; planted
+       fault ``acq_window_not_repeated``

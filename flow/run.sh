@@ -1,11 +1,19 @@
 #!/usr/bin/env bash
 # ===========================================================================
-# flow/run.sh : lock detector through ORFS, timed at both corners
+# flow/run.sh : a logic block through ORFS, timed at both corners
 # ===========================================================================
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")
+block=${2:-lockdet}
 export TMPDIR=/tmp
+
+# the lock detector, or the acquisition logic
+case $block in
+  lockdet) config=$root/flow/config.mk; design=sololock_lockdet ;;
+  acq)     config=$root/flow/acq.mk;    design=sololock_acq ;;
+  *)       echo "unknown block: $block (lockdet or acq)" >&2; exit 1 ;;
+esac
 
 # tools
 for tool in openroad yosys make python3; do
@@ -14,8 +22,8 @@ done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "missing: FLOW_HOME with the ORFS Makefile" >&2; exit 1; }
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "missing kit: sky130A under PDK_ROOT" >&2; exit 1; }
 
-orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
-results=$work/results/sky130hd/sololock_lockdet/base
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2)
+results=$work/results/sky130hd/$design/base
 
 fail() {
   echo "$1; last lines of $2:" >&2
@@ -35,10 +43,10 @@ for corner in $("${orfs[@]}" -s print-CORNERS | sed 's/^CORNERS: //'); do
   mkdir -p "$reports"
   export "$variable=$("${orfs[@]}" -s print-$variable | sed "s/^$variable: //")"
   LOCKDET_CORNER=$corner LOCKDET_RESULTS=$results LOCKDET_REPORTS=$reports \
-    LOCKDET_SDC=$root/flow/sololock_lockdet.sdc \
+    LOCKDET_SDC=$root/flow/$design.sdc \
     openroad -no_init -no_splash -exit "$root/flow/timing.tcl" > "$reports.log" 2>&1 \
     || fail "timing at $corner failed" "$reports.log"
 done
 
 # figures
-PYTHONPATH=$root python3 -m sololock.flow_report "$work"
+PYTHONPATH=$root python3 -m sololock.flow_report "$work" "$block"

@@ -10,9 +10,10 @@ create_clock -name ref8 -period 8.000 [get_ports ref8]
 # The search drives the VCO up to 1.67 GHz at the slow corner's band 3:
 # fb8 is timed at 225 MHz, the one register domain above 125 MHz.
 create_clock -name fb8 -period 4.444 [get_ports fb8]
-# en clocks the mode flop, which takes acq_en as en rises; an en cycle is
-# far longer than any path, so its period only names the clock
-create_clock -name en -period 100.000 [get_ports en]
+# en clocks the mode flop, which takes acq_en as en rises. It is no clock
+# here: a clock on en gets a tree of its own, and the flow's report of it
+# stops on a dummy load with no net. acq_en is static while en is low, and
+# the flop's output reaches the ref8 domain through a synchroniser.
 
 # ---------------------------------------------------------------------------
 # ports
@@ -37,14 +38,11 @@ set_max_delay 4.444 -ignore_clock_latency -from [get_clocks ref8] -to [get_clock
 set_false_path -hold -from [get_clocks fb8] -to [get_clocks ref8]
 set_false_path -hold -from [get_clocks ref8] -to [get_clocks fb8]
 
-# the mode flop's output reaches the ref8 domain through a synchroniser
-set_false_path -from [get_clocks en] -to [get_clocks {ref8 fb8}]
-
 # asynchronous reset, the mode pin (static while en is low) and the
 # reference-present flag, each synchronised where it is read; the band
 # pins pass through to the outputs in pin mode
-set_max_delay 4.000 -from [get_ports {rst_n acq_en refp band_pin*}]
-set_false_path -hold -from [get_ports {rst_n acq_en refp band_pin*}]
+set_max_delay 4.000 -from [get_ports {rst_n en acq_en refp band_pin*}]
+set_false_path -hold -from [get_ports {rst_n en acq_en refp band_pin*}]
 
 # ---------------------------------------------------------------------------
 # derate

@@ -1,5 +1,5 @@
 # ===========================================================================
-# timing.tcl : routed lock detector's timing at one corner
+# timing.tcl : routed logic block's timing at one corner
 # ===========================================================================
 # One corner a session, as sign-off times it: with several corners loaded,
 # propagated latencies can mix them.
@@ -21,11 +21,6 @@ report_worst_slack -max -digits 4 > $reports/worst.rpt
 report_worst_slack -min -digits 4 >> $reports/worst.rpt
 # every pulse-width check, the tap's clear pulses among them
 report_check_types -min_pulse_width -max_count 1000 -digits 4 > $reports/pulse_width.rpt
-
-# tap window, with the strobe's clock path
-set tap [get_pins tap_sample*/D]
-report_checks -to $tap -path_delay max -format full_clock_expanded -digits 4 > $reports/tap_setup.rpt
-report_checks -to $tap -path_delay min -format full_clock_expanded -digits 4 > $reports/tap_hold.rpt
 
 # for reading
 report_checks -path_delay max -group_path_count 5 -format end -digits 4 > $reports/paths.rpt

@@ -26,7 +26,10 @@ def main(folder, output):
     start = measure.crossings(data["time"], data["en"], high / 2, "rise")[0]
     reference = [edge for edge in measure.crossings(data["time"], data["ref"], high / 2, "rise") if edge >= start]
     feedback = measure.crossings(data["time"], data["clk0"], high / 2, "rise")
-    errors = measure.phase_errors(reference, feedback, PERIOD)
+    # the reference's own period: a hand-over run's is not 1 ns
+    spacing = sorted(b - a for a, b in zip(reference, reference[1:]))
+    period = spacing[len(spacing) // 2] if spacing else PERIOD
+    errors = measure.phase_errors(reference, feedback, period)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot([(t - start) * 1e9 for t, _ in errors], [e * 1e12 for _, e in errors], ".", markersize=2)

@@ -186,6 +186,22 @@ module sololock_acq_tb;
   // -------------------------------------------------------------------------
   // frequency of clk0 after done, against the reference
   // -------------------------------------------------------------------------
+  // trace for the datasheet's plot (+trace=FILE): time (ps), band, code,
+  // the output's error against the reference (%) and done, every 50 ns
+  string trace_path;
+  integer trace = 0;
+
+  initial
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0) $fatal(1, "sololock_acq_tb: cannot write %s", trace_path);
+      forever begin
+        #50000;
+        $fdisplay(trace, "%.1f %0d %0d %.5f %0d", $realtime, band, code,
+                  100.0 * (env.frequency(band, env.filter()) * 2.0 * ref_half * 1e-12 - 1.0), done);
+      end
+    end
+
   real final_error = 1.0e9, steady_error = 1.0e9;
 
   task automatic measure_final();

@@ -8,7 +8,10 @@ detector, pump and VCO follow "A High Speed Phase Locked Loop, Using an Open-Loo
 and Carbon Nanotube Field Effect Transistors" (translated title; section 3-2), ported from
 2.5 GHz to 1.0 GHz on `sky130_fd_pr` devices. The detector and pump are drawn as one cell,
 `sololock_pdcp`, and every row that the specification holds on them is judged on its extracted
-netlist.
+netlist. In its acquisition mode (`acq_en` high) the macro finds its own VCO band and preset
+from `en`, with two transistor dividers by eight, a 7-bit preset DAC and a standard-cell search
+that holds the loop open until the output is within 0.5% of the reference; with `acq_en` low the
+band and preset come from the pins, as before.
 
 ## 1. Block diagram
 
@@ -34,8 +37,19 @@ operating conditions and characteristics.
        v v                          |                                   |
   sololock_qual ---- run = refok ---+---------------------------> sololock_lf (R, C1, C2, preset while run = 0)
                                                                         ^
-                                            vpreset --------------------+
+                                 vpreset --> sololock_psel (pin or DAC) ---+
  ibias ---> sololock_bias --> nbias (pump, follower, VCO floor, buffer tails)     en, band[1:0] --> VCO, buffers
+```
+
+Acquisition mode (datasheet, section 11; the logic blocks and the DAC sit beside the transistor top):
+
+```
+ ref ---> sololock_div8 --> ref8, tap_s --+--> sololock_acq (sky130_fd_sc_hd): band[1:0], code[6:0], hold, done, acq
+ clk0 --> sololock_div8 --> fb8 ----------+      counts fb8 against ref8 (Gray-coded crossing), band at mid code,
+ sololock_qual: refp (reference present,  |      then a binary search of the code; holds the loop open (hold)
+   before the hold gate) -----------------+--> sololock_lockdet: tap_s on ref8, and in acq mode fb8 = ref8 +- 1 count
+ code[6:0] --> sololock_dac --> vpdac --> sololock_psel --> filter preset while run is low
+ hold --> sololock_qual: run stays low while hold is high
 ```
 
 The pump's dummy switches steer each source's off-current into `vdum`, which the follower

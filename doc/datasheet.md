@@ -364,3 +364,32 @@ beyond 442 ps (441.7-444.5 ps over 0.5-1.1 V, +1.0 to +3.7 fC from -450 to -499 
 placed 0.47 and 0.49 of a cycle after the `clk0` edge before the first compared edge locked in
 52-53 ns without a slip, because the ring's short first periods carry the error to the late side
 before the detector acts (SoloLock recorded runs, section 8); no reference step was run there.
+
+## 11. Acquisition mode
+
+With `acq_en` high when `en` rises, the macro finds its VCO band and preset by itself and then
+hands over to the phase loop; with `acq_en` low the band and preset come from the pins and nothing
+below takes part. `acq_en` is taken as `en` rises (a flop clocked by `en`); a change while `en` is
+high waits for the next `en`.
+
+| Block | Function |
+|---|---|
+| `sololock_div8` (two copies, transistors) | `ref` / 8 = `ref8` and `clk0` / 8 = `fb8`, from 0.35 to 1.8 GHz at every corner, any start state; the reference copy samples `clk120` with a flop clocked by `ref` itself on one edge in eight, four cycles from `ref8`'s edge, and holds it as `tap_s`; the copies are alike, so the detector's inputs see the same 2 fF |
+| `sololock_dac` (transistors, beside the top) | 7-bit preset level: identical pfet current units steered into a `res_high_po` divider, monotonic by construction; off (no current, output at vss) while `acq` is low |
+| `sololock_psel` | the filter's preset from the `vpreset` pin while `acq` is low, from the DAC while it is high |
+| `sololock_qual` | `run` held low while `hold` is high (`hold` is taken as the reference falls); `refp`, the reference-present flag before that gate, for the logic |
+| `sololock_acq` (`sky130_fd_sc_hd`) | holds the loop open (`hold`), sets the code to 64, picks the band whose `fb8` count over 32 `ref8` cycles is nearest the reference's, then searches the code bit by bit, waiting on the DAC's time constant after each step; a window in which `refp` fell is counted again; ends when a window proves the error within 0.5% or the last two codes' shared window names the nearer one; then `done` rises and `hold` falls |
+
+| Logic pin | Direction | Function |
+|---|---|---|
+| `ref8`, `fb8` | in | the dividers' outputs |
+| `refp` | in | the qualifier's reference-present flag |
+| `en`, `acq_en`, `rst_n` | in | enable, mode (taken as `en` rises), asynchronous reset |
+| `band_pin[1:0]` | in | the macro's band pins, passed to `band` while `acq` is low |
+| `band[1:0]`, `code[6:0]` | out | to the VCO and the DAC |
+| `hold`, `done`, `acq` | out | loop held open; search finished; the mode taken at `en` |
+
+Timing on the model (`acq_bench`: the logic in Icarus around a model of the VCO, DAC, dividers
+and qualifier, with this corner's VCO law in every band and DAC law from block runs; starts in
+band 0, 1, 3 with the filter at code 0, 64, 127, references 0.90-1.10 GHz, the reference lost in
+the first and the last window, `en` and `acq_en` toggled):

@@ -270,3 +270,41 @@ of 1.000 GHz; against 57.4 ns the model's 77.3 ns is 34.8% apart. The transistor
 that start moves by 10 ns with 1.3 mV of preset, since their undershoot of about -40 ps leaves the
 25 ps band for longer or shorter, so the goal is decided by the tuning's tolerance as much as by
 the model. It stays pending.
+
+## 19. Whole-PLL runs slowed by the acquisition blocks
+
+With the dividers, the preset DAC and the qualifier's `hold` in the transistor top, a 15 ns run
+from `en` took 33.2 s of analysis against 19.4 s before (the same deck, `rusage`, one thread, tt),
+with the same number of time points: every device is evaluated at every time point. The DAC's 181
+devices, inert in pin mode, were the largest part; the two dividers cost 31%. The DAC now sits
+beside the top like the logic blocks: its output reaches the preset select through the port
+`vpdac`, and pin-mode benches hold that port at vss, as the DAC does when `acq` is low. The logic's
+inputs are loaded by capacitors of a standard-cell input and its wire instead of kit buffers, and
+the whole-PLL decks use ngspice's KLU solver, which gave the same crossings and `vctrl` to the
+printed digit and 15% less analysis time. A whole-PLL lock run of 400 ns still takes about 25
+minutes at tt, so the pull-in and hand-over rows (three lock runs a corner) are a record, `make
+handover`, not CI.
+
+## 20. Preset DAC: span and settling across corners
+
+The rows ask 0.55-1.05 V in 127 steps of at most 4 mV, so the span must hold within 0.49-0.508 V
+at every corner. The first cut (current steering of identical pfet units into a `res_high_po`
+divider, monotonic by construction) gives 0.542-1.047 V at tt, 0.487-0.936 V at ss and 0.597-1.127
+V at ff (`dac_check`): its code-0 level is 0.30 vdd, and its step is a mirrored current times a
+resistor, both of which move about 10% over the corners. Settling is passive: 0.28-0.38 us into
+the filter's 33 pF through about 13 kOhm, so a full-scale step needs 2.4-3.6 us to come within 1
+mV against the 1 us row; a one-code step needs 0.5-0.6 us. An output buffer for 0.55-1.05 V does not
+fit 1.62 V with these thresholds (nfet 0.68 V, pfet 1.24 V at ss). The acquisition logic waits on
+the measured time constant (`TAU_LN2` = 34 ref8 cycles for 0.39 us), and its bench takes the DAC's
+law from a block run at each corner. The span at ss tops at 0.936 V, where band 3 runs near 1.02
+GHz, so references above that are out of reach at ss (the acquisition bench's cases at 1.05 and
+1.10 GHz). A reference good to about 1% (a bandgap on the kit's pnp, with its amplifier's
+stability shown) would close both; the rows stay pending.
+
+## 21. Qualifier: run later with hold
+
+The `hold` gate puts a second pfet in series with `run`'s pull-up (each now 6 um for the one 3 um
+before) and the reference-present latch on `setn`: `run` rises 173 ps after the reference edge
+against 149 ps before (`qual_check`, tt). The detector compares the next reference edge, so the
+start is unchanged in kind; `hold` is sampled as the reference falls, so `run` never rises part-way
+through a reference high phase (`qual_hold_release`, 0.99 ns at tt and 1.15 ns at ss).
