@@ -142,12 +142,12 @@ mismatch: setup layout
 	@$(RECORD); record runs/mismatch.txt signoff sim runs/mismatch.toml pll_lock --corner $(TT) \
 	  --samples 8 -j 5 --at start_phase=-0.45 --out build/mismatch
 
-# the pull-in and hand-over rows of runs/acquisition.toml at the three
-# corners: each a tuning and three whole-PLL lock runs, about 80 min at tt
+# the pull-in and hand-over rows alone at the three corners, as CI runs
+# them: each a tuning and three whole-PLL lock runs
 HANDOVER_CORNERS := $(TT) $(XS) $(XF)
 handover: setup layout
 	@$(RECORD); for corner in $(HANDOVER_CORNERS); do $(SLOT); \
-	  record runs/handover.txt signoff sim runs/acquisition.toml pll_acq --corner $$corner \
+	  record runs/handover.txt signoff sim signoff/sololock.toml pll_acq --corner $$corner \
 	    --out build/records/handover_$$corner & done; wait
 
 # the phase loop's pull-in beyond the rows' 1%, both signs, at typical

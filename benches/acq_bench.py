@@ -10,6 +10,9 @@ test beside it.
 Prints failures, misses (each listed case as a `miss:` line),
 acq_time_us (the longest case), final_error_pct (the largest error),
 unknown_after_reset and the case count.
+
+With the argument `window` it runs only the bench of windows the reference
+left, on ideal clocks, in seconds, and prints its failures.
 """
 import os
 import sys
@@ -27,6 +30,7 @@ LOGIC = os.path.join(ROOT, "rtl", "sololock_acq.sv")
 MODEL = os.path.join(ROOT, "model", "sololock_acqenv.sv")
 BENCH = os.path.join(ROOT, "tb", "sololock_acq_tb.sv")
 RESET = os.path.join(ROOT, "tb", "sololock_acq_reset_tb.sv")
+WINDOW = os.path.join(ROOT, "tb", "sololock_acq_window_tb.sv")
 
 # ---------------------------------------------------------------------------
 # dividers: each output 250 ps after its input edge, the plan's largest
@@ -73,7 +77,23 @@ def run_case(folder, params, name, acquires=True, **settings):
     return report
 
 
+def window():
+    folder = environment_path("SIGNOFF_DIR")
+    icarus.tool("iverilog")
+    icarus.tool("vvp")
+    output = icarus.run("sololock_acq_window_tb", [WINDOW, LOGIC], folder, "acq_window_tb")
+    failures = icarus.read_failures(output)
+    for line in icarus.failed_checks(output):
+        print(f"acq_window: {line}", file=sys.stderr)
+    print(f"failures = {failures}")
+
+
 def main():
+    if sys.argv[1:] == ["window"]:
+        window()
+        return
+    if sys.argv[1:]:
+        raise SystemExit(f"acq_bench: unknown arguments {sys.argv[1:]}")
     folder = environment_path("SIGNOFF_DIR")
     environment_path("SIGNOFF_VDD")
     # both tools before the block run, which takes minutes

@@ -4,14 +4,17 @@ dac_check: preset DAC, levels of every code, settling into the filter, power
 * ===========================================================================
 * Levels: one operating point per code, 0 to 127, with the filter held in
 * preset behind 500 Ohm (the preset selector). Settling: one transient
-* through the codes 0, 127, 0, 63, 64, 63, each held 12 us; the settled
-* level of each hold is its average over its last 1 us, and a step has
-* settled at its last time outside +-1 mV of that level. A step whose
-* level moves by more than 0.2 mV over its last 1 us, lies more than
-* 1 mV from its code's operating point, or never enters the band,
-* prints 99999. dac_tau_ns is the time to 63% of the
-* step 0 to 127. Power: the DAC on its own supply, code 127, en high;
-* off current: en low, from a transient.
+* through the codes 0, 127, 0, 63, 64, 63, each held 12 us, measured on
+* the filter's node vctrl, not on the DAC's output: the DAC drives its
+* output from a buffer, which settles before the filter behind the
+* selector and the filter's preset gates. The settled level of each
+* hold is its average over its last 1 us, and a step has settled at its
+* last time outside +-1 mV of that level. A step whose level moves by
+* more than 0.2 mV over its last 1 us, lies more than 1 mV from its
+* code's operating point, or never enters the band, prints 99999.
+* dac_tau_ns is the time to 63% of the step 0 to 127 on vctrl. Power:
+* the DAC on its own supply, code 127, en high; off current: en low,
+* from a transient.
 
 Vdd  vdd  0 {vdd}
 Vdac vdac 0 {vdd}
@@ -40,7 +43,7 @@ Xlf  vctrl vpreset 0 vdd 0 sololock_lf
 * a 1 mV band needs tighter than the default 1e-3 relative tolerance
 .option reltol=1e-5 vntol=1e-8
 .csparam vsup={vdd}
-.save v(vpre) i(vdac)
+.save v(vpre) v(vctrl) i(vdac)
 
 .control
 set num_threads=1
@@ -126,27 +129,27 @@ let t2 = 1
 let t4 = 1
 let t5 = 1
 let tq = 1
-meas tran f0 avg v(vpre) from=11u to=12u
-meas tran f1 avg v(vpre) from=23u to=24u
-meas tran f2 avg v(vpre) from=35u to=36u
-meas tran f3 avg v(vpre) from=47u to=48u
-meas tran f4 avg v(vpre) from=59u to=60u
-meas tran f5 avg v(vpre) from=71u to=72u
-meas tran p1 pp v(vpre) from=23u to=24u
-meas tran p2 pp v(vpre) from=35u to=36u
-meas tran p3 pp v(vpre) from=47u to=48u
-meas tran p4 pp v(vpre) from=59u to=60u
-meas tran p5 pp v(vpre) from=71u to=72u
-let e1 = abs(v(vpre) - f1)
-let e2 = abs(v(vpre) - f2)
-let e4 = abs(v(vpre) - f4)
-let e5 = abs(v(vpre) - f5)
+meas tran f0 avg v(vctrl) from=11u to=12u
+meas tran f1 avg v(vctrl) from=23u to=24u
+meas tran f2 avg v(vctrl) from=35u to=36u
+meas tran f3 avg v(vctrl) from=47u to=48u
+meas tran f4 avg v(vctrl) from=59u to=60u
+meas tran f5 avg v(vctrl) from=71u to=72u
+meas tran p1 pp v(vctrl) from=23u to=24u
+meas tran p2 pp v(vctrl) from=35u to=36u
+meas tran p3 pp v(vctrl) from=47u to=48u
+meas tran p4 pp v(vctrl) from=59u to=60u
+meas tran p5 pp v(vctrl) from=71u to=72u
+let e1 = abs(v(vctrl) - f1)
+let e2 = abs(v(vctrl) - f2)
+let e4 = abs(v(vctrl) - f4)
+let e5 = abs(v(vctrl) - f5)
 meas tran t1 when e1=1e-3 cross=last from=12u to=24u
 meas tran t2 when e2=1e-3 cross=last from=24u to=36u
 meas tran t4 when e4=1e-3 cross=last from=48u to=60u
 meas tran t5 when e5=1e-3 cross=last from=60u to=72u
 let vq = f0 + 0.632*(f1 - f0)
-meas tran tq when v(vpre)=vq cross=1 from=12u to=24u
+meas tran tq when v(vctrl)=vq cross=1 from=12u to=24u
 let s01 = (t1 - 12e-6)*1e9
 let s10 = (t2 - 24e-6)*1e9
 let s34 = (t4 - 48e-6)*1e9

@@ -7,7 +7,10 @@ model benches take them; the lock detector's bench then runs around the
 model in Icarus, and its reset test beside it.
 
 Prints failures, misses (each listed case as a `miss:` line) and
-unknown_after_reset, and the clk_ref8 window that the bench measured.
+unknown_after_reset.
+
+With the argument `count` it runs only the exact-count bench on ideal
+clocks, in seconds, and prints its failures.
 """
 import os
 import sys
@@ -27,10 +30,26 @@ DETECTOR = os.path.join(ROOT, "rtl", "sololock_lockdet.sv")
 MODEL = os.path.join(ROOT, "model", "sololock_loop.sv")
 BENCH = os.path.join(ROOT, "tb", "sololock_lockdet_tb.sv")
 RESET = os.path.join(ROOT, "tb", "sololock_lockdet_reset_tb.sv")
-WINDOW = ("ref8_window_early_ps", "ref8_window_late_ps")
+COUNT = os.path.join(ROOT, "tb", "sololock_lockdet_count_tb.sv")
+
+
+def count():
+    folder = environment_path("SIGNOFF_DIR")
+    icarus.tool("iverilog")
+    icarus.tool("vvp")
+    output = icarus.run("sololock_lockdet_count_tb", [COUNT, DETECTOR], folder, "lockdet_count_tb")
+    failures = icarus.read_failures(output)
+    for line in icarus.failed_checks(output):
+        print(f"lockdet_count: {line}", file=sys.stderr)
+    print(f"failures = {failures}")
 
 
 def main():
+    if sys.argv[1:] == ["count"]:
+        count()
+        return
+    if sys.argv[1:]:
+        raise SystemExit(f"lockdet_bench: unknown arguments {sys.argv[1:]}")
     folder = environment_path("SIGNOFF_DIR")
     vdd = float(environment_path("SIGNOFF_VDD"))
     # both tools before the block runs, which take minutes
@@ -48,9 +67,6 @@ def main():
     failed = icarus.failed_checks(output)
     misses = icarus.read_misses(output)
     listed = icarus.missed_cases(output)
-    # the window is printed only where it was measured
-    window = {} if any(line.split()[1] == "ref8_window" for line in failed) else \
-        {name: icarus.read_value(output, name) for name in WINDOW}
     for line in failed:
         print(f"lockdet_bench: {line}", file=sys.stderr)
 
@@ -62,8 +78,6 @@ def main():
     print(f"failures = {failures}")
     print(f"misses = {misses}")
     print(f"unknown_after_reset = {unknown}")
-    for name, value in window.items():
-        print(f"{name} = {value:.0f}")
 
 
 if __name__ == "__main__":

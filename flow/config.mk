@@ -22,9 +22,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 # floorplan
 export CORE_UTILIZATION   = 30
 export PLACE_DENSITY      = 0.55
-export PLACE_PINS_ARGS    = -group_pins {clk_ref8 clk120}
 
-# The tree's timing repair runs in POST_CTS_TCL, once tap_sample has been
-# moved off the tree onto its own strobe.
+# The tree's timing repair runs in POST_CTS_TCL, once the tap's clear gates
+# have been taken off the tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(LOCKDET_DIR)post_cts.tcl

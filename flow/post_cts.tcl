@@ -1,14 +1,9 @@
 # ===========================================================================
-# post_cts.tcl : tap strobe and clears off the tree, then repair
+# post_cts.tcl : tap clears off the tree, then repair
 # ===========================================================================
 
-# ---------------------------------------------------------------------------
-# tap_sample: off the tree, beside the two clock pins
-# ---------------------------------------------------------------------------
 set block [ord::get_db_block]
-set ref_port [$block findBTerm clk_ref8]
 set tap_port [$block findBTerm clk120]
-set ref_net  [$ref_port getNet]
 set tap_net  [$tap_port getNet]
 
 # a tree buffer left without a load goes, and so does what fed only it
@@ -27,51 +22,6 @@ proc drop_unloaded {net} {
   odb::dbNet_destroy $net
   foreach upstream $fed { drop_unloaded $upstream }
 }
-
-set flop [sta::sta_to_db_inst [get_cells tap_sample*]]
-set flop_name [$flop getName]
-set clock_pin [$flop findITerm CLK]
-
-# A weak and a strong clock inverter put the sampling point 0.26 ns after
-# the pin at the slow corner, which centres the tap's window there once the
-# flop's 0.29 ns setup for a falling D is taken; at the fast corner they give
-# 0.1 ns against a 0.1 ns setup, and the window holds by a wider margin.
-set strobe_cells {sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinv_2}
-
-# place beside the pins, half a row inside the core
-set ref_box [$ref_port getBBox]
-set tap_box [$tap_port getBBox]
-set core [$block getCoreArea]
-set pin_x [expr {([$ref_box xCenter] + [$tap_box xCenter]) / 2}]
-set pin_y [expr {([$ref_box yCenter] + [$tap_box yCenter]) / 2}]
-set x [expr {min(max($pin_x, [$core xMin]), [$core xMax] - 20000)}]
-set y [expr {min(max($pin_y, [$core yMin]), [$core yMax] - 10000)}]
-set dbu [$block getDbUnitsPerMicron]
-set um_x [expr {double($x) / $dbu}]
-set um_y [expr {double($y) / $dbu}]
-
-# strobe line from the clk_ref8 pin
-set driver_net $ref_net
-set stage 0
-foreach cell $strobe_cells {
-  set name tap_strobe_delay$stage
-  place_inst -name $name -cell $cell -location [list [expr {$um_x + 3.0 * $stage}] $um_y] -status PLACED
-  set delay [$block findInst $name]
-  set net [odb::dbNet_create $block tap_strobe$stage]
-  foreach pin [$delay getITerms] {
-    if {[$pin isInputSignal]} { $pin connect $driver_net }
-    if {[$pin isOutputSignal]} { $pin connect $net }
-  }
-  $delay setDoNotTouch 1
-  set driver_net $net
-  incr stage
-}
-
-set tree_net [$clock_pin getNet]
-$clock_pin disconnect
-$clock_pin connect $driver_net
-drop_unloaded $tree_net
-place_inst -name $flop_name -location [list [expr {$um_x + 3.0 * $stage}] $um_y] -status PLACED
 
 # ---------------------------------------------------------------------------
 # tap: no tree, its loads straight on the pin's net
@@ -149,10 +99,9 @@ foreach reset [get_pins seen_*/RESET_B] {
   lappend clear_nets $net
 }
 
-# The tap net feeds tap_sample/D and the clear gates straight from the pin:
-# keep repair from buffering it or them.
-foreach net [list $ref_net $tap_net $driver_net {*}$clear_nets] { $net setDoNotTouch 1 }
-$flop setDoNotTouch 1
+# The tap net feeds the clear gates straight from the pin: keep repair from
+# buffering it or them.
+foreach net [list $tap_net {*}$clear_nets] { $net setDoNotTouch 1 }
 
 # ---------------------------------------------------------------------------
 # legalise, then repair with the tree built

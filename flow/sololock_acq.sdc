@@ -6,7 +6,8 @@ current_design sololock_acq
 # ---------------------------------------------------------------------------
 # clocks
 # ---------------------------------------------------------------------------
-create_clock -name ref8 -period 8.000 [get_ports ref8]
+# ref8 at 137.5 MHz: the bench's fastest reference, 1.10 GHz, over eight
+create_clock -name ref8 -period 7.273 [get_ports ref8]
 # The search drives the VCO up to 1.67 GHz at the slow corner's band 3:
 # fb8 is timed at 225 MHz, the one register domain above 125 MHz.
 create_clock -name fb8 -period 4.444 [get_ports fb8]

@@ -1,5 +1,5 @@
 # ===========================================================================
-# sololock_lockdet.sdc : lock detector clocks, tap window and crossings
+# sololock_lockdet.sdc : lock detector clocks, tap sample and crossings
 # ===========================================================================
 current_design sololock_lockdet
 
@@ -7,28 +7,27 @@ current_design sololock_lockdet
 # clocks
 # ---------------------------------------------------------------------------
 create_clock -name clk_ref8 -period 8.000 -waveform {0.000 4.000} [get_ports clk_ref8]
-
-# The tap lags the locked output by a third of a cycle, so at lock it is low
-# from -0.167 to +0.333 ns about every clk_ref8 edge. With this waveform the
-# setup and hold checks at tap_sample/D are exactly that window.
-create_clock -name clk120 -period 1.000 -waveform {0.333 0.833} [get_ports clk120]
-
-# Static phase offset (25 ps) moves both tap edges; duty (50 +- 1%) moves the
-# falling one, which bounds setup, by a further 10 ps.
-set_clock_uncertainty -from [get_clocks clk120] -to [get_clocks clk_ref8] -setup 0.035
-set_clock_uncertainty -from [get_clocks clk120] -to [get_clocks clk_ref8] -hold  0.025
-
-# The clear pulses at the RESET_B of seen_high and seen_low are checked at
-# this exact 50% duty; a 49% tap takes 10 ps from their width slack.
+# The search drives the VCO up to 1.67 GHz at the slow corner's band 3:
+# fb8 is timed at 225 MHz, as in the acquisition logic.
+create_clock -name fb8 -period 4.444 [get_ports fb8]
+# The tap clocks no flop; it clears the activity flags, whose pulse-width
+# checks need it as a clock. They are checked at this exact 50% duty; a
+# 49% tap takes 10 ps from their width slack.
+create_clock -name clk120 -period 1.000 -waveform {0.000 0.500} [get_ports clk120]
 
 # ---------------------------------------------------------------------------
 # ports
 # ---------------------------------------------------------------------------
 # The clocks are defined at the pins: an input transition gives their edges
 # without adding a driver's delay to one of them.
-set_input_transition 0.100 [get_ports {clk_ref8 clk120}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en ref_ok}]
+set_input_transition 0.100 [get_ports {clk_ref8 fb8 clk120}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en ref_ok acq tap_s}]
 set_load 0.010 [get_ports lock]
+
+# The reference divider changes tap_s four reference cycles from ref8's
+# rising edge, and it is steady for at least 2 ns on each side of it.
+set_input_delay -clock clk_ref8 -max 6.000 [get_ports tap_s]
+set_input_delay -clock clk_ref8 -min 2.000 [get_ports tap_s]
 
 set_output_delay -clock clk_ref8 -max 2.000 [get_ports lock]
 set_output_delay -clock clk_ref8 -min 0.000 [get_ports lock]
@@ -52,9 +51,17 @@ set_false_path -hold -to [get_pins seen_*/RESET_B]
 # first flop, only through the flag's clear arc, which OpenSTA does not
 # follow by default; the flag's set on clk_ref8 is timed as it stands.
 
-# asynchronous reset, enable and reference-present flag
-set_max_delay 4.000 -from [get_ports {rst_n en ref_ok}]
-set_false_path -hold -from [get_ports {rst_n en ref_ok}]
+# The fb8 count reaches the clk_ref8 domain Gray-coded through two flops:
+# its bits may arrive in any order within one fb8 period, so each path from
+# the fb8 domain into the clk_ref8 domain is bounded by that period, with
+# no hold check. No path runs the other way.
+set_max_delay 4.444 -ignore_clock_latency -from [get_clocks fb8] -to [get_clocks clk_ref8]
+set_false_path -hold -from [get_clocks fb8] -to [get_clocks clk_ref8]
+
+# asynchronous reset, enable, reference-present flag and mode, each
+# synchronised where it is read
+set_max_delay 4.000 -from [get_ports {rst_n en ref_ok acq}]
+set_false_path -hold -from [get_ports {rst_n en ref_ok acq}]
 
 # ---------------------------------------------------------------------------
 # derate

@@ -40,8 +40,9 @@ module sololock_acq #(
   localparam int unsigned BAND_WAIT     = 8;
   // band at mid code: bands lie 8-12% apart, a window reads to 3%
   localparam int unsigned BAND_WINDOW   = 32;
-  // two synchroniser flops and the conversion behind the count
-  localparam int unsigned PIPE_WAIT     = 4;
+  // two synchroniser flops, the conversion and the step's register behind
+  // the count
+  localparam int unsigned PIPE_WAIT     = 5;
   // reference-present samples in a row before a window starts
   localparam int unsigned ARM_SAMPLES   = 2;
   // A search step of 2^k codes (at most 0.8% of frequency each) leaves
@@ -173,7 +174,7 @@ module sololock_acq #(
   // -------------------------------------------------------------------------
   logic [GRAY_W-1:0] rise_meta, rise_sync, rise_seen, rise_binary;
   logic [GRAY_W-1:0] fall_meta, fall_sync, fall_seen, fall_binary;
-  logic [GRAY_W:0]   fb_step;
+  logic [GRAY_W:0]   fb_step, fb_step_q;
   logic [1:0] mode_sync;
 
   // each binary bit is the parity of the Gray bits at and above it
@@ -197,6 +198,7 @@ module sololock_acq #(
       fall_meta <= '0;
       fall_sync <= '0;
       fall_seen <= '0;
+      fb_step_q <= '0;
       mode_sync <= '0;
     end else begin
       rise_meta <= rise_gray;
@@ -205,6 +207,9 @@ module sololock_acq #(
       fall_meta <= fall_gray;
       fall_sync <= fall_meta;
       fall_seen <= fall_binary;
+      // registered, so that no conversion and window sum share a cycle;
+      // a window's steps are one edge older than its ref8 cycles
+      fb_step_q <= fb_step;
       mode_sync <= {mode_sync[0], mode};
     end
 
@@ -217,17 +222,19 @@ module sololock_acq #(
   state_t state;
   stage_t stage;
   logic [LENGTH_W-1:0] length;
-  logic [COUNT_W-1:0]  total;
   logic [WAIT_W-1:0]   remaining;
   logic [$clog2(ARM_SAMPLES+1)-1:0] armed;
 
-  logic signed [COUNT_W:0] difference;
+  // H = edges - 2 L, kept as it counts (each counted cycle adds the
+  // cycle's edges less two), and -H beside it, so that |H| is a choice
+  // between two registers and no sum, negation and comparison share one
+  // ref8 cycle
+  logic signed [COUNT_W:0] difference, negative, increment;
   logic [COUNT_W-1:0] magnitude;
   logic faster, slower, proven;
 
-  // H = edges - 2 L
-  assign difference = $signed({1'b0, total}) - $signed({1'b0, length, 1'b0});
-  assign magnitude  = difference < 0 ? COUNT_W'(-difference) : COUNT_W'(difference);
+  assign increment = $signed({1'b0, COUNT_W'(fb_step_q)}) - $signed((COUNT_W+1)'(2));
+  assign magnitude = difference < 0 ? COUNT_W'(negative) : COUNT_W'(difference);
   assign faster     = difference >= $signed((COUNT_W+1)'(DECIDE));
   assign slower     = difference <= -$signed((COUNT_W+1)'(DECIDE));
   assign proven     = (magnitude == 0 && length >= LENGTH_W'(ACCEPT_EQUAL))
@@ -244,7 +251,7 @@ module sololock_acq #(
   // The pair's window is made of segment pairs; one in which the reference
   // fell is counted again from the last pair's end, kept here.
   logic [LENGTH_W-1:0] kept_length;
-  logic [COUNT_W-1:0]  kept_total;
+  logic signed [COUNT_W:0] kept_difference;
   logic resume;
 
   logic segment_end, pair_checked, pair_last;
@@ -282,14 +289,15 @@ module sololock_acq #(
       remaining   <= '0;
       armed       <= '0;
       length      <= '0;
-      total       <= '0;
+      difference  <= '0;
+      negative    <= '0;
       bit_index   <= 3'd6;
       best_band   <= 2'd0;
       best_error  <= '0;
       lower       <= '0;
       segment     <= '0;
       kept_length <= '0;
-      kept_total  <= '0;
+      kept_difference <= '0;
       resume      <= 1'b0;
     end else begin
       case (state)
@@ -319,7 +327,8 @@ module sololock_acq #(
             armed <= '0;
           else if (window_start) begin
             length <= resume ? kept_length : '0;
-            total  <= resume ? kept_total : '0;
+            difference <= resume ? kept_difference : '0;
+            negative   <= resume ? -kept_difference : '0;
             resume <= 1'b0;
             state  <= COUNT;
           end else
@@ -340,7 +349,8 @@ module sololock_acq #(
               state <= ARM;
           end else begin
             length <= length + 1'b1;
-            total  <= total + COUNT_W'(fb_step);
+            difference <= difference + increment;
+            negative   <= negative - increment;
             case (stage)
               BANDS:
                 if (length == LENGTH_W'(BAND_WINDOW)) begin
@@ -380,7 +390,7 @@ module sololock_acq #(
                     stage       <= PAIR;
                     segment     <= '0;
                     kept_length <= '0;
-                    kept_total  <= '0;
+                    kept_difference <= '0;
                     remaining   <= WAIT_W'(PAIR_WAIT);
                     state       <= SETTLE;
                   end
@@ -402,7 +412,7 @@ module sololock_acq #(
                   end else begin
                     if (pair_checked) begin
                       kept_length <= length;
-                      kept_total  <= total;
+                      kept_difference <= difference;
                     end
                     code    <= code == lower ? lower + 1'b1 : lower;
                     segment <= segment + 1'b1;

@@ -1,7 +1,8 @@
 # ===========================================================================
-# sololock/flow_report.py : routed lock detector's figures from flow reports
+# sololock/flow_report.py : routed logic blocks' figures from flow reports
 # ===========================================================================
-"""Figures of the lock detector's flow, read from OpenROAD's reports.
+"""Figures of a logic block's flow (the lock detector's or the acquisition
+logic's), read from OpenROAD's reports.
 
 The flow leaves, under its work folder, the detailed router's metrics and
 violation report and, for each timing corner, the reports that flow/timing.tcl
@@ -16,15 +17,10 @@ import re
 import sys
 
 CORNERS = ("slow", "fast")
-RESULTS = os.path.join("sky130hd", "sololock_lockdet", "base")
-STROBE = "tap_strobe_delay"
-SAMPLER = "tap_sample"
-CLOCK = "clk_ref8"
+DESIGNS = {"lockdet": "sololock_lockdet", "acq": "sololock_acq"}
 CLEARED = ("seen_high", "seen_low")
 
 NUMBER = r"-?\d+(?:\.\d+)?"
-PATH_LINE = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+(.*)$")
-SLACK_LINE = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
 
 
 class FlowReportError(ValueError):
@@ -103,100 +99,42 @@ def pulse_width_slack(text):
     return min(checked_slack(slack, verdict, "pulse width") for _, _, _, slack, verdict in rows)
 
 
-def tap_path(text):
-    """Slack and strobe latency of the one path into tap_sample/D.
-
-    The capture clock must run from the clk_ref8 pin to tap_sample/CLK
-    through the strobe's own cells only, never through a tree buffer.
-    Returns a dict: slack, latency (from the pin to the flop's clock pin)
-    and stages (the instances between them).
-    """
-    lines = text.splitlines()
-    verdicts = [match for match in map(SLACK_LINE.match, lines) if match]
-    if len(verdicts) != 1:
-        raise FlowReportError(f"{len(verdicts)} slack lines in the tap path report, expected one")
-    if not re.search(rf"^Endpoint: {SAMPLER}\S*\s*$", text, re.MULTILINE):
-        raise FlowReportError(f"the tap path report does not end at {SAMPLER}")
-    slack = checked_slack(verdicts[0].group(1), verdicts[0].group(2), "tap path")
-
-    capture = [index for index, line in enumerate(lines) if re.search(rf"\bclock {CLOCK} \((rise|fall) edge\)\s*$", line)]
-    if len(capture) != 1:
-        raise FlowReportError(f"no single {CLOCK} edge in the tap path report")
-    edge = pin_time = None
-    stages = []
-    for line in lines[capture[0]:]:
-        match = PATH_LINE.match(line)
-        if not match:
-            continue
-        time, description = float(match.group(2)), match.group(3).strip()
-        if edge is None:
-            edge = time
-            continue
-        pin = re.match(r"^[v^] (\S+) \((\S+)\)$", description)
-        if not pin:
-            continue
-        name = pin.group(1)
-        if name == CLOCK:
-            pin_time = time
-        elif re.match(rf"^{SAMPLER}[^/]*/CLK$", name):
-            if pin_time is None:
-                break
-            return {"slack": slack, "latency": time - pin_time, "stages": stages}
-        elif pin_time is not None:
-            instance = name.rsplit("/", 1)[0]
-            if not instance.startswith(STROBE):
-                raise FlowReportError(f"{SAMPLER}'s clock passes {instance}, which is not the strobe's own cell")
-            stages.append(instance)
-    raise FlowReportError(f"no clock path from the {CLOCK} pin to {SAMPLER}/CLK in the tap path report")
-
-
-def corner_figures(reports):
-    """Figures of one corner from the folder that flow/timing.tcl wrote."""
+def corner_figures(reports, pulse_width=True):
+    """Figures of one corner from the folder that flow/timing.tcl wrote;
+    the tap's clear pulses only for the lock detector."""
     worst = read_text(os.path.join(reports, "worst.rpt"))
-    setup = tap_path(read_text(os.path.join(reports, "tap_setup.rpt")))
-    hold = tap_path(read_text(os.path.join(reports, "tap_hold.rpt")))
-    if not setup["stages"] or setup["stages"] != hold["stages"]:
-        raise FlowReportError(f"{reports}: the strobe's cells differ between the setup and hold paths")
-    return {
-        "setup": worst_slack(worst, "max"),
-        "hold": worst_slack(worst, "min"),
-        "pulse_width": pulse_width_slack(read_text(os.path.join(reports, "pulse_width.rpt"))),
-        "tap_setup": setup["slack"],
-        "tap_hold": hold["slack"],
-        # the setup check takes the strobe early, the hold check late
-        "strobe_early": setup["latency"],
-        "strobe_late": hold["latency"],
-    }
+    figures = {"setup": worst_slack(worst, "max"), "hold": worst_slack(worst, "min")}
+    if pulse_width:
+        figures["pulse_width"] = pulse_width_slack(read_text(os.path.join(reports, "pulse_width.rpt")))
+    return figures
 
 
 # ---------------------------------------------------------------------------
 # the whole flow
 # ---------------------------------------------------------------------------
 
-def flow_figures(work):
+def flow_figures(work, block="lockdet"):
     """Worst figures over both corners, as the bench prints them."""
-    route = os.path.join(work, "reports", RESULTS)
-    metrics = os.path.join(work, "logs", RESULTS, "5_2_route.json")
+    if block not in DESIGNS:
+        raise FlowReportError(f"unknown block {block}")
+    results = os.path.join("sky130hd", DESIGNS[block], "base")
+    route = os.path.join(work, "reports", results)
+    metrics = os.path.join(work, "logs", results, "5_2_route.json")
     violations = route_violations(read_text(metrics), read_text(os.path.join(route, "5_route_drc.rpt")))
-    corners = {name: corner_figures(os.path.join(work, "timing", name)) for name in CORNERS}
+    lockdet = block == "lockdet"
+    corners = {name: corner_figures(os.path.join(work, "timing", name), lockdet) for name in CORNERS}
     worst = lambda key: min(figures[key] for figures in corners.values())   # noqa: E731
-    return {
-        "route_violations": violations,
-        "setup_slack_ns": worst("setup"),
-        "hold_slack_ns": worst("hold"),
-        "pulse_width_slack_ns": worst("pulse_width"),
-        "tap_window_setup_ns": worst("tap_setup"),
-        "tap_window_hold_ns": worst("tap_hold"),
-        "tap_strobe_min_ns": min(figures["strobe_early"] for figures in corners.values()),
-        "tap_strobe_max_ns": max(figures["strobe_late"] for figures in corners.values()),
-    }
+    figures = {"route_violations": violations, "setup_slack_ns": worst("setup"), "hold_slack_ns": worst("hold")}
+    if lockdet:
+        figures["pulse_width_slack_ns"] = worst("pulse_width")
+    return figures
 
 
-FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns", "pulse_width_slack_ns",
-           "tap_window_setup_ns", "tap_window_hold_ns", "tap_strobe_min_ns", "tap_strobe_max_ns")
+FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns", "pulse_width_slack_ns")
+ACQ_FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns")
 
 
-def read_figures(text):
+def read_figures(text, names=FIGURES):
     """The figures that main printed, each exactly once and a number."""
     found = {}
     for line in text.splitlines():
@@ -206,18 +144,18 @@ def read_figures(text):
         if match.group(1) in found:
             raise FlowReportError(f"{match.group(1)} printed twice")
         found[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise FlowReportError(f"the flow printed no {', '.join(missing)}")
-    return {name: found[name] for name in FIGURES}
+    return {name: found[name] for name in names}
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m sololock.flow_report WORK", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m sololock.flow_report WORK [lockdet|acq]", file=sys.stderr)
         return 2
     try:
-        figures = flow_figures(argv[1])
+        figures = flow_figures(argv[1], *argv[2:])
     except FlowReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1

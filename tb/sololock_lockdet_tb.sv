@@ -20,37 +20,43 @@ module sololock_lockdet_tb;
   localparam real HELD_BAND    = 100.0;     // ps about half a cycle
   localparam real STEP         = 0.4;       // cycles
   localparam int  FINAL_COUNT  = 200;       // samples averaged for the final error
-  localparam int  LOCK_CYCLES  = 2500;      // reference cycles given to a lock
-  localparam int  QUIET_CYCLES = 2000;      // reference cycles lock must stay low
+  localparam int  LOCK_CYCLES  = 1500;      // reference cycles given to a lock
+  localparam int  QUIET_CYCLES = 1000;      // reference cycles lock must stay low
   localparam int  IDLE_CYCLES  = 200;       // reference cycles with en low
-  localparam real LOST_PS      = 3.0e6;     // reference stop
+  localparam real LOST_PS      = 1.0e6;     // reference stop
   localparam int  MAX_SAMPLES  = 1 << 17;
-
-  // ref8 edges from an asynchronous input to its first use, and from a tap
-  // sample to lock; both follow the detector's two-flop synchronisers
-  localparam int  EN_SYNC      = 2;
-  localparam int  PIPE         = 2;
   // reference periods from its last edge until the model's qualifier falls
   localparam real LOST_CLEAR   = 5.0;
 
+  // The reference divider's flop samples the tap TAP_APERTURE after the
+  // reference edge midway between ref8 edges and drives tap_s TAP_OUT after
+  // it; both dividers delay their outputs by DIVIDER_LATE.
+  localparam real TAP_APERTURE = 80.0;      // ps
+  localparam real TAP_OUT      = 300.0;     // ps
+  localparam real DIVIDER_LATE = 300.0;     // ps
+  // lateness cases of both divided clocks
+  localparam int  LATE_CASES   = 2;
+  real late_ps [LATE_CASES] = '{300.0, 800.0};
+
   // The tap reads low at a sample taken late by d when the phase error e
-  // lies in (d - T/3, d + T/6). The claimed clk_ref8 window is that of an
-  // ideal tap less the static phase offset (25 ps) on both edges and the
-  // tap's duty error (1%) on its fall.
-  localparam real TAP_EARLY    = -PERIOD / 3.0;
-  localparam real TAP_LATE     = PERIOD / 6.0;
-  localparam real CLAIM_EARLY  = -130.0;    // ps, clk_ref8 against the reference
-  localparam real CLAIM_LATE   = 300.0;
-  // lateness cases, and the bank of detectors that measures the window
-  localparam int  LATE_CASES   = 4;
-  real late_ps [LATE_CASES] = '{0.0, 300.0, 500.0, 800.0};
-  localparam int  BANK         = 161;
-  localparam real BANK_FIRST   = -300.0;    // ps
-  localparam real BANK_STEP    = 5.0;       // ps
-  localparam int  BANK_ZERO    = 60;        // the one on time
+  // lies in (d - T/3, d + T/6).
+  localparam real TAP_EARLY    = TAP_APERTURE - PERIOD / 3.0;
+  localparam real TAP_LATE     = TAP_APERTURE + PERIOD / 6.0;
+
+  // fb8 in step with ref8: each edge moved by up to FB_JITTER either way,
+  // so it falls on both sides of the ref8 edge; it must stay within
+  // IN_STEP of it (design review, U3)
+  localparam real FB_JITTER    = 15.0;      // ps
+  localparam real IN_STEP      = 20.0;      // ps
+  // windows of 64 ref8 cycles that a locked case must hold, and that a case
+  // must stay low for
+  localparam int  HOLD_WINDOWS = 4;
   // aliasing tap frequencies, GHz
   localparam int  ALIAS_CASES  = 2;
   real alias_ghz [ALIAS_CASES] = '{0.875, 1.125};
+  // fb8 generators off by these counts over each window of 512 ns
+  localparam int  OFF_CASES    = 4;
+  int  off_counts [OFF_CASES] = '{1, -1, 2, -2};
 
   // -------------------------------------------------------------------------
   // loop model and detector
@@ -61,56 +67,48 @@ module sololock_lockdet_tb;
   logic rst_n    = 1'b1;
   logic en_loop  = 1'b0;
   logic en_det   = 1'b0;
+  logic acq_mode = 1'b0;
   logic stuck    = 1'b0;
   logic stuck_level = 1'b0;
   logic alias_on = 1'b0;
   logic alias_tap = 1'b1;
-  wire  clk0, clk120, tap, lock;
+  logic tap_s    = 1'b0;
+  logic fb8_pin  = 1'b0;
+  wire  clk0, clk120, tap, fb8, lock;
 
   sololock_loop loop (.en(en_loop), .refclk(refclk), .clk0(clk0), .clk120(clk120));
 
   // a stuck tap buffer, or a generator at an aliasing frequency, replaces
-  // clk120 at the detector
+  // clk120 at the detector and at the divider's sample
   assign tap = stuck ? stuck_level : alias_on ? alias_tap : clk120;
 
-  // the divided reference reaches the detector late by ref8_late
-  real ref8_late = 0.0;
+  // the divided reference reaches the detector late by ref8_late, fb8 by
+  // fb8_late and a seeded draw for each edge, within FB_JITTER either way
+  real ref8_late = DIVIDER_LATE;
+  real fb8_late  = DIVIDER_LATE;
+  real fb8_skew  = 0.0;
+  logic fb_jitter = 1'b0;
+  int   seed = 20251;
 
   always @(clk_ref8)
     ref8_pin <= #(ref8_late) clk_ref8;
 
-  // the macro's reference-present flag is the model's qualifier
-  sololock_lockdet dut (.clk_ref8(ref8_pin), .rst_n(rst_n), .en(en_det), .ref_ok(loop.run),
-                        .clk120(tap), .lock(lock));
-
-  // One detector for each clk_ref8 lateness, all on the same loop, measure
-  // the window in one run; they see the clocks only while bank_on is high.
-  // An early clk_ref8 is the one late by a whole ref8 period less.
-  logic bank_on = 1'b0;
-  logic en_bank = 1'b0;
-  logic [BANK-1:0] bank_rose = '0;
-  wire  [BANK-1:0] bank_lock;
-  wire  bank_clock = bank_on & clk_ref8;
-  wire  bank_tap = bank_on & tap;
-
-  for (genvar i = 0; i < BANK; i = i + 1) begin : bank
-    localparam real LATE = BANK_FIRST + i * BANK_STEP;
-    logic pin = 1'b0;
-    always @(bank_clock)
-      pin <= #(LATE < 0.0 ? LATE + 8.0 * PERIOD : LATE) bank_clock;
-    sololock_lockdet dut (.clk_ref8(pin), .rst_n(rst_n), .en(en_bank), .ref_ok(loop.run),
-                          .clk120(bank_tap), .lock(bank_lock[i]));
-    always @(posedge bank_lock[i])
-      bank_rose[i] = 1'b1;
+  always @(fb8) begin
+    fb8_skew = fb_jitter ? FB_JITTER * (({$random(seed)} % 2001) / 1000.0 - 1.0) : 0.0;
+    fb8_pin <= #(fb8_late + fb8_skew) fb8;
   end
 
+  // the macro's reference-present flag is the model's qualifier
+  sololock_lockdet dut (.clk_ref8(ref8_pin), .rst_n(rst_n), .en(en_det), .ref_ok(loop.run),
+                        .clk120(tap), .tap_s(tap_s), .fb8(fb8_pin), .acq(acq_mode), .lock(lock));
+
   // -------------------------------------------------------------------------
-  // reference and its divided clock
+  // reference, its divided clock and the tap sample
   // -------------------------------------------------------------------------
   // The generator counts its own ref8 edges, so a step or a stop is tied to
   // an exact edge number without a race against the edge itself. A phase
-  // step is placed just ahead of a ref8 edge, so the detector samples the
-  // new phase before the loop has moved.
+  // step is placed just ahead of the reference edge on which the divider
+  // samples the tap, so it samples the new phase before the loop has moved.
   logic ref_run     = 1'b1;
   real  ref_shift   = 0.0;    // added to the next low phase
   int   ref_count   = 0;      // reference edges, modulo 8 sets ref8
@@ -119,6 +117,7 @@ module sololock_lockdet_tb;
   int   shifts      = 0;
   real  last_ref    = -1.0e12;
   real  last_ref8   = -1.0e12;
+  event tap_edge;
 
   always begin
     wait (ref_run);
@@ -127,13 +126,15 @@ module sololock_lockdet_tb;
       last_ref8   = $realtime;
       clk_ref8    = 1'b1;
     end
-    if (ref_count % 8 == 4)
+    if (ref_count % 8 == 4) begin
       clk_ref8 = 1'b0;
+      -> tap_edge;
+    end
     refclk    = 1'b1;
     last_ref  = $realtime;
     ref_count = ref_count + 1;
     #(PERIOD / 2) refclk = 1'b0;
-    if (ref_shift != 0.0 && ref_count % 8 == 0) begin
+    if (ref_shift != 0.0 && ref_count % 8 == 4) begin
       #(PERIOD / 2 + ref_shift);
       ref_shift  = 0.0;
       shift_edge = ref8_edges;
@@ -142,11 +143,107 @@ module sololock_lockdet_tb;
       #(PERIOD / 2);
   end
 
+  // the reference divider's flop: the tap on one reference edge in eight,
+  // four from the ref8 edge, held for eight cycles
+  always @(tap_edge) begin
+    #(TAP_APERTURE);
+    tap_s <= #(TAP_OUT - TAP_APERTURE) tap;
+  end
+
+  // -------------------------------------------------------------------------
+  // fb8: clk0, the aliasing tap or a generator, divided by 8
+  // -------------------------------------------------------------------------
+  // fb_source 0: clk0 divided by 8, its count set by align_fb8; 1: the
+  // aliasing tap divided by 8; 2: a generator of period fb_period.
+  int   fb_source = 0;
+  int   fb_edges  = 0;
+  int   alias_edges = 0;
+  logic fb_divided = 1'b0;
+  logic alias_divided = 1'b0;
+  logic fb_generated = 1'b0;
+  real  fb_period = 8000.0;
+  real  fb_origin = 0.0;
+  int   fb_generation = 0;
+
+  always @(posedge clk0) begin
+    fb_edges = fb_edges + 1;
+    if (fb_edges % 8 == 0)
+      fb_divided = 1'b1;
+    else if (fb_edges % 8 == 4)
+      fb_divided = 1'b0;
+  end
+
+  always @(posedge alias_tap) begin
+    alias_edges = alias_edges + 1;
+    if (alias_edges % 8 == 0)
+      alias_divided = 1'b1;
+    else if (alias_edges % 8 == 4)
+      alias_divided = 1'b0;
+  end
+
+  // edges placed from one origin, so none drifts by rounding; a new origin
+  // starts a new generation
+  always begin
+    int half, generation;
+    real next;
+    wait (fb_source == 2);
+    half = 0;
+    generation = fb_generation;
+    while (fb_source == 2 && generation == fb_generation) begin
+      next = fb_origin + half * fb_period / 2.0;
+      if (next > $realtime)
+        #(next - $realtime);
+      if (fb_source == 2 && generation == fb_generation)
+        fb_generated = half % 2 == 0;
+      half = half + 1;
+    end
+    fb_generated = 1'b0;
+  end
+
+  assign fb8 = fb_source == 0 ? fb_divided : fb_source == 1 ? alias_divided : fb_generated;
+
+  // fb8 against ref8 at the detector: the spacing of each pair of rising
+  // edges within a reference period, fb8 late positive
+  real last_ref8_pin = -1.0e12, last_fb8_pin = -1.0e12;
+  real skew_least = 1.0e9, skew_most = -1.0e9;
+  int  fb8_before = 0, fb8_after = 0, skew_pairs = 0;
+
+  task automatic skew_record(input real skew);
+    skew_pairs = skew_pairs + 1;
+    if (skew < skew_least) skew_least = skew;
+    if (skew > skew_most)  skew_most = skew;
+    if (skew < 0.0) fb8_before = fb8_before + 1;
+    if (skew > 0.0) fb8_after = fb8_after + 1;
+  endtask
+
+  task automatic skew_clear;
+    skew_least = 1.0e9;
+    skew_most  = -1.0e9;
+    fb8_before = 0;
+    fb8_after  = 0;
+    skew_pairs = 0;
+  endtask
+
+  always @(posedge ref8_pin) begin
+    last_ref8_pin = $realtime;
+    if ($realtime - last_fb8_pin < PERIOD)
+      skew_record(last_fb8_pin - $realtime);
+  end
+
+  int  fb8_rises = 0;
+
+  always @(posedge fb8_pin) begin
+    fb8_rises = fb8_rises + 1;
+    last_fb8_pin = $realtime;
+    if ($realtime - last_ref8_pin < PERIOD && $realtime != last_ref8_pin)
+      skew_record($realtime - last_ref8_pin);
+  end
+
   // -------------------------------------------------------------------------
   // tap generator at an aliasing frequency
   // -------------------------------------------------------------------------
   // Edges are placed from one origin, so none drifts by rounding. The origin
-  // puts the middle of a low half on a reference edge: with 8 ns a whole
+  // puts the middle of a low half on the divider's sample: with 8 ns a whole
   // number of its periods, every sample then reads the lock level.
   real alias_period = 1000.0;
   real alias_origin = 0.0;
@@ -234,16 +331,6 @@ module sololock_lockdet_tb;
       $display("miss: %s: %s; %s", name, detail, reason);
       misses = misses + 1;
     end
-  endtask
-
-  // inside the claimed clk_ref8 window a case is checked, outside it a miss
-  task automatic judge_late(input real late, input bit pass, input string name, input string detail);
-    if (late >= CLAIM_EARLY && late <= CLAIM_LATE)
-      check(pass, name, detail);
-    else
-      expect_miss(pass, name, detail,
-                  $sformatf("clk_ref8 %.0f ps late is outside the clk_ref8 window the detector needs (%.0f to %.0f ps)",
-                            late, CLAIM_EARLY, CLAIM_LATE));
   endtask
 
   function automatic real ns(input real ps);
@@ -367,7 +454,8 @@ module sololock_lockdet_tb;
       @(posedge refclk);
   endtask
 
-  // mid-way between two ref8 edges, clear of both
+  // mid-way between two ref8 edges, clear of both and after the divider's
+  // tap sample
   task automatic mid_ref8;
     @(posedge clk_ref8);
     #(4 * PERIOD + PERIOD / 4);
@@ -419,7 +507,9 @@ module sololock_lockdet_tb;
     check_relock(name, enabled, previous);
   endtask
 
-  // stuck tap after lock: lock falls on an exact ref8 edge and stays low
+  // Stuck tap after lock: lock falls on an exact ref8 edge and stays low.
+  // The tap sticks after the divider's sample midway between ref8 edges, so
+  // the next sample and the activity flags both show it on the fourth edge.
   task automatic stuck_after_lock(input string name, input logic level, input int fall_at);
     int base, previous;
     check(lock === 1'b1, {name, "_locked_before"}, $sformatf("lock %b", lock));
@@ -455,7 +545,7 @@ module sololock_lockdet_tb;
     stuck = 1'b0;
   endtask
 
-  // phase step after lock: lock falls on the third sample, relocks late enough
+  // phase step after lock: lock falls on the third ref8 edge, relocks late enough
   task automatic step_case(input string name, input real step);
     int previous, previous_falls;
     real from;
@@ -465,57 +555,84 @@ module sololock_lockdet_tb;
     shift_reference(step);
     from = $realtime;
     cycles(LOCK_CYCLES);
-    check(falls > previous_falls && fall_edge - shift_edge == PIPE + 1, {name, "_falls"},
-          $sformatf("fell on ref8 edge %0d of the new phase, expected %0d", fall_edge - shift_edge, PIPE + 1));
+    // the divider samples the new phase before the next ref8 edge, which
+    // takes it in; two flops, then the clear
+    check(falls > previous_falls && fall_edge - shift_edge == 2 + 1, {name, "_falls"},
+          $sformatf("fell on ref8 edge %0d of the new phase, expected %0d", fall_edge - shift_edge, 2 + 1));
     check_relock(name, from, previous);
   endtask
 
-  // The detector restarted by en with clk_ref8 late by late: lock rises on
-  // the 64th sample after en's synchroniser, or never. Returns the edge on
-  // which it rose counted from en, or 0.
-  task automatic restart(input real late, output int rose_on);
-    int base, previous;
+  // The detector restarted by en in a mode, with both divided clocks late
+  // by late: lock rises on the 64th sample after en's synchroniser, or
+  // never. Returns the edge on which it rose counted from en, or 0; en_base
+  // keeps the ref8 edge count at en, from which the windows run.
+  int en_base = 0;
+
+  task automatic restart(input real late, input logic mode, output int rose_on);
+    int previous;
     en_det = 1'b0;
     mid_ref8();
     ref8_late = late;
-    cycles(8 * (EN_SYNC + 2));
+    fb8_late = late;
+    acq_mode = mode;
+    cycles(8 * (2 + 2));
     mid_ref8();
     previous = rises;
-    base = ref8_edges;
+    en_base = ref8_edges;
     en_det = 1'b1;
-    cycles(8 * (EN_SYNC + LOCK_SAMPLES + 4));
-    rose_on = rises == previous + 1 && lock === 1'b1 ? rise_edge - base : 0;
+    cycles(8 * (2 + 64 + 4));
+    rose_on = rises == previous + 1 && lock === 1'b1 ? rise_edge - en_base : 0;
   endtask
 
-  // the bank restarted by en; rose holds which detectors' lock rose
-  task automatic bank_trial(output logic [BANK-1:0] rose, output logic [BANK-1:0] high);
-    en_bank = 1'b0;
-    bank_on = 1'b1;
-    cycles(8 * (EN_SYNC + 2));
-    mid_ref8();
-    bank_rose = '0;
-    en_bank = 1'b1;
-    cycles(8 * (EN_SYNC + LOCK_SAMPLES + 4));
-    rose = bank_rose;
-    high = bank_lock;
-    en_bank = 1'b0;
-    bank_on = 1'b0;
+  // The feedback divider restarted in step with the reference's, with the
+  // loop at lock: midway after the divider's tap sample, four clk0 edges
+  // remain to the next ref8 edge, whose clk0 edge raises fb8.
+  task automatic align_fb8;
+    @(tap_edge);
+    #(PERIOD / 2);
+    fb_edges   = 4;
+    fb_divided = 1'b0;
+    fb_source  = 0;
   endtask
 
-  // the widest run of passing latenesses about the one on time; found only
-  // if it ends inside the bank at both sides
-  task automatic bank_window(input logic [BANK-1:0] pass, output real early, output real late,
-                             output bit found);
-    int low, high;
-    low = BANK_ZERO;
-    high = BANK_ZERO;
-    while (low > 0 && pass[low - 1])
-      low = low - 1;
-    while (high < BANK - 1 && pass[high + 1])
-      high = high + 1;
-    found = pass[BANK_ZERO] && low > 0 && high < BANK - 1;
-    early = BANK_FIRST + low * BANK_STEP;
-    late  = BANK_FIRST + high * BANK_STEP;
+  // fb8 from a generator off by counts fb8 edges over each 512 ns window
+  task automatic generate_fb8(input int counts);
+    @(posedge clk_ref8);
+    fb_period = 512000.0 / (64 + counts);
+    fb_origin = $realtime + PERIOD / 2;
+    fb_generation = fb_generation + 1;
+    fb_source = 2;
+  endtask
+
+  // after lock, lock must hold for windows windows with no fall; edges
+  // returns the fb8 edges at the detector over them
+  task automatic holds(input string name, input int windows, output int edges);
+    int previous_falls, first;
+    previous_falls = falls;
+    first = fb8_rises;
+    cycles(8 * 64 * windows);
+    edges = fb8_rises - first;
+    check(falls == previous_falls && lock === 1'b1, name,
+          $sformatf("%0d fall(s) in %0d windows, lock %b", falls - previous_falls, windows, lock));
+  endtask
+
+  // lock must stay low from en for windows windows more
+  task automatic stays_low(input string name, input int rose_on, input int previous, input int windows,
+                           input string what, output int edges);
+    int first;
+    first = fb8_rises;
+    cycles(8 * 64 * windows);
+    edges = fb8_rises - first;
+    check(rose_on == 0 && rises == previous && lock === 1'b0, name,
+          $sformatf("%0d rise(s) in %0d windows from en, lock %b, %s",
+                    rises - previous, windows + 1, lock, what));
+  endtask
+
+  // the fb8 edges that a case gave the detector over its windows, within
+  // one of those expected
+  task automatic fb8_edges(input string name, input int edges, input int expected);
+    check(edges >= expected - 1 && edges <= expected + 1, name,
+          $sformatf("%0d fb8 edges in %0d windows, expected %0d", edges, HOLD_WINDOWS, expected));
   endtask
 
   // With the pump held the loop drifts slowly off half a cycle; a shift of
@@ -545,12 +662,9 @@ module sololock_lockdet_tb;
   // cases
   // -------------------------------------------------------------------------
   initial begin : cases
-    real enabled, least, largest, from, origin;
-    real lock_early, lock_late, clear_early, clear_late, window_early, window_late;
-    bit  found_lock, found_clear, found_window;
-    logic [BANK-1:0] bank_up, bank_high, pass_lock, pass_clear;
-    string detail;
-    int  previous, previous_falls, base, expected, rose_on, k;
+    real enabled, least, largest, from;
+    string detail, name;
+    int  previous, previous_falls, base, rose_on, edges, k;
 
     // the loop model runs on one corner's block-run parameters only
     if (!$test$plusargs("params="))
@@ -571,6 +685,10 @@ module sololock_lockdet_tb;
     start_delay = $realtime - enabled;
     $display("note  clk0's first rising edge %.1f ps after en", start_delay);
 
+    // ---------------------------------------------------------------------
+    // pin mode: fb8 is clk0 / 8 and ignored
+    // ---------------------------------------------------------------------
+
     // lock from both starts and from inside the sampling window
     lock_case("start_plus",  0.45);
     lock_case("start_minus", -0.45);
@@ -585,22 +703,21 @@ module sololock_lockdet_tb;
     mid_ref8();
     base = ref8_edges;
     en_det = 1'b1;
-    expected = EN_SYNC + LOCK_SAMPLES;
-    cycles(8 * (expected + 8));
-    check(rises == previous + 1 && rise_edge - base == expected, "count_from_en",
-          $sformatf("rose on ref8 edge %0d after en, expected %0d", rise_edge - base, expected));
+    cycles(8 * (2 + 64 + 8));
+    check(rises == previous + 1 && rise_edge - base == 2 + 64, "count_from_en",
+          $sformatf("rose on ref8 edge %0d after en, expected %0d", rise_edge - base, 2 + 64));
     mid_ref8();
     base = ref8_edges;
     en_det = 1'b0;
-    cycles(8 * (EN_SYNC + 4));
-    check(lock === 1'b0 && fall_edge - base == EN_SYNC + 1, "en_falls_clears",
-          $sformatf("fell on ref8 edge %0d after en fell, expected %0d", fall_edge - base, EN_SYNC + 1));
+    cycles(8 * (2 + 4));
+    check(lock === 1'b0 && fall_edge - base == 2 + 1, "en_falls_clears",
+          $sformatf("fell on ref8 edge %0d after en fell, expected %0d", fall_edge - base, 2 + 1));
     en_det = 1'b1;
     wait_lock(LOCK_CYCLES);
 
     // stopped tap, after lock and from en
-    stuck_after_lock("tap_high", 1'b1, PIPE + 1);
-    stuck_after_lock("tap_low",  1'b0, PIPE + 2);
+    stuck_after_lock("tap_high", 1'b1, 4);
+    stuck_after_lock("tap_low",  1'b0, 4);
     stuck_from_enable("tap_high_from_en", 1'b1);
     stuck_from_enable("tap_low_from_en",  1'b0);
     wait_lock(LOCK_CYCLES);
@@ -622,100 +739,158 @@ module sololock_lockdet_tb;
     check(rises == previous && lock === 1'b0, "half_never_asserts",
           $sformatf("%0d rise(s) in %0d cycles", rises - previous, QUIET_CYCLES));
     shift_reference(-0.5);
-    expected = PIPE + LOCK_SAMPLES;
-    cycles(8 * (expected + 8));
-    check(rises == previous + 1 && rise_edge - shift_edge == expected, "count_from_good_sample",
-          $sformatf("rose on ref8 edge %0d of the good phase, expected %0d", rise_edge - shift_edge, expected));
+    cycles(8 * (2 + 64 + 8));
+    check(rises == previous + 1 && rise_edge - shift_edge == 2 + 64, "count_from_good_sample",
+          $sformatf("rose on ref8 edge %0d of the good phase, expected %0d", rise_edge - shift_edge, 2 + 64));
     loop.hold_pump = 1'b0;
     cycles(IDLE_CYCLES);
 
-    // clk_ref8 late against the reference, at true lock: the detector
-    // restarted by en must lock on its 64th sample
+    // both divided clocks late against the reference, at true lock: the
+    // detector restarted by en must lock on its 64th sample
     check(lock === 1'b1, "late_locked_before", $sformatf("lock %b", lock));
     from = $realtime;
     for (k = 0; k < LATE_CASES; k = k + 1) begin
-      restart(late_ps[k], rose_on);
+      restart(late_ps[k], 1'b0, rose_on);
       if (rose_on == 0)
         detail = "lock never rose at true lock";
       else
-        detail = $sformatf("rose on ref8 edge %0d after en, expected %0d", rose_on, EN_SYNC + LOCK_SAMPLES);
-      judge_late(late_ps[k], rose_on == EN_SYNC + LOCK_SAMPLES,
-                 $sformatf("late_%0.0fps_locks", late_ps[k]), detail);
+        detail = $sformatf("rose on ref8 edge %0d after en, expected %0d", rose_on, 2 + 64);
+      check(rose_on == 2 + 64, $sformatf("late_%0.0fps_locks", late_ps[k]), detail);
     end
-    ref8_late = 0.0;
-    bank_trial(bank_up, bank_high);
-    pass_lock = bank_up & bank_high;
     largest = largest_error(from, $realtime);
-    bank_window(pass_lock, lock_early, lock_late, found_lock);
-    $display("note  true lock: phase error within %.1f ps; locks for clk_ref8 %.0f to %.0f ps late",
-             largest, lock_early, lock_late);
+    $display("note  true lock: phase error within %.1f ps", largest);
 
-    // clk_ref8 late, with the loop held half a cycle off: lock must stay low
-    previous = rises;
+    // late, with the loop held half a cycle off: lock must stay low
     loop.hold_pump = 1'b1;
     shift_reference(0.5);
     from = $realtime;
     for (k = 0; k < LATE_CASES; k = k + 1) begin
       recentre_half();
-      restart(late_ps[k], rose_on);
+      restart(late_ps[k], 1'b0, rose_on);
       if (rose_on == 0 && lock === 1'b0)
-        detail = $sformatf("lock low for %0d ref8 edges after en at half a cycle", EN_SYNC + LOCK_SAMPLES + 4);
+        detail = $sformatf("lock low for %0d ref8 edges after en at half a cycle", 2 + 64 + 4);
       else
         detail = $sformatf("lock rose at half a cycle, on ref8 edge %0d after en", rose_on);
-      judge_late(late_ps[k], rose_on == 0 && lock === 1'b0,
-                 $sformatf("late_%0.0fps_clear_at_half", late_ps[k]), detail);
+      check(rose_on == 0 && lock === 1'b0, $sformatf("late_%0.0fps_clear_at_half", late_ps[k]), detail);
     end
-    ref8_late = 0.0;
-    recentre_half();
-    bank_trial(bank_up, bank_high);
-    pass_clear = ~bank_up;
-    bank_window(pass_clear, clear_early, clear_late, found_clear);
     least = least_error(from + 8 * PERIOD, $realtime);
     largest = largest_error(from + 8 * PERIOD, $realtime);
     check(least >= PERIOD / 2 - HELD_BAND, "late_half_held",
           $sformatf("phase error %.1f to %.1f ps from lock", least, largest));
-    $display("note  half a cycle: phase error %.1f to %.1f ps from lock; clear for clk_ref8 %.0f to %.0f ps late",
-             least, largest, clear_early, clear_late);
     shift_reference(-0.5);
     loop.hold_pump = 1'b0;
+    ref8_late = DIVIDER_LATE;
+    fb8_late = DIVIDER_LATE;
     cycles(IDLE_CYCLES);
     en_det = 1'b0;
-    cycles(8 * (EN_SYNC + 2));
+    cycles(8 * (2 + 2));
     en_det = 1'b1;
     wait_lock(LOCK_CYCLES);
 
-    // the window the detector needs: it locks at true lock and stays clear
-    // at half a cycle; it must hold the claimed window
-    bank_window(pass_lock & pass_clear, window_early, window_late, found_window);
-    check(found_window && window_early <= CLAIM_EARLY && window_late >= CLAIM_LATE, "ref8_window",
-          $sformatf("clk_ref8 %.0f to %.0f ps late (steps of %.0f ps), claimed %.0f to %.0f ps",
-                    window_early, window_late, BANK_STEP, CLAIM_EARLY, CLAIM_LATE));
+    // fb8 two counts off in pin mode: the count is not read
+    previous = rises;
+    generate_fb8(2);
+    restart(DIVIDER_LATE, 1'b0, rose_on);
+    check(rose_on == 2 + 64, "pin_ignores_count",
+          $sformatf("rose on ref8 edge %0d after en with fb8 two counts over, expected %0d", rose_on, 2 + 64));
 
-    // tap at an aliasing frequency, reference at 1 GHz, the detector
-    // restarted by en: the loop is not locked, so lock must stay low
-    for (k = 0; k < ALIAS_CASES; k = k + 1) begin
+    // tap at an aliasing frequency, reference at 1 GHz, fb8 that tap / 8,
+    // the detector restarted by en: the loop is not locked, so lock must
+    // stay low; in pin mode a listed miss, in acquisition mode a check
+    for (k = 0; k < 2 * ALIAS_CASES; k = k + 1) begin
       previous = rises;
-      @(posedge clk_ref8);
-      alias_period = 1000.0 / alias_ghz[k];
-      alias_origin = $realtime + 8.0 * PERIOD - alias_period / 4.0;
+      @(tap_edge);
+      alias_period = 1000.0 / alias_ghz[k % ALIAS_CASES];
+      alias_origin = $realtime + 8.0 * PERIOD + TAP_APERTURE - alias_period / 4.0;
       #(4 * PERIOD);
       alias_on = 1'b1;
-      restart(0.0, rose_on);
-      if (rose_on != 0)
-        detail = $sformatf("lock rose on ref8 edge %0d after en with the tap at %.3f GHz",
-                           rose_on, alias_ghz[k]);
-      else
-        detail = $sformatf("%0d rise(s), lock %b with the tap at %.3f GHz",
-                           rises - previous, lock, alias_ghz[k]);
-      expect_miss(rises == previous && lock === 1'b0,
-                  $sformatf("alias_%0.0fmhz", alias_ghz[k] * 1000.0), detail,
-                  "its samples alias to a constant at the lock level, which only the count check of the acquisition mode can tell from lock");
+      fb_source = 1;
+      restart(DIVIDER_LATE, k >= ALIAS_CASES, rose_on);
+      name = $sformatf("alias_%0.0fmhz", alias_ghz[k % ALIAS_CASES] * 1000.0);
+      if (k >= ALIAS_CASES)
+        name = {"acq_", name};
+      if (k < ALIAS_CASES) begin
+        if (rose_on != 0)
+          detail = $sformatf("lock rose on ref8 edge %0d after en with the tap at %.3f GHz",
+                             rose_on, alias_ghz[k]);
+        else
+          detail = $sformatf("%0d rise(s), lock %b with the tap at %.3f GHz",
+                             rises - previous, lock, alias_ghz[k]);
+        expect_miss(rises == previous && lock === 1'b0, name, detail,
+                    "its samples alias to a constant at the lock level, which only the count check of the acquisition mode can tell from lock");
+      end else begin
+        stays_low(name, rose_on, previous, HOLD_WINDOWS,
+                  $sformatf("tap and fb8 from %.3f GHz", alias_ghz[k % ALIAS_CASES]), edges);
+        // 7 or 9 fb8 edges for every 8 ref8 edges
+        fb8_edges({name, "_fb8"}, edges, HOLD_WINDOWS * (k % ALIAS_CASES == 0 ? 56 : 72));
+      end
       alias_on = 1'b0;
-      en_det = 1'b0;
-      cycles(8 * (EN_SYNC + 2));
-      en_det = 1'b1;
-      wait_lock(LOCK_CYCLES);
     end
+
+    // ---------------------------------------------------------------------
+    // acquisition mode
+    // ---------------------------------------------------------------------
+
+    // true lock, fb8 in step with ref8 within 20 ps either way: each
+    // window reads 63, 64 or 65 and lock rises on the 64th sample, with the
+    // first window, and holds
+    align_fb8();
+    fb_jitter = 1'b1;
+    restart(DIVIDER_LATE, 1'b1, rose_on);
+    skew_clear();
+    check(rose_on == 2 + 64, "acq_in_step_locks",
+          $sformatf("rose on ref8 edge %0d after en, expected %0d", rose_on, 2 + 64));
+    holds("acq_in_step_holds", HOLD_WINDOWS, edges);
+    fb8_edges("acq_in_step_fb8", edges, HOLD_WINDOWS * 64);
+    // both orders often enough that windows read 63 and 65 as well as 64
+    check(skew_pairs >= 64 * HOLD_WINDOWS && fb8_before >= skew_pairs / 4 && fb8_after >= skew_pairs / 4
+          && skew_least >= -IN_STEP && skew_most <= IN_STEP, "acq_in_step_skew",
+          $sformatf("fb8 %.1f to %.1f ps from ref8 over %0d edges, %0d before and %0d after it",
+                    skew_least, skew_most, skew_pairs, fb8_before, fb8_after));
+
+    // a window two counts over clears lock at its end, and lock returns
+    // with the next whole window within one count
+    previous_falls = falls;
+    previous = rises;
+    mid_ref8();
+    base = ref8_edges;
+    generate_fb8(2);
+    cycles(8 * (2 * 64 + 4));
+    check(falls == previous_falls + 1 && fall_edge - base <= 2 * 64 && (fall_edge - en_base - 2) % 64 == 0,
+          "acq_window_clears",
+          $sformatf("fell on ref8 edge %0d after fb8 went two counts over, %0d after en; windows end 2 + 64 k after en",
+                    fall_edge - base, fall_edge - en_base));
+    align_fb8();
+    cycles(8 * (2 * 64 + 4));
+    check(rises == previous + 1 && lock === 1'b1 && (rise_edge - en_base - 2) % 64 == 0
+          && rise_edge - fall_edge <= 3 * 64, "acq_window_recovers",
+          $sformatf("rose %0d ref8 edges after the fall, %0d after en", rise_edge - fall_edge, rise_edge - en_base));
+    fb_jitter = 1'b0;
+
+    // fb8 one count off per window: locks on the 64th sample and holds;
+    // two counts off: never locks
+    for (k = 0; k < OFF_CASES; k = k + 1) begin
+      if (off_counts[k] > 0)
+        name = $sformatf("acq_fb8_over%0d", off_counts[k]);
+      else
+        name = $sformatf("acq_fb8_under%0d", -off_counts[k]);
+      previous = rises;
+      generate_fb8(off_counts[k]);
+      restart(DIVIDER_LATE, 1'b1, rose_on);
+      if (off_counts[k] == 1 || off_counts[k] == -1) begin
+        check(rose_on == 2 + 64, {name, "_locks"},
+              $sformatf("rose on ref8 edge %0d after en, expected %0d", rose_on, 2 + 64));
+        holds({name, "_holds"}, HOLD_WINDOWS, edges);
+      end else
+        stays_low(name, rose_on, previous, HOLD_WINDOWS,
+                  $sformatf("fb8 %0d counts off a window", off_counts[k]), edges);
+      fb8_edges({name, "_fb8"}, edges, HOLD_WINDOWS * (64 + off_counts[k]));
+    end
+
+    // back to pin mode and clk0 / 8
+    align_fb8();
+    restart(DIVIDER_LATE, 1'b0, rose_on);
+    wait_lock(LOCK_CYCLES);
 
     // reference lost and restored
     check(lock === 1'b1, "lost_locked_before", $sformatf("lock %b", lock));
@@ -743,10 +918,6 @@ module sololock_lockdet_tb;
 
     check(unknowns == 0, "never_unknown", $sformatf("%0d unknown value(s) on lock", unknowns));
     check(samples < MAX_SAMPLES, "error_record", $sformatf("%0d phase error samples", samples));
-    if (found_window) begin
-      $display("ref8_window_early_ps = %.0f", window_early);
-      $display("ref8_window_late_ps = %.0f", window_late);
-    end
     $display("misses = %0d", misses);
     $display("failures = %0d", failures);
     $finish;

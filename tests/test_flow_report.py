@@ -63,74 +63,66 @@ def test_empty_pulse_width_report_or_one_without_a_clear_fails(name):
         flow_report.pulse_width_slack(case(name))
 
 
-# tap window
-
-def test_tap_setup_path_slack_and_strobe():
-    path = flow_report.tap_path(case("flow_tap_setup.rpt"))
-    assert path["slack"] == pytest.approx(0.1418)
-    assert path["latency"] == pytest.approx(0.3000)
-    assert path["stages"] == ["tap_strobe_delay0", "tap_strobe_delay1"]
-
-
-def test_tap_hold_path_counts_from_the_pin_not_the_edge():
-    path = flow_report.tap_path(case("flow_tap_hold.rpt"))
-    assert path["slack"] == pytest.approx(0.0681)
-    assert path["latency"] == pytest.approx(0.3300)
-
-
-def test_violated_window_keeps_its_sign():
-    assert flow_report.tap_path(case("flow_tap_violated.rpt"))["slack"] == pytest.approx(-0.1418)
-
-
-@pytest.mark.parametrize("name", [
-    "flow_tap_tree.rpt",     # the strobe passes a tree buffer
-    "flow_tap_sign.rpt",     # negative slack marked MET
-    "flow_tap_cut.rpt",      # no slack line
-    "flow_tap_other.rpt",    # another endpoint
-])
-def test_bad_tap_path_fails(name):
-    with pytest.raises(FlowReportError):
-        flow_report.tap_path(case(name))
-
-
 # both corners
 
-def lay_out(work, worst_slow, worst_fast, fast_clock_time="8.1100"):
-    logs = os.path.join(work, "logs", flow_report.RESULTS)
-    reports = os.path.join(work, "reports", flow_report.RESULTS)
+def lay_out(work, worst_slow, worst_fast, pulse_slow="flow_pulse_width.rpt",
+            pulse_fast="flow_pulse_width.rpt", design="sololock_lockdet"):
+    results = os.path.join("sky130hd", design, "base")
+    logs = os.path.join(work, "logs", results)
+    reports = os.path.join(work, "reports", results)
     os.makedirs(logs)
     os.makedirs(reports)
     shutil.copy(os.path.join(CASES, "flow_route_clean.json"), os.path.join(logs, "5_2_route.json"))
     open(os.path.join(reports, "5_route_drc.rpt"), "w").close()
-    for corner, worst in (("slow", worst_slow), ("fast", worst_fast)):
+    for corner, worst, pulse in (("slow", worst_slow, pulse_slow), ("fast", worst_fast, pulse_fast)):
         folder = os.path.join(work, "timing", corner)
         os.makedirs(folder)
         shutil.copy(os.path.join(CASES, worst), os.path.join(folder, "worst.rpt"))
-        shutil.copy(os.path.join(CASES, "flow_pulse_width.rpt"), os.path.join(folder, "pulse_width.rpt"))
-        for check in ("setup", "hold"):
-            text = case(f"flow_tap_{check}.rpt")
-            if corner == "fast":
-                text = text.replace("8.3000 ^ tap_sample", f"{fast_clock_time} ^ tap_sample")
-            with open(os.path.join(folder, f"tap_{check}.rpt"), "w") as handle:
-                handle.write(text)
+        shutil.copy(os.path.join(CASES, pulse), os.path.join(folder, "pulse_width.rpt"))
 
 
 @pytest.mark.parametrize("order", [("flow_worst.rpt", "flow_worst_fast.rpt"), ("flow_worst_fast.rpt", "flow_worst.rpt")])
 def test_flow_figures_take_the_worst_corner_in_either_order(tmp_path, order):
     lay_out(str(tmp_path), *order)
     figures = flow_report.flow_figures(str(tmp_path))
-    assert figures["route_violations"] == 0
-    assert figures["setup_slack_ns"] == pytest.approx(-0.2150)
-    assert figures["hold_slack_ns"] == pytest.approx(0.0480)
-    assert figures["tap_window_setup_ns"] == pytest.approx(0.1418)
-    assert figures["tap_window_hold_ns"] == pytest.approx(0.0681)
-    assert figures["tap_strobe_min_ns"] == pytest.approx(0.1100)
-    assert figures["tap_strobe_max_ns"] == pytest.approx(0.3300)
+    assert figures == {"route_violations": 0, "setup_slack_ns": pytest.approx(-0.2150),
+                       "hold_slack_ns": pytest.approx(0.0480), "pulse_width_slack_ns": pytest.approx(-0.0500)}
+
+
+@pytest.mark.parametrize("order", [("flow_pulse_width.rpt", "flow_pulse_width_met.rpt"),
+                                   ("flow_pulse_width_met.rpt", "flow_pulse_width.rpt")])
+def test_pulse_width_takes_the_worst_corner_in_either_order(tmp_path, order):
+    lay_out(str(tmp_path), "flow_worst.rpt", "flow_worst_fast.rpt", *order)
+    assert flow_report.flow_figures(str(tmp_path))["pulse_width_slack_ns"] == pytest.approx(-0.0500)
+
+
+def test_pulse_width_of_both_met_corners_is_the_least(tmp_path):
+    lay_out(str(tmp_path), "flow_worst.rpt", "flow_worst_fast.rpt", "flow_pulse_width_met.rpt",
+            "flow_pulse_width_met.rpt")
+    assert flow_report.flow_figures(str(tmp_path))["pulse_width_slack_ns"] == pytest.approx(0.0600)
+
+
+@pytest.mark.parametrize("order", [("flow_worst.rpt", "flow_worst_fast.rpt"), ("flow_worst_fast.rpt", "flow_worst.rpt")])
+def test_acq_figures_worst_corner_without_the_tap(tmp_path, order):
+    lay_out(str(tmp_path), *order, design="sololock_acq")
+    for corner in ("slow", "fast"):
+        os.remove(os.path.join(str(tmp_path), "timing", corner, "pulse_width.rpt"))
+    figures = flow_report.flow_figures(str(tmp_path), "acq")
+    assert figures == {"route_violations": 0, "setup_slack_ns": pytest.approx(-0.2150),
+                       "hold_slack_ns": pytest.approx(0.0480)}
+
+
+def test_acq_figures_need_the_acq_results(tmp_path):
+    lay_out(str(tmp_path), "flow_worst.rpt", "flow_worst_fast.rpt")
+    with pytest.raises(FlowReportError):
+        flow_report.flow_figures(str(tmp_path), "acq")
+    with pytest.raises(FlowReportError):
+        flow_report.flow_figures(str(tmp_path), "nodesign")
 
 
 def test_missing_corner_report_fails(tmp_path):
     lay_out(str(tmp_path), "flow_worst.rpt", "flow_worst_fast.rpt")
-    os.remove(os.path.join(str(tmp_path), "timing", "fast", "tap_hold.rpt"))
+    os.remove(os.path.join(str(tmp_path), "timing", "fast", "pulse_width.rpt"))
     with pytest.raises(FlowReportError):
         flow_report.flow_figures(str(tmp_path))
 
@@ -146,10 +138,6 @@ PRINTED = """route_violations = 0
 setup_slack_ns = -1.1388
 hold_slack_ns = 0.0627
 pulse_width_slack_ns = -0.1495
-tap_window_setup_ns = 0.1395
-tap_window_hold_ns = 0.0627
-tap_strobe_min_ns = 0.1073
-tap_strobe_max_ns = 0.3309
 """
 
 
@@ -157,7 +145,7 @@ def test_printed_figures_read_back():
     figures = flow_report.read_figures(PRINTED)
     assert list(figures) == list(flow_report.FIGURES)
     assert figures["setup_slack_ns"] == pytest.approx(-1.1388)
-    assert figures["tap_strobe_max_ns"] == pytest.approx(0.3309)
+    assert figures["pulse_width_slack_ns"] == pytest.approx(-0.1495)
 
 
 @pytest.mark.parametrize("text", [

@@ -65,7 +65,7 @@ def test_empty_output_fails():
 # listed misses
 
 MISSED = """ok    late_300ps_locks             rose on ref8 edge 66 after en, expected 66
-miss: late_500ps_locks: lock never rose at true lock; clk_ref8 500 ps late is outside the window
+miss: alias_1125mhz: lock rose on ref8 edge 66 after en; its samples alias to a constant
 miss: alias_875mhz: lock rose on ref8 edge 66 after en; its samples alias to a constant
 failures = 0
 misses = 2
@@ -75,7 +75,7 @@ misses = 2
 def test_misses_are_counted_and_listed():
     assert icarus.read_misses(MISSED) == 2
     names = [line.split(":")[1].strip() for line in icarus.missed_cases(MISSED)]
-    assert names == ["late_500ps_locks", "alias_875mhz"]
+    assert names == ["alias_1125mhz", "alias_875mhz"]
 
 
 def test_misses_are_not_failures():
@@ -101,20 +101,20 @@ def test_bad_miss_output_fails(output, message):
 # figures
 
 def test_figure_is_read_with_its_sign():
-    output = "ref8_window_early_ps = -167\nref8_window_late_ps = 332.5\n"
-    assert icarus.read_value(output, "ref8_window_early_ps") == -167.0
-    assert icarus.read_value(output, "ref8_window_late_ps") == 332.5
+    output = "error_early_ps = -167\nerror_late_ps = 332.5\n"
+    assert icarus.read_value(output, "error_early_ps") == -167.0
+    assert icarus.read_value(output, "error_late_ps") == 332.5
 
 
 @pytest.mark.parametrize("output, message", [
-    ("ref8_window_late_ps = \n", "unparsed"),
-    ("ref8_window_late_ps = 33x\n", "unparsed"),
-    ("ref8_window_late_ps = 1\nref8_window_late_ps = 2\n", "2 lines"),
-    ("ref8_window_early_ps = 1\n", "no line"),
+    ("error_late_ps = \n", "unparsed"),
+    ("error_late_ps = 33x\n", "unparsed"),
+    ("error_late_ps = 1\nerror_late_ps = 2\n", "2 lines"),
+    ("error_early_ps = 1\n", "no line"),
 ])
 def test_bad_figure_fails(output, message):
     with pytest.raises(IcarusError, match=message):
-        icarus.read_value(output, "ref8_window_late_ps")
+        icarus.read_value(output, "error_late_ps")
 
 
 # runs

@@ -157,7 +157,11 @@ cycle started by a reference phase step, and `make starts`, the starts near half
 (the whole PLL over seeded mismatch), `make trajectory` (the model against the transistors over
 the first 100 ns from both starts, `doc/trajectory_typical.png`), and on the loop
 model `make model-toggle` (the `en`-toggle relocks beside the transistors'), `make jitter-transfer`
-and `make phase-step`. `make plots` draws the datasheet's plots from those records. `make lockdet`
+and `make phase-step`. For the acquisition mode, `make handover` runs the pull-in and hand-over
+rows alone at the three corners, `make pullin` the phase loop's pull-in at offsets beyond 1% at
+typical, and `make acquire` a whole acquisition on transistors at typical with the logic in Icarus
+inside ngspice (`ACQ_STOP_US=n` stops it after n us, as a part-run). `make plots` draws the
+datasheet's plots from those records. `make lockdet`
 runs the lock detector's bench around the model in Icarus, and `make flow` takes the lock
 detector through OpenROAD-flow-scripts on `sky130_fd_sc_hd`.
 

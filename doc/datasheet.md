@@ -63,15 +63,17 @@ digital block placed beside it.
 | `clk0` | out | CMOS | receive clock; also the detector's `b` input |
 | `clk120` | out | CMOS | tap 120 degrees after `clk0`, for the lock detector |
 | `refok` | out | CMOS | reference present (the qualifier's `run`); low while `en` is low or the reference is missing |
+| `acq` | in | CMOS, static while `en` is high | from the acquisition logic: the preset from the DAC (`vpdac`) in place of `vpreset`; the DAC is on only while it is high |
+| `hold` | in | CMOS | from the acquisition logic: holds `refok` (`run`) low, the loop open at the preset, taken as the reference falls |
+| `vpdac` | in | 0.49-1.13 V | the preset DAC's output (`sololock_dac`, beside the macro); held at vss in pin mode |
+| `nbias` | out | analog | the bias cell's nfet gate, for the DAC's reference leg |
+| `refp` | out | CMOS | reference present, before the `hold` gate, for the acquisition logic |
+| `ref8`, `fb8` | out | CMOS | `ref` / 8 and `clk0` / 8 from the two dividers, running while `en` is high |
+| `tap_s` | out | CMOS | the held sample of `clk120`, steady about each `ref8` rising edge |
 
-| Lock detector pin | Direction | Function |
-|---|---|---|
-| `clk_ref8` | in | the reference divided by eight, rising with a reference rising edge |
-| `rst_n` | in | asynchronous reset, active low |
-| `en` | in | the macro's `en`, asynchronous |
-| `ref_ok` | in | the macro's `refok`, asynchronous |
-| `clk120` | in | the macro's `clk120` |
-| `lock` | out | locked, synchronous to `clk_ref8` |
+The lock detector's pins are in section 6 and the acquisition logic's in section 11; `acq_en`
+and `done` are the acquisition logic's pins, and the logic drives `band1`, `band0` (from the band
+pins in pin mode), the DAC's code, `acq` and `hold`.
 
 ## 3. Operating conditions
 
@@ -187,63 +189,69 @@ The plots of this datasheet are made from the recorded runs by `sololock/plot_da
 
 ## 6. Lock detector
 
-The lock detector samples `clk120` on each rising edge of `clk_ref8`. At true lock `clk0` rises
-with the reference, so `clk120` is low from T/6 before each reference edge to T/3 after it, a
-window of 500 ps, and high at a false lock half a cycle off; the detector counts samples of the
-low level, not only equal samples. Its first flop is clocked from the `clk_ref8` pin through two
-inverters and no clock-tree buffer, and the flow's constraints hold the tap's arrival, with setup
-and hold, inside that window at the slow and fast corners after routing. No flop is clocked by the
-1 GHz tap, since no `sky130_fd_sc_hd` flop meets a 1 ns period at ss 1.60 V 100 C: two flags, set
-on every `clk_ref8` edge and cleared while the tap is high and while it is low, must both read back
-cleared for a sample to count. `lock` rises on the 64th expected, active sample in a row, 512 ns of
-samples, and falls on the first sample that differs: on the third `clk_ref8` edge after `en`
-falls, a phase step or the tap sticking high, the fourth after it sticks low, and within one
-qualifier clear time (about 4 ns) of the reference stopping, through `ref_ok`. The count is held
-at zero only while `en` (synchronised) or `ref_ok` is low. Because the tap reads the lock level
-over a window of 500 ps, the 64 samples start when the phase error enters that window, which can
-be before the loop has settled within 25 ps: `lock` rises 522-545 ns after the error enters the
-window and 448-517 ns after the loop has settled within 25 ps, never before it has settled.
+At true lock `clk0` rises with the reference, so `clk120` is low from T/6 before each reference
+edge to T/3 after it, a window of 500 ps, and high at a false lock half a cycle off. No
+standard-cell flop samples the tap: the reference's divider by eight (`sololock_div8`) samples
+`clk120` with a transistor flop clocked by the reference itself, on one reference edge in eight,
+four cycles from `ref8`'s rising edge, and holds the sample, `tap_s`, steady for about 2 ns about
+each rising edge of `ref8` (`div8_tap_margin` and `div8_tap_hold`, section 11). The detector
+reads `tap_s` as a plain synchronous input on `clk_ref8` and counts samples of the low level, not
+only equal samples. `clk120` itself reaches only two flags, set on every `clk_ref8` edge and
+cleared while the tap is high and while it is low, which must both read back cleared for a sample
+to count, so a stopped tap is seen. `lock` rises on the 64th expected, active sample in a row,
+512 ns of samples, and falls on the first that differs: on the third `clk_ref8` edge after `en`
+falls or a phase step, the fourth after the tap sticks, and within one qualifier clear time (about
+4 ns) of the reference stopping, through `ref_ok`. The count is held at zero only while `en`
+(synchronised) or `ref_ok` is low. Because the tap reads the lock level over a window of 500 ps,
+the 64 samples start when the phase error enters that window: `lock` rises 530-543 ns after the
+error enters the window and 456-517 ns after the loop has settled within 25 ps, never before.
+
+In `acq` mode (the input `acq`, static while `en` is high) a count stands beside the samples: `fb8`
+is counted on its own edges, Gray-coded, passed to `clk_ref8` through two flops, and summed over
+back-to-back windows of 64 `clk_ref8` cycles from `en`. A window within 64 +- 1 edges sets a
+frequency flag; one outside clears it, the count and `lock`. A VCO at 7/8 or 9/8 of the reference
+gives tap samples that alias to a constant at the lock level, and a count 8 edges off, so it never
+reads as lock in `acq` mode; in pin mode it does, a listed miss, since pin mode has no count.
+
+| Lock detector pin | Direction | Function |
+|---|---|---|
+| `clk_ref8` | in | `ref8`, the reference divided by eight |
+| `rst_n` | in | asynchronous reset, active low |
+| `en` | in | the macro's `en`, asynchronous |
+| `ref_ok` | in | the macro's `refok`, asynchronous |
+| `clk120` | in | the macro's `clk120`, for the activity flags only |
+| `tap_s` | in | the divider's held tap sample, synchronous to `clk_ref8` |
+| `fb8` | in | `clk0` divided by eight, up to 225 MHz |
+| `acq` | in | the acquisition logic's `acq`: the count check is on |
+| `lock` | out | locked, synchronous to `clk_ref8` |
 
 The table below gives the lock detector's timing after routing in OpenROAD-flow-scripts on
-`sky130_fd_sc_hd` (`lockdet_flow` in the `.ci/run` of section 5, each corner's figures read from
-that run's timing reports by `sololock/flow_report.py`), each corner timed alone with a 5% derate,
-early and late.
+`sky130_fd_sc_hd` (`lockdet_flow`, RUN_LOCKDET, each corner's figures read from that run's timing
+reports by `sololock/flow_report.py`), each corner timed alone with a 5% derate, early and late,
+`clk_ref8` at 8 ns and `fb8` at 225 MHz.
 
-| Figure | ss 1.60 V 100 C | ff 1.95 V -40 C |
-|---|---|---|
-| Routing violations (DRC and antenna) | 0 | 0 |
-| Worst setup slack (ns) | 0.090 | 0.130 |
-| Worst hold slack (ns) | 0.115 | 0.082 |
-| Tap window, setup / hold slack at `tap_sample` (ns) | 0.090 / 0.115 | 0.130 / 0.227 |
-| Minimum pulse width slack, tap-cleared flags (ns) | 0.069 | 0.251 |
-| `clk_ref8` pin to `tap_sample` clock, early / late (ns) | 0.255 / 0.282 | 0.096 / 0.106 |
+FLOW_LOCKDET_TABLE
 
-The window's constraint takes `clk120` as a 1 ns clock rising 333 ps after `clk_ref8` with 35 ps
-of uncertainty for setup (25 ps of offset and 10 ps of duty) and 25 ps for hold. The pulse-width
-check assumes a tap duty of exactly 50%; 49% costs 10 ps of it. The self-checking bench around the
-loop model (`tb/sololock_lockdet_tb.sv`) checks every case below and reported no failure, and the
-reset test found no unknown output (`lockdet_bench` in the `.ci/run` of section 5).
+The self-checking bench around the loop model (`tb/sololock_lockdet_tb.sv`, `lockdet_bench`, with
+the tap sampled as the divider samples it) checks every case below; the reset test checks that no
+output is unknown after reset.
 
 | Case | Expected and seen |
 |---|---|
-| Lock from en, starts +0.45, -0.45 and inside the window (-0.25) | `lock` rises on the 66th `clk_ref8` edge after `en` (two of synchroniser, 64 counted), 522-545 ns after the error entered the tap's window |
+| Lock from en, starts +0.45, -0.45 and inside the window (-0.25) | `lock` rises on the 66th `clk_ref8` edge after `en` (two of synchroniser, 64 counted), 537-543 ns after the error entered the tap's window |
 | `en` low | never rises; falls on the 3rd edge after `en` falls |
-| Tap stuck high or low, after lock and from `en` | falls on the 3rd (high) or 4th (low) edge; never rises while stuck |
+| Tap stuck high or low, after lock and from `en` | falls on the 4th edge; never rises while stuck |
 | Phase steps of +-0.4 of a cycle after lock | falls on the 3rd edge, rises again on the 64th expected sample |
-| `clk_ref8` 0 and 0.3 ns late | locks at true lock, stays clear half a cycle off |
-| `clk_ref8` 0.5 and 0.8 ns late | listed misses: outside the window below, `lock` never rises at true lock and rises half a cycle off |
-| Tap at 0.875 and 1.125 GHz, reference at 1.0 GHz | listed misses: the samples alias to a constant at the lock level and `lock` rises on the 66th edge; only a count of the output against the reference can tell |
-| Loop held half a cycle off (pump held) | never rises in 2000 cycles |
-| Reference lost for 3 us, restored | falls 3.97 ns after the last reference edge, through `ref_ok`; rises again after relock |
+| `clk_ref8` 0.3 and 0.8 ns late | locks at true lock, stays clear half a cycle off |
+| Tap at 0.875 and 1.125 GHz, pin mode | listed misses: the samples alias to a constant at the lock level and `lock` rises on the 66th edge |
+| Tap and `fb8` at 0.875 and 1.125 GHz, `acq` mode | never rises: 224 and 288 edges in four windows against 256 |
+| `fb8` in step, one edge over and one under a window, `acq` mode | locks on the 66th edge and holds |
+| `fb8` two edges over or under a window, `acq` mode | never rises; after lock, falls at the window's end and rises again 128 edges later |
+| Loop held half a cycle off (pump held) | never rises in 1000 cycles |
+| Reference lost, restored | falls 3.5 ns after the last reference edge, through `ref_ok`; rises again after relock |
 
-The detector's logic locks at true lock and stays clear at half a cycle for `clk_ref8` from
-0.165 ns early to 0.330 ns late against the reference edge (the bench around the loop model at tt,
-in 5 ps steps). Its routed sampling flop, with setup, hold, 25 ps of offset, 1% of duty and the 5%
-derate, narrows this at the pin to 0.10 ns early to 0.10 ns late at ss 1.60 V 100 C (0.13 ns early
-to 0.22 ns late at ff 1.95 V -40 C). `clk_ref8` must therefore rise within 0.10 ns of the
-reference's rising edge at the pin, which a divide-by-eight of `sky130_fd_sc_hd` flops, 0.3-0.7 ns
-late, does not meet. The bench prints the listed misses as `miss:` lines and their count as
-`misses`, apart from `failures`.
+The bench prints the listed misses as `miss:` lines and their count as `misses`, apart from
+`failures`; `lockdet_count` checks the counts alone on ideal clocks, in seconds.
 
 ## 7. Loop model
 
@@ -393,3 +401,42 @@ Timing on the model (`acq_bench`: the logic in Icarus around a model of the VCO,
 and qualifier, with this corner's VCO law in every band and DAC law from block runs; starts in
 band 0, 1, 3 with the filter at code 0, 64, 127, references 0.90-1.10 GHz, the reference lost in
 the first and the last window, `en` and `acq_en` toggled):
+
+| Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit |
+|---|---|---|---|---|
+| Cases / failed checks | 53 / 0 | 53 / 9 | 53 / 0 | 0 failed |
+| Acquisition time, longest case (us) | 19.37 | 21.99 | 21.38 | <= 30 |
+| Output against the reference at `done`, largest (%) | 0.359 | 4.153 | 0.288 | <= 0.5 |
+| Unknown outputs after reset | 0 | 0 | 0 | 0 |
+| DAC law: code 0 (V) / largest step (mV) / time constant (ns) | 0.542 / 3.97 / 385 | 0.487 / 3.54 / 279 | 0.597 / 4.17 / 334 | |
+| VCO at 0.80 V, bands 0 / 1 / 2 / 3 (GHz) | 0.692 / 0.774 / 0.860 / 0.982 | 0.541 / 0.617 / 0.697 / 0.817 | 0.951 / 1.039 / 1.141 / 1.267 | |
+
+The nine failed checks at ss are the nine starts with the reference at 1.10 GHz: the search ends
+in band 3 at code 127, where the DAC's top at ss, 0.936 V against the 1.045 V of its row, runs the
+VCO 3.46% slow once settled; every other reference from 0.90 to 1.08 GHz is found within 0.5% at ss
+(design failures, entry 20; `signoff/pending`). The search itself takes 32-cycle windows for the
+band, waits of `TAU_LN2` = 34 `ref8` cycles (0.27 us, ln 2 of the DAC's largest time constant)
+before each code window, and windows of up to 200 cycles for the last decisions; a window in which
+`refp` fell is counted again from its start once `refp` has been high on two `ref8` edges in a row
+(the last two codes' shared window from its last complete pair of segments). On ideal clocks
+(`acq_window`) a loss on the 32nd cycle of the first window, on the 32nd of a middle one and on the
+200th of the last one made the search 37, 37 and 205 `ref8` cycles longer, on the same band and
+code.
+
+![Acquisition on the model at typical](acquisition_model.png)
+
+The plot is the bench's traced case at tt (0.95 GHz, the filter starting at code 127 in band 0):
+the band steps through 0-3 at code 64 and keeps band 3, then the code search halves its step after
+each window and ends at code 59 with the output within 0.5%, 12.4 us after `en`
+(`sololock/plot_acq.py`).
+
+Hand-over on transistors (`pll_acq`, the whole PLL with the dividers, the DAC and the preset select
+at each corner): the phase loop's pull-in from the tuned preset at +1% and -1%, and the
+acquisition mode released at the DAC code nearest the tuned preset with the reference 0.5% off
+that code's frequency on the pull-in's slower side:
+
+HANDOVER_TABLE
+
+A full acquisition on transistors (`make acquire`, the logic in Icarus inside ngspice through
+XSPICE `d_cosim`) takes about an hour of wall time a microsecond of the whole PLL, so the 12-22 us
+of a search is beyond a working session; `runs/acquire.txt` records how far it ran.

@@ -281,9 +281,10 @@ beside the top like the logic blocks: its output reaches the preset select throu
 `vpdac`, and pin-mode benches hold that port at vss, as the DAC does when `acq` is low. The logic's
 inputs are loaded by capacitors of a standard-cell input and its wire instead of kit buffers, and
 the whole-PLL decks use ngspice's KLU solver, which gave the same crossings and `vctrl` to the
-printed digit and 15% less analysis time. A whole-PLL lock run of 400 ns still takes about 25
-minutes at tt, so the pull-in and hand-over rows (three lock runs a corner) are a record, `make
-handover`, not CI.
+printed digit and 15% less analysis time. With these, a whole-PLL lock run of 400 ns took about
+13 minutes at each corner with eight simulations sharing the machine (`make handover` on commit
+27cb25a, `runs/handover.txt`), so the pull-in and hand-over rows (a tuning and three lock runs a
+corner) run in CI with the other rows.
 
 ## 20. Preset DAC: span and settling across corners
 
@@ -308,3 +309,21 @@ before) and the reference-present latch on `setn`: `run` rises 173 ps after the 
 against 149 ps before (`qual_check`, tt). The detector compares the next reference edge, so the
 start is unchanged in kind; `hold` is sampled as the reference falls, so `run` never rises part-way
 through a reference high phase (`qual_hold_release`, 0.99 ns at tt and 1.15 ns at ss).
+
+## 22. Filter preset gates nearly off mid-supply at ss
+
+Cause: the filter's preset gates were a minimum standard pair (pfet 2/0.15, nfet 1/0.15), taken
+to be about 1 kOhm over 0.5-1.1 V. At ss, 1.62 V and -40 C, the presets sit where neither device
+is on: with body effect the nfet's threshold leaves it 0.7 V short and the pfet's 1.1 V threshold
+leaves it short too. Measured at DC through the gates and the zero resistor: 4.6-6.4 kOhm at
+0.95-1.05 V at tt, and 37, 424 and 148 kOhm at 0.75, 0.85 and 0.95 V at ss. The pin-mode benches
+start from the preset as an initial condition, so they never showed it; the DAC's settling bench,
+taken on the filter node with an ideal source behind 500 Ohm, did: 1043 ns at tt and never at ss.
+A preset at ss then takes tens of microseconds to reach the filter, and in `acq` mode the search
+would decide on a filter that had not followed the code.
+
+Fix: both preset gates, and the preset select's, are lvt pairs, nfet 8/0.15 for the low half of
+the range and pfet 16/0.35 for the high half, at most about 1.5 kOhm from 0.45 to 1.15 V at ss
+(the select's pair, measured from its operating points). The pfets' 95 fF of gate hangs on a
+second inverter inside the filter, so `run` still sees one minimum gate. Off while the loop runs,
+the pair leaks a few nA at ff against the pump's tens of uA.
