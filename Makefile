@@ -10,7 +10,7 @@ TT        := tt_027C_1v80
 LOCKDIR   := build/signoff/sololock.sim.pll_lock/spec/pll_lock/$(TT)_start_phase_-0.45
 
 .PHONY: setup test unit signoff lock lockdet layout flow records toggle events sign steps starts acquire trajectory \
-        crossings mismatch handover pullin model-toggle jitter-transfer phase-step plots clean
+        crossings mismatch handover pullin model-toggle jitter-transfer phase-step plots acq-plots clean
 
 # ---------------------------------------------------------------------------
 # set-up
@@ -204,6 +204,17 @@ plots: setup
 	  signoff sim signoff/sololock.toml vco_tune --corner $$corner --out build/plots/vco_tune_$$corner \
 	    > /dev/null & done; wait
 	$(PY) -m sololock.plot_datasheet build doc
+
+# the acquisition mode's plots at typical: the search on the model
+# (doc/acquisition_model.png, the acquisition bench's traced case) and the
+# hand-over on transistors (doc/handover_typical.png, the pull-in and
+# hand-over bench's last run)
+ACQPLOTS := build/plots/acq
+acq-plots: setup layout
+	signoff sim signoff/sololock.toml acq_bench --corner $(TT) --out $(ACQPLOTS)/model > /dev/null
+	$(PY) -m sololock.plot_acq $(ACQPLOTS)/model/spec/acq_bench/$(TT) doc/acquisition_model.png
+	signoff sim signoff/sololock.toml pll_acq --corner $(TT) --out $(ACQPLOTS)/handover > /dev/null
+	$(PY) -m sololock.plot_lock $(ACQPLOTS)/handover/spec/pll_acq/$(TT) doc/handover_typical.png
 
 clean:
 	rm -rf build
