@@ -356,7 +356,8 @@ datasheet, section 11.
        on.
      - project rows ``pull_in_plus``, ``pull_in_minus``, ``handover_lock``,
        ``handover_spo``, ``acq_final_error``, ``margin_low_kvco`` and the
-       DAC's ``dac_step``
+       DAC's ``dac_step`` and ``dac_settle`` (into the filter, through the
+       lvt preset gates)
    * - U5
      - A reference lost during a window corrupts a decision, and nothing
        restarts the search.
@@ -365,6 +366,9 @@ datasheet, section 11.
        the ``hold`` gate; a window in which it fell is repeated; ``acq_en``
        is taken as ``en`` rises.
      - ``acq_bench`` cases: the reference lost inside the first and the
-       last window, ``en`` and ``acq_en`` toggled; project rows
-       ``qual_hold``, ``qual_hold_release``, ``qual_refp_edges``; planted
-       fault ``acq_window_not_repeated``
+       last window, ``en`` and ``acq_en`` toggled; project row
+       ``acq_window`` (ideal clocks: the loss in the first, a middle and
+       the last window, each counted again, the same band and code);
+       project rows ``qual_hold``, ``qual_hold_release``,
+       ``qual_refp_edges``; planted fault ``acq_window_not_repeated``,
+       caught by ``acq_window``

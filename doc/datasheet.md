@@ -383,7 +383,8 @@ high waits for the next `en`.
 | Block | Function |
 |---|---|
 | `sololock_div8` (two copies, transistors) | `ref` / 8 = `ref8` and `clk0` / 8 = `fb8`, from 0.35 to 1.8 GHz at every corner, any start state; the reference copy samples `clk120` with a flop clocked by `ref` itself on one edge in eight, four cycles from `ref8`'s edge, and holds it as `tap_s`; the copies are alike, so the detector's inputs see the same 2 fF |
-| `sololock_dac` (transistors, beside the top) | 7-bit preset level: identical pfet current units steered into a `res_high_po` divider, monotonic by construction; off (no current, output at vss) while `acq` is low |
+| `sololock_dac` (transistors, beside the top) | 7-bit preset level: identical pfet current units steered into a `res_high_po` divider, monotonic by construction, followed by a unity-gain buffer of two single-stage amplifiers (nfet and pfet inputs) in parallel, compensated by its load (`dac_stability`); off (no current, output at vss) while `acq` is low |
+| `sololock_lf`, `sololock_psel` | the filter's preset gates and the select's are lvt pairs, at most about 1.5 kOhm over the preset range at ss, so the filter follows the DAC (design failures, entry 22) |
 | `sololock_psel` | the filter's preset from the `vpreset` pin while `acq` is low, from the DAC while it is high |
 | `sololock_qual` | `run` held low while `hold` is high (`hold` is taken as the reference falls); `refp`, the reference-present flag before that gate, for the logic |
 | `sololock_acq` (`sky130_fd_sc_hd`) | holds the loop open (`hold`), sets the code to 64, picks the band whose `fb8` count over 32 `ref8` cycles is nearest the reference's, then searches the code bit by bit, waiting on the DAC's time constant after each step; a window in which `refp` fell is counted again; ends when a window proves the error within 0.5% or the last two codes' shared window names the nearer one; then `done` rises and `hold` falls |

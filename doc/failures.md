@@ -302,6 +302,19 @@ GHz, so references above that are out of reach at ss (the acquisition bench's ca
 1.10 GHz). A reference good to about 1% (a bandgap on the kit's pnp, with its amplifier's
 stability shown) would close both; the rows stay pending.
 
+Second attempt, on settling. Measured on the filter node rather than at the DAC's output, the
+first cut took 3730 ns at tt and never settled at ss, and an ideal source behind 500 Ohm in its
+place still took 1043 ns at tt and never settled at ss: the filter's preset gates were the limit
+(entry 22). With those gates made lvt, the divider was raised to three times its resistance (39
+kOhm Thevenin) and a unity-gain buffer of two single-stage amplifiers, nfet and pfet inputs in
+parallel, drives the select and the filter; each tail is sized for the end of the range where the
+other pair has no headroom at ss. `dac_check` then gave settling of 586, 916 and 476 ns at tt, ss
+and ff, the largest step 3.95, 3.74 and 3.87 mV and 152, 96 and 188 uW, and the new `dac_stability`
+row no overshoot of a 10 mV step at codes 0, 64 and 127 (`signoff sim` of each bench at each
+corner on the working tree of commit 5eff60e). The span, 0.547-1.046, 0.492-0.965 and 0.603-1.092
+V, still misses `dac_low_v` at ff and `dac_high_v` at ss, for the reason above; with the higher
+top at ss every reference of the acquisition bench, 1.10 GHz among them, is found within 0.5%.
+
 ## 21. Qualifier: run later with hold
 
 The `hold` gate puts a second pfet in series with `run`'s pull-up (each now 6 um for the one 3 um
@@ -327,3 +340,17 @@ the range and pfet 16/0.35 for the high half, at most about 1.5 kOhm from 0.45 t
 (the select's pair, measured from its operating points). The pfets' 95 fF of gate hangs on a
 second inverter inside the filter, so `run` still sees one minimum gate. Off while the loop runs,
 the pair leaks a few nA at ff against the pump's tens of uA.
+
+## 23. Acquisition logic: window sum too deep for the slow corner
+
+Cause: each counted `ref8` cycle converted the Gray counts, took the step, added it to the
+window's total, subtracted twice the length and took the magnitude, and the band choice compared
+that with the best so far, all in one cycle. After routing the worst setup slack at ss 1.60 V 100 C
+was -1.46 ns at 8 ns (`acq_flow`), and with the clock at 7.27 ns, the bench's fastest reference of
+1.10 GHz over eight, the flow's repair chained 40 buffers onto one path and ended at -5.40 ns.
+
+Fix: the step is registered, as in the lock detector, so a window sums steps one edge older
+(`PIPE_WAIT` grows from 4 to 5 cycles); the window keeps H = edges - 2 L and -H as two registers,
+each updated by one adder, so |H| is a choice between registers. `acq_flow` then met at 7.27 ns:
+setup slack 0.275 ns, hold 0.142 ns, no routing violation, and the acquisition bench and the
+window bench gave the same verdicts (`signoff sim` on the working tree of commit 5eff60e).
