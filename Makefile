@@ -143,11 +143,11 @@ mismatch: setup layout
 	  --samples 8 -j 5 --at start_phase=-0.45 --out build/mismatch
 
 # the pull-in and hand-over rows alone at the three corners, as CI runs
-# them: each a tuning and three whole-PLL lock runs
+# them: four runs a corner, each a tuning and one whole-PLL lock run
 HANDOVER_CORNERS := $(TT) $(XS) $(XF)
 handover: setup layout
 	@$(RECORD); for corner in $(HANDOVER_CORNERS); do $(SLOT); \
-	  record runs/handover.txt signoff sim signoff/sololock.toml pll_acq --corner $$corner \
+	  record runs/handover.txt signoff sim signoff/sololock.toml pll_pullin pll_handover --corner $$corner \
 	    --out build/records/handover_$$corner & done; wait
 
 # the phase loop's pull-in beyond the rows' 1%, both signs, at typical
@@ -207,14 +207,14 @@ plots: setup
 
 # the acquisition mode's plots at typical: the search on the model
 # (doc/acquisition_model.png, the acquisition bench's traced case) and the
-# hand-over on transistors (doc/handover_typical.png, the pull-in and
-# hand-over bench's last run)
+# hand-over on transistors (doc/handover_typical.png, the reference 0.5%
+# above the DAC code's frequency)
 ACQPLOTS := build/plots/acq
 acq-plots: setup layout
 	signoff sim signoff/sololock.toml acq_bench --corner $(TT) --out $(ACQPLOTS)/model > /dev/null
 	$(PY) -m sololock.plot_acq $(ACQPLOTS)/model/spec/acq_bench/$(TT) doc/acquisition_model.png
-	signoff sim signoff/sololock.toml pll_acq --corner $(TT) --out $(ACQPLOTS)/handover > /dev/null
-	$(PY) -m sololock.plot_lock $(ACQPLOTS)/handover/spec/pll_acq/$(TT) doc/handover_typical.png
+	signoff sim signoff/sololock.toml pll_handover --corner $(TT) --at handover_sign=1 --out $(ACQPLOTS)/handover > /dev/null
+	$(PY) -m sololock.plot_lock $(ACQPLOTS)/handover/spec/pll_handover/$(TT)_handover_sign_1 doc/handover_typical.png
 
 clean:
 	rm -rf build

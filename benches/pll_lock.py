@@ -11,14 +11,15 @@ first reference edge after run rises, the detector's first comparison. With SIGN
 is held low until that long after en and nothing is placed; it then prints
 late_locked and late_lock_ns, the lock time from the first reference edge.
 
-With the argument `acq` it measures the phase loop's pull-in and the
-hand-over of the acquisition mode: after the same tuning, the reference
-offset by +PULL_IN and -PULL_IN from the tuned frequency, from en in pin
-mode (pullin_plus_*, pullin_minus_*); then in acq mode, at the DAC code
-whose level is nearest the tuned preset, the reference HAND_OVER off that
-code's frequency on the side that locked slower, hold released HOLD_FALL
-after en (handover_*, lock time from hold's fall). With `pullin` it makes
-the two pull-in runs only, at SIGNOFF_PULLIN_PCT if given, for records.
+With the argument `pullin` it measures the phase loop's pull-in: after
+the same tuning, the reference offset by PULL_IN (or SIGNOFF_PULLIN_PCT)
+from the tuned frequency, above and below, or on the side
+SIGNOFF_PULLIN_SIGN alone (1: above, -1: below), from en in pin mode
+(pullin_plus_*, pullin_minus_*). With `handover` it measures the
+acquisition mode's hand-over: after the same tuning, in acq mode at the
+DAC code whose level is nearest the tuned preset, the reference HAND_OVER
+off that code's frequency on the side SIGNOFF_HANDOVER_SIGN (1 or -1),
+hold released HOLD_FALL after en (handover_*, lock time from hold's fall).
 """
 
 import math
@@ -532,20 +533,37 @@ end
     return levels
 
 
-def pull_in(folder, vdd, band, vpreset, tuned_frequency, offset=PULL_IN, hand_over=True):
-    """Pull-in both ways in pin mode, then the hand-over in acq mode on the slower side."""
+def pull_in(folder, vdd, band, vpreset, tuned_frequency, offset=PULL_IN, signs=(1, -1)):
+    """Pull-in in pin mode on each side of `signs`."""
     figures = {"pullin_pct": offset * 100}
-    lock_ns = {}
-    for sign, name in ((1, "plus"), (-1, "minus")):
+    for sign in signs:
+        name = "plus" if sign > 0 else "minus"
         period = 1 / (tuned_frequency * (1 + sign * offset))
         result = lock_run(folder, vdd, lambda stop: deck(band, vpreset, Stimulus(0.3e-9, stop, period=period)),
                           ENABLE, origin=lambda data: enable_time(data, vdd), period=period)
         os.replace(os.path.join(folder, "lock.txt"), os.path.join(folder, f"pullin_{name}.txt"))
-        lock_ns[sign] = result["lock_ns"] if result["locked"] else math.inf
         figures.update({f"pullin_{name}_{key}": result[key] for key in ("locked", "lock_ns", "spo_ps", "slips", "span_ns")})
-    if not hand_over:
-        return figures
+    return figures
 
+
+def side(name):
+    """1 or -1 from the environment variable `name`; None where it is unset."""
+    asked = os.environ.get(name)
+    if asked is None:
+        return None
+    try:
+        sign = float(asked)
+    except ValueError:
+        sign = None
+    if sign not in (1.0, -1.0):
+        raise SystemExit(f"{name} {asked} is neither 1 nor -1")
+    return int(sign)
+
+
+def hand_over_run(folder, vdd, band, vpreset, sign):
+    """acq mode at the DAC code nearest the tuned preset, the reference
+    HAND_OVER off that code's frequency on the side `sign`, hold released
+    HOLD_FALL after en; lock time from hold's fall."""
     # the code whose level is nearest the tuned preset; its frequency from en, held open
     levels = dac_levels(folder, vdd)
     code = min(levels, key=lambda number: abs(levels[number] - vpreset))
@@ -553,14 +571,13 @@ def pull_in(folder, vdd, band, vpreset, tuned_frequency, offset=PULL_IN, hand_ov
     code_frequency = window_frequency(data, vdd, enable_time(data, vdd) + TUNE_FROM, TUNE_STOP)
     if code_frequency <= 0:
         raise MeasureError(f"no frequency at DAC code {code} with hold high")
-    sign = 1 if lock_ns[1] >= lock_ns[-1] else -1
     period = 1 / (code_frequency * (1 + sign * HAND_OVER))
     release = ENABLE + HOLD_FALL
     result = lock_run(folder, vdd, lambda stop: deck(band, vpreset, Stimulus(0.3e-9, stop, period=period),
                                                       acq=(code, release)), release, period=period)
-    figures.update({"handover_code": code, "handover_level_v": levels[code], "code_ghz": code_frequency / 1e9,
-                    "handover_offset_pct": sign * HAND_OVER * 100,
-                    "dac_low_v": levels[0], "dac_high_v": levels[127]})
+    figures = {"handover_code": code, "handover_level_v": levels[code], "code_ghz": code_frequency / 1e9,
+               "handover_offset_pct": sign * HAND_OVER * 100,
+               "dac_low_v": levels[0], "dac_high_v": levels[127]}
     figures.update({f"handover_{key}": result[key] for key in ("locked", "lock_ns", "spo_ps", "slips", "span_ns", "power_mw")})
     return figures
 
@@ -569,9 +586,13 @@ def main():
     folder = environment_path("SIGNOFF_DIR")
     vdd = float(environment_path("SIGNOFF_VDD"))
     late = os.environ.get("SIGNOFF_REF_LATE_NS")
-    acquisition = sys.argv[1:] in (["acq"], ["pullin"])
-    if sys.argv[1:] not in ([], ["acq"], ["pullin"]):
+    acquisition = sys.argv[1:] in (["pullin"], ["handover"])
+    if sys.argv[1:] not in ([], ["pullin"], ["handover"]):
         raise SystemExit(f"pll_lock: unknown arguments {sys.argv[1:]}")
+    pullin_sign = side("SIGNOFF_PULLIN_SIGN") if sys.argv[1:] == ["pullin"] else None
+    handover_sign = side("SIGNOFF_HANDOVER_SIGN") if sys.argv[1:] == ["handover"] else None
+    if sys.argv[1:] == ["handover"] and handover_sign is None:
+        raise SystemExit("pll_lock handover: SIGNOFF_HANDOVER_SIGN is not set")
     offset = float(os.environ.get("SIGNOFF_PULLIN_PCT", PULL_IN * 100)) / 100
     if late is None and not acquisition:
         start_phase = float(environment_path("SIGNOFF_START_PHASE"))
@@ -589,8 +610,13 @@ def main():
     band, vpreset, data, tuned_frequency = tuned
     figures = {"band": band, "vpreset": vpreset, "tuned_ghz": tuned_frequency / 1e9}
 
+    if handover_sign is not None:
+        figures.update(hand_over_run(folder, vdd, band, vpreset, handover_sign))
+        report(figures)
+        return
     if acquisition:
-        figures.update(pull_in(folder, vdd, band, vpreset, tuned_frequency, offset, sys.argv[1:] == ["acq"]))
+        signs = (pullin_sign,) if pullin_sign is not None else (1, -1)
+        figures.update(pull_in(folder, vdd, band, vpreset, tuned_frequency, offset, signs))
         report(figures)
         return
 

@@ -398,6 +398,12 @@ high waits for the next `en`.
 | `band[1:0]`, `code[6:0]` | out | to the VCO and the DAC |
 | `hold`, `done`, `acq` | out | loop held open; search finished; the mode taken at `en` |
 
+The logic after routing in OpenROAD-flow-scripts on `sky130_fd_sc_hd` (`acq_flow`, RUN_ACQFLOW),
+each Liberty corner alone with a 5% derate, `ref8` at 7.27 ns (a 1.10 GHz reference, the
+bench's fastest) and `fb8` at 225 MHz (1.8 GHz, above the search's fastest output):
+
+FLOW_ACQ_TABLE
+
 Timing on the model (`acq_bench`: the logic in Icarus around a model of the VCO, DAC, dividers
 and qualifier, with this corner's VCO law in every band and DAC law from block runs; starts in
 band 0, 1, 3 with the filter at code 0, 64, 127, references 0.90-1.10 GHz, the reference lost in
@@ -431,12 +437,20 @@ the band steps through 0-3 at code 64 and keeps band 3, then the code search hal
 each window and ends at code 59 with the output within 0.5%, 12.4 us after `en`
 (`sololock/plot_acq.py`).
 
-Hand-over on transistors (`pll_acq`, the whole PLL with the dividers, the DAC and the preset select
-at each corner): the phase loop's pull-in from the tuned preset at +1% and -1%, and the
-acquisition mode released at the DAC code nearest the tuned preset with the reference 0.5% off
-that code's frequency on the pull-in's slower side:
+Hand-over on transistors (`pll_pullin` and `pll_handover`, the whole PLL with the dividers, the DAC
+and the preset select, at each corner after the lock bench's tuning): the phase loop's pull-in from
+the tuned preset with the reference 1% above and 1% below, and the acquisition mode released 30 ns
+after `en` at the DAC code nearest the tuned preset, with the reference 0.5% (the search's end
+bound) above and below that code's frequency:
 
 HANDOVER_TABLE
+
+![Hand-over on transistors at typical](handover_typical.png)
+
+The plot is the hand-over at tt with the reference 0.5% above the code's frequency (`make
+acq-plots` on commit c0dcb6d, drawn by `sololock/plot_lock.py`): `hold` keeps the loop open at the
+DAC's level for 30 ns while the phase drifts, then the loop locks 74.8 ns after `hold` falls, with
+a static phase offset of 1.95 ps.
 
 A full acquisition on transistors (`make acquire`, the logic in Icarus inside ngspice through
 XSPICE `d_cosim`) takes about an hour of wall time a microsecond of the whole PLL, so the 12-22 us
