@@ -110,7 +110,8 @@ The start of a lock is the phase error at the detector's first compared edge, th
 edge after `refok` rises, about 4.5 ns after `en` (design failures, entry 16). There the two
 `clk0` edges about the reference are 930-940 ps apart at tt and 927 ps at ss, so the error can be
 placed up to about +-463 ps; from -0.45 of a cycle the ring's short periods carry the error to
-the late side at the next edge, and the loop captures from there.
+the late side at the next edge, and the loop captures from there, a cycle away from the first
+compared edge (the lock bench counts it as one slip at every corner).
 
 The detector and pump act only once `refok` is high: five consecutive reference edges after `en`,
 each within about four `clk0` cycles of the one before. A reference that starts late therefore finds the VCO at its
@@ -129,25 +130,25 @@ it. Source "extracted" means the detector and pump as the extracted `sololock_pd
 only) with the other blocks as schematics; "schematic" means every block as a schematic with
 estimated wire loads; "model" means the loop model with parameters from that corner's block runs.
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit df218a7 with an
+All figures in this table come from one run of `.ci/run` on a clean clone of commit e04700a with an
 empty HOME and `../shared` beside the clone (`signoff run` on both configurations), except the
 crossings and recorded runs, which name their own.
 
 | Characteristic | Limit | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 85 C | Source |
 |---|---|---|---|---|---|
 | Locks from `en`, starts -0.45 and +0.45 of a cycle | 1 | 1, 1 | 1, 1 | 1, 1 | extracted |
-| Static phase offset (ps) | <= 25 | 2.35 | 7.55 | 3.13 | extracted |
-| Lock time from `en` (ns), starts -0.45 / +0.45 | <= 400 (250 stretch, tt) | 57.4 / 21.4 | 32.7 / 52.7 | 82.3 / 27.3 | extracted |
-| Lock with the reference 50 ns late, from its first edge (ns) | <= 400 | 81.0 | 50.0 | 136 | extracted |
-| Error at the first compared edge (ps), starts -0.45 / +0.45 | 440-460 | 448.4 / 450.2 | 450.1 / 451.5 | 448.6 / 450.3 | extracted |
-| Power locked, `vdd` and `ibias` (mW) | <= 12 at tt | 6.85 | 5.29 | 9.02 | extracted |
-| `clk0` / `ref` duty at the detector, locked (%) | | 49.81 / 50.00 | 49.58 / 49.99 | 49.86 / 50.00 | extracted |
+| Static phase offset (ps) | <= 25 | 2.32 | 6.58 | 2.49 | extracted |
+| Lock time from `en` (ns), starts -0.45 / +0.45 | <= 400 (250 stretch, tt) | 26.4 / 21.4 | 32.7 / 53.7 | 82.3 / 27.3 | extracted |
+| Lock with the reference 50 ns late, from its first edge (ns) | <= 400 | 81.0 | 48.0 | 135 | extracted |
+| Error at the first compared edge (ps), starts -0.45 / +0.45 | 440-460 | 449.3 / 450.1 | 450.0 / 451.7 | 449.3 / 450.2 | extracted |
+| Power locked, `vdd` and `ibias` (mW) | <= 12 at tt | 7.21 | 5.56 | 9.49 | extracted |
+| `clk0` / `ref` duty at the detector, locked (%) | | 49.83 / 50.00 | 49.56 / 50.00 | 49.89 / 50.00 | extracted |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted |
 | Charge of correct sign and monotonic, 5-300 ps | 1 | 1 | 1 | 1 | extracted |
 | Detector-plus-pump gain near the crossing (fC/ps) | > 0, within 25% of tt | 0.0564 | 0.0588 (1.04) | 0.0577 (1.02) | extracted |
 | Sign range of the charge, read to 2 ps (ps) | >= 490 | 497.1 | 441.7, not met | 497.5 | extracted |
-| Crossing with `vctrl` 100 mV off `vpreset` (ps) | <= 25 | 0.20 | 5.30 | 1.86 | extracted |
-| Crossing move for 10 fF on one switch gate (ps) | <= 5 | 3.72 | 6.47, not met | 3.46 | schematic |
+| Crossing with `vctrl` 100 mV off `vpreset` (ps) | <= 25 | 0.17 | 5.30 | 1.84 | extracted |
+| Crossing move for 10 fF on one switch gate (ps) | <= 5 | 3.71 | 6.47, not met | 3.46 | schematic |
 | Pump up/down mismatch, 0.5-1.1 V (%) | <= 6 | 1.71 | 4.04 | 3.76 | extracted |
 | Pump mismatch, worst of 30 seeded samples (%) | <= 6 | 5.41 | | | extracted |
 | VCO best band | | 2 | 3 | 0 | schematic |
@@ -158,13 +159,13 @@ crossings and recorded runs, which name their own.
 | VCO start-up from `en`, worst band and control (ns) | <= 20 | 0.55 | 0.85 | 0.36 | schematic |
 | VCO control lag, time to 63% (ns) | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic |
 | `clk0` duty error at 1.0 GHz (%) | <= 1 | 0.24 | 0.43 | 0.19 | schematic |
-| Qualifier: edges to set / `clk0` cycles to clear | >= 3 / 2-5 | 5 / 3.95 | 5 / 4.20 | 5 / 3.85 | schematic |
+| Qualifier: edges to set / `clk0` cycles to clear | >= 3 / 2-5 | 5 / 3.97 | 5 / 4.22 | 5 / 3.86 | schematic |
 | Qualifier: a runt sets `refok` / glitches | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic |
-| Loop phase margin (deg) | >= 45 | 53.7 | 53.7 | 48.1 | model |
-| Loop crossover (MHz) | | 13.01 | 17.21 | 10.56 | model |
-| Lock time from `en`, starts -0.45 / +0.45 (ns) | within 20% of the transistors' at tt | 77.3 / 70.4, 35% apart, not met | | | model |
-| Lock detector: bench failures / unknowns after reset (listed misses) | 0 / 0 | 0 / 0 (6) | | | logic |
-| Lock detector: routing violations / setup / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 0.101 / 0.094, worst of ss and ff | | | layout (flow) |
+| Loop phase margin (deg) | >= 45 | 53.6 | 53.6 | 48.1 | model |
+| Loop crossover (MHz) | | 12.99 | 17.21 | 10.55 | model |
+| Lock time from `en`, starts -0.45 / +0.45 (ns) | within 20% of the transistors' at tt | 77.3 / 70.4, 193% apart, not met | | | model |
+| Lock detector: bench failures / unknowns after reset (listed misses) | 0 / 0 | 0 / 0 (2) | | | logic |
+| Lock detector: routing violations / setup / hold slack (ns) | 0 / >= 0 / >= 0 | 0 / 0.985 / 0.057, worst of ss and ff | | | layout (flow) |
 | `sololock_pdcp`: DRC (KLayout, Magic) / LVS | clean / match | clean / match | | | layout |
 
 The whole PLL over eight seeded mismatch samples at tt (`make mismatch`, commit c7cc832) gave a
@@ -226,11 +227,18 @@ reads as lock in `acq` mode; in pin mode it does, a listed miss, since pin mode 
 | `lock` | out | locked, synchronous to `clk_ref8` |
 
 The table below gives the lock detector's timing after routing in OpenROAD-flow-scripts on
-`sky130_fd_sc_hd` (`lockdet_flow`, RUN_LOCKDET, each corner's figures read from that run's timing
+`sky130_fd_sc_hd` (`lockdet_flow` in the `.ci/run` on commit e04700a, each corner's figures read from that run's timing
 reports by `sololock/flow_report.py`), each corner timed alone with a 5% derate, early and late,
 `clk_ref8` at 8 ns and `fb8` at 225 MHz.
 
-FLOW_LOCKDET_TABLE
+| Figure | ss 1.60 V 100 C | ff 1.95 V -40 C |
+|---|---|---|
+| Routing violations (DRC and antenna) | 0 | 0 |
+| Worst setup slack (ns) | 0.985 | 1.028 |
+| Worst hold slack (ns) | 0.063 | 0.057 |
+| Minimum pulse width slack, tap-cleared flags (ns) | 0.061 | 0.246 |
+
+The pulse-width check takes `clk120` at exactly 50% duty; 49% costs 10 ps of it.
 
 The self-checking bench around the loop model (`tb/sololock_lockdet_tb.sv`, `lockdet_bench`, with
 the tap sampled as the divider samples it) checks every case below; the reset test checks that no
@@ -357,14 +365,16 @@ detector and pump is judged on its extracted netlist.
 
 ## 10. Not met
 
-Three figures of the specification and the project are not met; they stay in `signoff/pending`
-with their best figures and recorded attempts.
+Five figures of the specification and the project are not met; they stay in `signoff/pending`
+with their best figures and recorded attempts (the `.ci/run` on commit e04700a).
 
 | Figure | Limit | Best figure | Reason |
 |---|---|---|---|
 | Sign range of the detector-plus-pump charge | >= 490 ps, every corner | 497.1 ps tt, 497.5 ps ff, 441.7 ps ss, read to 2 ps | the chain's stretch, strengthened for the drawn wire, lets the spurious reset window of the previous cycle reset too at ss, on the early side (design failures, entries 9 and 11) |
-| Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.72 ps tt, 3.46 ps ff, 6.47 ps ss | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8) |
-| Model lock time against the transistors' | within 20% at tt | 77.3 ns against 57.4 ns, 35% | the first cycles now agree within 2-20 ps, but the model's undershoot is about twice the transistors', and the transistors' lock time moves by 10 ns within the tuning's tolerance (entries 14 and 17) |
+| Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.71 ps tt, 3.46 ps ff, 6.47 ps ss | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8) |
+| Model lock time against the transistors' | within 20% at tt | 77.3 ns against 26.4 ns, 193% | with the dividers loading both detector inputs the transistors' lock from -0.45 captures a cycle away on the late side, carried by the ring's short first periods; the model does not (entries 14 and 17) |
+| Preset DAC, code 0 | <= 0.555 V, every corner | 0.547 V tt, 0.492 V ss, 0.603 V ff | the span moves about 10% over the corners; with the step row it needs a voltage reference (entry 20) |
+| Preset DAC, code 127 | >= 1.045 V, every corner | 1.046 V tt, 0.965 V ss, 1.092 V ff | the same cause (entry 20); every reference of the acquisition bench is still found at ss |
 
 Records are at typical only where they say so. The relocks from near half a cycle by a reference
 step ran at tt. At ss, where the extracted cell's charge has the wrong sign on the early side
@@ -398,11 +408,15 @@ high waits for the next `en`.
 | `band[1:0]`, `code[6:0]` | out | to the VCO and the DAC |
 | `hold`, `done`, `acq` | out | loop held open; search finished; the mode taken at `en` |
 
-The logic after routing in OpenROAD-flow-scripts on `sky130_fd_sc_hd` (`acq_flow`, RUN_ACQFLOW),
+The logic after routing in OpenROAD-flow-scripts on `sky130_fd_sc_hd` (`acq_flow` in the `.ci/run` on commit e04700a),
 each Liberty corner alone with a 5% derate, `ref8` at 7.27 ns (a 1.10 GHz reference, the
 bench's fastest) and `fb8` at 225 MHz (1.8 GHz, above the search's fastest output):
 
-FLOW_ACQ_TABLE
+| Figure | ss 1.60 V 100 C | ff 1.95 V -40 C |
+|---|---|---|
+| Routing violations (DRC and antenna) | 0 | 0 |
+| Worst setup slack (ns) | 0.275 | 1.571 |
+| Worst hold slack (ns) | 0.208 | 0.142 |
 
 Timing on the model (`acq_bench`: the logic in Icarus around a model of the VCO, DAC, dividers
 and qualifier, with this corner's VCO law in every band and DAC law from block runs; starts in
@@ -411,31 +425,31 @@ the first and the last window, `en` and `acq_en` toggled):
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit |
 |---|---|---|---|---|
-| Cases / failed checks | 53 / 0 | 53 / 9 | 53 / 0 | 0 failed |
-| Acquisition time, longest case (us) | 19.37 | 21.99 | 21.38 | <= 30 |
-| Output against the reference at `done`, largest (%) | 0.359 | 4.153 | 0.288 | <= 0.5 |
+| Cases / failed checks | 53 / 0 | 53 / 0 | 53 / 0 | 0 failed |
+| Acquisition time, longest case (us) | 22.01 | 20.37 | 15.58 | <= 30 |
+| Output against the reference at `done`, largest (%) | 0.286 | 0.421 | 0.227 | <= 0.5 |
 | Unknown outputs after reset | 0 | 0 | 0 | 0 |
-| DAC law: code 0 (V) / largest step (mV) / time constant (ns) | 0.542 / 3.97 / 385 | 0.487 / 3.54 / 279 | 0.597 / 4.17 / 334 | |
+| DAC law: code 0 (V) / largest step (mV) / time constant into the filter (ns) | 0.547 / 3.93 / 215 | 0.492 / 3.72 / 264 | 0.603 / 3.85 / 180 | |
 | VCO at 0.80 V, bands 0 / 1 / 2 / 3 (GHz) | 0.692 / 0.774 / 0.860 / 0.982 | 0.541 / 0.617 / 0.697 / 0.817 | 0.951 / 1.039 / 1.141 / 1.267 | |
 
-The nine failed checks at ss are the nine starts with the reference at 1.10 GHz: the search ends
-in band 3 at code 127, where the DAC's top at ss, 0.936 V against the 1.045 V of its row, runs the
-VCO 3.46% slow once settled; every other reference from 0.90 to 1.08 GHz is found within 0.5% at ss
-(design failures, entry 20; `signoff/pending`). The search itself takes 32-cycle windows for the
-band, waits of `TAU_LN2` = 34 `ref8` cycles (0.27 us, ln 2 of the DAC's largest time constant)
-before each code window, and windows of up to 200 cycles for the last decisions; a window in which
-`refp` fell is counted again from its start once `refp` has been high on two `ref8` edges in a row
-(the last two codes' shared window from its last complete pair of segments). On ideal clocks
-(`acq_window`) a loss on the 32nd cycle of the first window, on the 32nd of a middle one and on the
-200th of the last one made the search 37, 37 and 205 `ref8` cycles longer, on the same band and
-code.
+The figures are `acq_bench` in the `.ci/run` on commit e04700a. Every reference from 0.90 to 1.10
+GHz is found within 0.5% at every corner, although the DAC's top at ss, 0.965 V, misses its row
+(design failures, entry 20; `signoff/pending`). The search takes 32-cycle windows for the
+band, waits of `TAU_LN2` = 34 `ref8` cycles (0.27 us, ln 2 of the DAC's largest time constant in
+the first cut) before each code window, and windows of up to 200 cycles for the last decisions; a
+window in which `refp` fell is counted again from its start once `refp` has been high on two `ref8`
+edges in a row (the last two codes' shared window from its last complete pair of segments). On
+ideal clocks (`acq_window`, the same run) a loss on the 32nd cycle of the first window, on the 32nd
+of a middle one and on the 200th of the last one made the search 37, 37 and 205 `ref8` cycles
+longer, on the same band and code.
 
 ![Acquisition on the model at typical](acquisition_model.png)
 
-The plot is the bench's traced case at tt (0.95 GHz, the filter starting at code 127 in band 0):
-the band steps through 0-3 at code 64 and keeps band 3, then the code search halves its step after
-each window and ends at code 59 with the output within 0.5%, 12.4 us after `en`
-(`sololock/plot_acq.py`).
+The plot is the bench's traced case at tt (0.95 GHz, the filter starting at code 127 in band 0;
+`make acq-plots` on commit c0dcb6d, drawn by `sololock/plot_acq.py`): the band steps through 0-3
+at code 64 and keeps band 3, the code search halves its step after each window, the last two codes,
+58 and 59, share one window in alternating segments, and the search ends at code 59 with the
+output 0.28% fast, 20.4 us after `en`.
 
 Hand-over on transistors (`pll_pullin` and `pll_handover`, the whole PLL with the dividers, the DAC
 and the preset select, at each corner after the lock bench's tuning): the phase loop's pull-in from
@@ -443,7 +457,16 @@ the tuned preset with the reference 1% above and 1% below, and the acquisition m
 after `en` at the DAC code nearest the tuned preset, with the reference 0.5% (the search's end
 bound) above and below that code's frequency:
 
-HANDOVER_TABLE
+| Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit |
+|---|---|---|---|---|
+| Pull-in, reference 1% above: lock time from `en` (ns) / SPO (ps) | 88.3 / 2.04 | 76.4 / 5.89 | 152.7 / 1.68 | <= 400 |
+| Pull-in, reference 1% below: lock time from `en` (ns) / SPO (ps) | 85.1 / 2.60 | 73.0 / 7.19 | 74.1 / 2.70 | <= 400 |
+| Hand-over, 0.5% above the code's frequency: DAC code | 73 | 116 | 49 | |
+| Hand-over: lock time from `hold`'s fall (ns) / SPO (ps) | 74.8 / 1.95 | 50.9 / 6.01 | 134.8 / 2.22 | <= 400 / <= 25 |
+
+The figures are the `.ci/run` on commit e04700a, where the hand-over ran on the pull-in's slower
+side only, above the code's frequency at every corner. Below it, at tt, the hand-over locked in
+84.9 ns with 2.23 ps (`signoff sim` of `pll_handover` on commit 4d988ff).
 
 ![Hand-over on transistors at typical](handover_typical.png)
 
@@ -453,5 +476,8 @@ DAC's level for 30 ns while the phase drifts, then the loop locks 74.8 ns after 
 a static phase offset of 1.95 ps.
 
 A full acquisition on transistors (`make acquire`, the logic in Icarus inside ngspice through
-XSPICE `d_cosim`) takes about an hour of wall time a microsecond of the whole PLL, so the 12-22 us
-of a search is beyond a working session; `runs/acquire.txt` records how far it ran.
+XSPICE `d_cosim`) ran at 59 minutes of wall time a simulated microsecond at tt, so the 12-22 us of a
+search is about a day: the record (`runs/acquire.txt`, commit 5eff60e) is a part-run to 2.5 us, in
+which `hold` and `acq` rose with `en` and the band search had stepped twice, to band 2 at code 64
+with the output at 0.82 GHz; `done` had not risen, as on the model at that time.
+
