@@ -110,7 +110,8 @@ first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
 | Hand-over in `acq` mode, 0.5% above the code's frequency: lock time (ns) / SPO (ps), project rows | <= 400 / <= 25 | 74.8 / 1.95 | 50.9 / 6.01 | 134.8 / 2.22 | extracted | met |
 | Model phase margin at the lowest Kvco the search can end on (deg), project row | >= 45 | 51.6 | 53.1 | 45.8 | model | met |
 | Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, its own row | 0, match | see section 5 | | | extracted | |
-| Planted faults: pump dummy gate, layout pump unit, filter resistor, lock detector count, DAC unit, divider stage, acquisition window | caught | see section 5 | | | | |
+| Planted faults: pump dummy gate, layout pump unit, filter resistor, lock detector count, DAC unit, divider stage, acquisition window | caught | all caught, section 5 | | | | |
+| Filter zero resistor (Ohm), project row (added after that run) | 800-1200 | 997 | 1096 | 886 | schematic | met (`signoff sim` on 7181149) |
 
 The plot shows the typical lock from a start of -0.45 of a cycle (same run, `pll_lock`, drawn by
 `sololock/plot_lock.py`, tt_027C_1v80): the phase error at each reference edge and `vctrl`. The
@@ -196,9 +197,9 @@ listed in `signoff/pending` with its reason and best figure.
 
 `.ci/run` on commit e04700a (section 2), on a clean clone with `../shared` beside it and an empty
 HOME, on a machine with 8 cores that also ran one whole-PLL simulation of its own throughout
-(`make acquire`), exited EXITCODE in WALL s: `signoff run` ended SIGNOFF OPEN for
-`signoff/sololock.toml` (spec 59 of 63, goals 4 of 5, FAULTS; what failed is in
-`signoff/pending`) after 8590 s of rows and FAULTSEC s of fault reruns, and PDCPVERDICT for
+(`make acquire`), exited 0 in 10373 s: `signoff run` ended SIGNOFF OPEN for
+`signoff/sololock.toml` (spec 59 of 63, goals 4 of 5, all five faults caught; what failed is in
+`signoff/pending`) after 8590 s of rows and 1763 s of fault reruns, and SIGNOFF PASS for
 `signoff/sololock_pdcp.toml` (DRC, LVS, pex, its two rows, both layout faults caught). The aim is
 30 minutes, which the run misses by far. Its rows were held by the pull-in and hand-over bench,
 then one serial bench of a tuning and three whole-PLL lock runs a corner, which started among the
@@ -224,7 +225,10 @@ folder.
 
 The planted faults of the lock detector and of the acquisition logic are aimed at benches of
 seconds on ideal clocks (`lockdet_count`, `acq_window`), so the fault reruns no longer repeat the
-lock detector's 30-minute bench.
+lock detector's 30-minute bench. In that run the filter's fault still reran the loop model at each
+corner in turn, 1763 s of fault reruns in all; it is now aimed at the filter's own row,
+`filter_zero_resistor` (1 kOhm within 20%: 997, 1096 and 886 Ohm at tt, ss and ff; 6535 Ohm at tt
+with the fault, `signoff sim` of `lf_values` on commit 7181149 and a patched copy).
 
 ## 6. Recorded runs
 
