@@ -143,7 +143,7 @@ mismatch: setup layout
 	  --samples 8 -j 5 --at start_phase=-0.45 --out build/mismatch
 
 # the pull-in and hand-over rows alone at the three corners, as CI runs
-# them: four runs a corner, each a tuning and one whole-PLL lock run
+# them: three runs a corner, each a tuning and one whole-PLL lock run
 HANDOVER_CORNERS := $(TT) $(XS) $(XF)
 handover: setup layout
 	@$(RECORD); for corner in $(HANDOVER_CORNERS); do $(SLOT); \

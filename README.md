@@ -61,9 +61,10 @@ the locked `vctrl` drifts from `vpreset` (design failures, entry 12).
 Every figure below comes from one run of `.ci/run` on a clean clone of commit e04700a, with an
 empty HOME and `../shared` beside the clone, so the copy of the locked limits was compared, and
 passed; section 5 gives its verdicts and wall time. That run held the pull-in and hand-over as one
-serial bench; since then each side is its own run (`pll_pullin`, `pll_handover`) and the hand-over
-is run on both sides, and only the side below at tt was run so (`signoff sim` on commit 4d988ff:
-hand-over 84.9 ns, 2.23 ps; pull-in -1% 85.1 ns). Source "extracted" means that the bench simulated
+serial bench; since then each pull-in side and the hand-over are runs of their own (`pll_pullin`,
+`pll_handover`), side by side; of these only the pull-in below and a hand-over below the code's
+frequency at tt were run (`signoff sim` on commit 4d988ff: pull-in -1% 85.1 ns; hand-over 84.9 ns,
+2.23 ps). The hand-over row stays on the side above, the pull-in's slower side at every corner. Source "extracted" means that the bench simulated
 the extracted `sololock_pdcp` (capacitance only) with the other blocks as schematics; `signoff`
 labels these figures "schematic". Each start is placed at the detector's first compared edge, the
 first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
@@ -203,7 +204,7 @@ HOME, on a machine with 8 cores that also ran one whole-PLL simulation of its ow
 `signoff/sololock_pdcp.toml` (DRC, LVS, pex, its two rows, both layout faults caught). The aim is
 30 minutes, which the run misses by far. Its rows were held by the pull-in and hand-over bench,
 then one serial bench of a tuning and three whole-PLL lock runs a corner, which started among the
-last and ran 66 min at ss; it is now four runs a corner side by side, whose rows come first. The
+last and ran 66 min at ss; it is now three runs a corner side by side, whose rows come first. The
 table below gives each bench's time at ss in that run, from the first to the last file of its run
 folder.
 

@@ -455,7 +455,7 @@ Hand-over on transistors (`pll_pullin` and `pll_handover`, the whole PLL with th
 and the preset select, at each corner after the lock bench's tuning): the phase loop's pull-in from
 the tuned preset with the reference 1% above and 1% below, and the acquisition mode released 30 ns
 after `en` at the DAC code nearest the tuned preset, with the reference 0.5% (the search's end
-bound) above and below that code's frequency:
+bound) above that code's frequency, the side on which the pull-in locked slower at every corner:
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit |
 |---|---|---|---|---|
@@ -464,9 +464,8 @@ bound) above and below that code's frequency:
 | Hand-over, 0.5% above the code's frequency: DAC code | 73 | 116 | 49 | |
 | Hand-over: lock time from `hold`'s fall (ns) / SPO (ps) | 74.8 / 1.95 | 50.9 / 6.01 | 134.8 / 2.22 | <= 400 / <= 25 |
 
-The figures are the `.ci/run` on commit e04700a, where the hand-over ran on the pull-in's slower
-side only, above the code's frequency at every corner. Below it, at tt, the hand-over locked in
-84.9 ns with 2.23 ps (`signoff sim` of `pll_handover` on commit 4d988ff).
+The figures are the `.ci/run` on commit e04700a. Below the code's frequency, run at tt only, the
+hand-over locked in 84.9 ns with 2.23 ps (`signoff sim` of `pll_handover` on commit 4d988ff).
 
 ![Hand-over on transistors at typical](handover_typical.png)
 

@@ -285,8 +285,8 @@ printed digit and 15% less analysis time. With these, a whole-PLL lock run of 40
 13 minutes at each corner with eight simulations sharing the machine (`make handover` on commit
 27cb25a, `runs/handover.txt`), so the pull-in and hand-over rows run in CI with the other rows. As
 one serial bench (a tuning and three lock runs a corner) they started among the last rows of the
-`.ci/run` on commit e04700a and held it for 66 minutes at ss, to 8590 s of rows; they are now four
-benches a corner, one tuning and one lock run each, side by side, and their rows come first.
+`.ci/run` on commit e04700a and held it for 66 minutes at ss, to 8590 s of rows; they are now three
+runs a corner, one tuning and one lock run each, side by side, and their rows come first.
 
 ## 20. Preset DAC: span and settling across corners
 
