@@ -214,7 +214,7 @@ acq-plots: setup layout
 	signoff sim signoff/sololock.toml acq_bench --corner $(TT) --out $(ACQPLOTS)/model > /dev/null
 	$(PY) -m sololock.plot_acq $(ACQPLOTS)/model/spec/acq_bench/$(TT) doc/acquisition_model.png
 	signoff sim signoff/sololock.toml pll_handover --corner $(TT) --at handover_sign=1 --out $(ACQPLOTS)/handover > /dev/null
-	$(PY) -m sololock.plot_lock $(ACQPLOTS)/handover/spec/pll_handover/$(TT)_handover_sign_1 doc/handover_typical.png
+	$(PY) -m sololock.plot_lock $$(ls -d $(ACQPLOTS)/handover/spec/pll_handover/$(TT)_handover_sign_*) doc/handover_typical.png
 
 clean:
 	rm -rf build
