@@ -73,9 +73,9 @@ low: cost or reporting).
        the porting note. R was halved to 1 kOhm, since 2 kOhm gave 42 deg.
      - locked row ``model_phase_margin`` on ``model_loop`` (every corner,
        the loop model's simulated margin with the equation's beside it);
-       project row ``filter_zero_resistor`` (1 kOhm within 20% at every
-       corner, on the filter's own bench), which the planted fault
-       ``lf_zero_resistor`` fails
+       planted fault ``lf_zero_resistor``, aimed at that margin; project
+       row ``filter_zero_resistor`` (1 kOhm within 20% at every corner, on
+       the filter's own bench)
    * - R6
      - Bands of +-20% with 20% spacing leave gaps in 0.85-1.15 GHz.
      - medium

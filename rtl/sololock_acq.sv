@@ -13,8 +13,10 @@
 module sololock_acq #(
   // 1 / E, E being half the phase loop's pull-in: 0.5% until it is measured
   parameter int unsigned ERROR_INVERSE = 200,
-  // DAC time constant into the filter, 0.39 us at most (dac_check, tt),
-  // times ln 2: the wait that halves a step's residue, in ref8 cycles (8 ns)
+  // DAC time constant into the filter times ln 2: the wait that halves a
+  // step's residue, in ref8 cycles (8 ns). Set for the first DAC's 0.39 us;
+  // the buffered DAC measures 0.18-0.26 us into the filter (dac_check), so
+  // each wait is about half as long again as it needs to be
   parameter int unsigned TAU_LN2       = 34
 ) (
   input  wire        ref8,     // reference / 8, 125 MHz

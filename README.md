@@ -226,10 +226,11 @@ folder.
 
 The planted faults of the lock detector and of the acquisition logic are aimed at benches of
 seconds on ideal clocks (`lockdet_count`, `acq_window`), so the fault reruns no longer repeat the
-lock detector's 30-minute bench. In that run the filter's fault still reran the loop model at each
-corner in turn, 1763 s of fault reruns in all; it is now aimed at the filter's own row,
-`filter_zero_resistor` (1 kOhm within 20%: 997, 1096 and 886 Ohm at tt, ss and ff; 6535 Ohm at tt
-with the fault, `signoff sim` of `lf_values` on commit 7181149 and a patched copy).
+lock detector's 30-minute bench. The filter's fault reruns the loop model at each corner in turn,
+most of the 1763 s of fault reruns; it stays aimed at the model's margin, since a circuit fault
+must move a figure of the model. The filter's own row, `filter_zero_resistor` (1 kOhm within 20%,
+added after that run), gave 997, 1096 and 886 Ohm at tt, ss and ff and 6535 Ohm at tt with the
+fault (`signoff sim` of `lf_values` on commit 7181149 and a patched copy).
 
 ## 6. Recorded runs
 
