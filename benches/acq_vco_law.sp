@@ -4,7 +4,9 @@ acq_vco_law: VCO frequency over 4 bands x 13 controls, buffers as load
 * ===========================================================================
 * Each point: en rises at 0.2 ns; frequency of clk0 from its vdd/2
 * crossings, from the 4th rising edge on (amplitude settled). A point with
-* fewer than 3 edges there reads 0 GHz, which the bench refuses.
+* fewer than 3 edges there reads 0 GHz, which the bench refuses. The
+* ring's periods are still short in these 16 ns (it settles after about
+* 30 ns), so the law lies above the settled frequency.
 
 * VCO, buffers and bias as in vco_tune; the divider's load on clk0 is not
 * in yet

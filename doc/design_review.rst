@@ -300,6 +300,13 @@ where a row passed on a narrower case than it claims.
      - The lock bench's band survey is one run; its placement starts from
        the last tuning run; the model's block runs take no longer than before.
      - CI wall time and each bench's time at ss in the README
+   * - T6
+     - Offset and lock need ``ref`` from a clkbuf_4, no wire added on
+       ``clk0`` and a settled preset, unstated; the acquisition bench's
+       VCO law is read early.
+     - medium
+     - Conditions stated; 1.10 GHz at ss failing.
+     - datasheet, sections 2-4, 9-11
 
 5. Acquisition mode
 -------------------

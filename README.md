@@ -72,7 +72,7 @@ first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | State |
 |---|---|---|---|---|---|---|
 | Whole PLL locks from `en`, starts -0.45 and +0.45 (dividers loading both detector inputs) | 1 | 1 | 1 | 1 | extracted | met |
-| Static phase offset (ps) | <= 25 | 2.32 | 6.58 | 2.49 | extracted | met |
+| Static phase offset (ps), `ref` from a clkbuf_4 and one clkbuf_4 input on `clk0` (datasheet, section 3) | <= 25 | 2.32 | 6.58 | 2.49 | extracted | met |
 | Lock time (ns), starts -0.45 / +0.45 | <= 400 (stretch 250 at tt) | 26.4 / 21.4 | 32.7 / 53.7 | 82.3 / 27.3 | extracted | met |
 | Power locked (mW) | <= 12 at tt | 7.21 | | | extracted | met |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | met |
@@ -103,7 +103,7 @@ first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
 | Preset DAC: code 0 / code 127 (V), project rows | <= 0.555 / >= 1.045 | 0.547 / 1.046 | 0.492 / 0.965 | 0.603 / 1.092 | schematic | not met at ss (top) and ff (bottom), pending |
 | Preset DAC: largest step (mV) / monotonic / settling into the filter (ns), project rows | <= 4 / 1 / <= 1000 | 3.95 / 1 / 586 | 3.74 / 1 / 916 | 3.87 / 1 / 476 | schematic | met |
 | Preset DAC: buffer overshoot (%) / power (uW), project rows | <= 23 / <= 200 | 0 / 153 | 0 / 96 | 0 / 188 | schematic | met |
-| Acquisition on the model: failed checks / longest time (us) / final error (%), project rows | 0 / <= 30 / <= 0.5 | 0 / 22.0 / 0.29 | 0 / 20.4 / 0.42 | 0 / 15.6 / 0.23 | model | met |
+| Acquisition on the model: failed checks / longest time (us) / final error (%), project rows | 0 / <= 30 / <= 0.5 | 0 / 22.0 / 0.29 | 0 / 20.4 / 0.42 | 0 / 15.6 / 0.23 | model | met on the bench's VCO law, read before the ring settles; at ss a 1.10 GHz reference is not reached (datasheet, section 11) |
 | Acquisition logic: reset unknowns / spoilt-window bench failures, project rows | 0 / 0 | 0 / 0 | 0 | 0 | logic | met |
 | Acquisition logic after routing: violations / setup / hold slack (ns), worst of ss and ff | 0 / >= 0 / >= 0 | 0 / 0.275 / 0.142 | | | layout | met |
 | Lock detector counts on ideal clocks (failures), project row | 0 | 0 | | | logic | met |

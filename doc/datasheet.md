@@ -56,10 +56,10 @@ digital block placed beside it.
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.62-1.98 V | one supply; the macro's power is measured on `vdd` and `ibias` |
 | `ibias` | in | 50 uA into the pin | reference current, sunk by a diode-connected nfet |
-| `ref` | in | CMOS, 1.0 GHz | forwarded reference, the detector's `a` input |
-| `en` | in | CMOS | 0: VCO held with `clk0` and `clk120` high, detector cleared, filter at `vpreset`; 1: run |
+| `ref` | in | CMOS, 1.0 GHz, from one `sky130_fd_sc_hd__clkbuf_4` | forwarded reference, the detector's `a` input; the offset moves with its edge, and a `sky130_fd_sc_hd__clkbuf_16` drive takes it beyond 25 ps at ss |
+| `en` | in | CMOS | 0: VCO held with `clk0` and `clk120` high, detector cleared, filter at `vpreset`; 1: run. Raise it no sooner than 0.7 us after `vdd`, `ibias` and `vpreset` have settled (section 4) |
 | `band1`, `band0` | in | CMOS, static | coarse band of the VCO |
-| `vpreset` | in | 0.5-1.1 V, source at most 1 kOhm | filter preset while `refok` is low |
+| `vpreset` | in | 0.5-1.1 V, source at most 1 kOhm | filter preset while `refok` is low; settled at least 0.7 us before `en` rises (section 4) |
 | `clk0` | out | CMOS | receive clock; also the detector's `b` input |
 | `clk120` | out | CMOS | tap 120 degrees after `clk0`, for the lock detector |
 | `refok` | out | CMOS | reference present (the qualifier's `run`); low while `en` is low or the reference is missing |
@@ -90,11 +90,24 @@ run at the crossings of these ranges (SoloLock recorded runs, section 1).
 | Reference duty at `ref` | 49 | 50 | 51 | % |
 | `vpreset` | 0.5 | | 1.1 | V |
 | `vpreset` source resistance | | | 1 | kOhm |
-| Load on `clk0` and `clk120` | | one `sky130_fd_sc_hd__clkbuf_4` and 30 fF | | |
+| Drive of `ref` | | one `sky130_fd_sc_hd__clkbuf_4`, as in every bench | | |
+| Load on `clk0` and `clk120`, each | | one `sky130_fd_sc_hd__clkbuf_4` input, no further wire | | |
+| Wait from `vdd`, `ibias` and `vpreset` settled to `en` rising | 0.7 | | | us |
+
+The static phase offset holds under these conditions. It moves with the reference's edge at the
+detector: a `sky130_fd_sc_hd__clkbuf_16` drive takes it beyond 25 ps at ss. The macro's netlist
+already holds 30 fF of wire on `clk0` and on `clk120` (`Cw_clk0`, `Cw_c120`); more load on `clk0`
+moves `clk0` earlier against `ref`, and 30 fF more takes the offset at ss beyond 25 ps.
 
 ## 4. Start-up and enable
 
-Before `en` rises, the band and `vpreset` are set to the corner's 1.0 GHz point. `pll_lock` finds
+Before `en` rises, the band and `vpreset` are set to the corner's 1.0 GHz point, and `en` stays
+low until `vdd`, `ibias` and `vpreset` have settled and 0.7 us more, so that the filter starts at
+`vpreset`: the filter's 33 pF reaches it through at most 1 kOhm of source and up to about 3 kOhm of
+the select's and the filter's preset gates at ss (section 11), a time constant of about 130 ns, and
+0.7 us is five of them. In pin mode the loop has no frequency detector, so `en` tied high, or
+raised sooner, releases the filter away from the preset and can leave the loop unlocked, a failing
+case. `pll_lock` finds
 them as a tuning block would. One survey run from `en`, with `vctrl` forced, holds each band at
 0.7, 0.8 and 0.9 V in turn; the band whose frequency at 0.8 V lies nearest 1.0 GHz is taken, and a
 quadratic through its three points gives the first `vpreset`. Runs from `en` at that control then
@@ -357,8 +370,10 @@ detector and pump is judged on its extracted netlist.
   lock detector's window assumes it within the 25 ps offset budget.
 - Bring `vpreset` from a DAC or resistor tap of at most 1 kOhm; it carries no current while the
   loop runs, since the pump's dummies steer into the follower's node, not into `vpreset`.
-- Load `clk0` and `clk120` as the benches do (one kit clock buffer and about 30 fF); a heavier
-  `clk0` load changes its duty at the detector, and the sign range depends on it.
+- Load `clk0` and `clk120` with one `sky130_fd_sc_hd__clkbuf_4` input each and no further wire:
+  the macro's netlist already holds 30 fF of wire on each. More load on `clk0` moves `clk0` earlier
+  against `ref`, and 30 fF more takes the offset at ss beyond 25 ps; it also changes the duty at the detector,
+  on which the sign range depends.
 - Tie the lock detector's `ref_ok` to `refok` and its `en` to the macro's `en`.
 - Use the loop model with the parameter file of the corner being simulated; `benches/model.py`
   writes it as `model.params` in its run folder.
@@ -374,7 +389,7 @@ with their best figures and recorded attempts (the `.ci/run` on commit e04700a).
 | Crossing move for 10 fF on one switch gate | <= 5 ps, every corner | 3.71 ps tt, 3.46 ps ff, 6.47 ps ss | the up pass gate is weakest at ss; the third attempt met the row but lost pulses under 100 ps (entry 8) |
 | Model lock time against the transistors' | within 20% at tt | 77.3 ns against 26.4 ns, 193% | with the dividers loading both detector inputs the transistors' lock from -0.45 captures a cycle away on the late side, carried by the ring's short first periods; the model does not (entries 14 and 17) |
 | Preset DAC, code 0 | <= 0.555 V, every corner | 0.547 V tt, 0.492 V ss, 0.603 V ff | the span moves about 10% over the corners; with the step row it needs a voltage reference (entry 20) |
-| Preset DAC, code 127 | >= 1.045 V, every corner | 1.046 V tt, 0.965 V ss, 1.092 V ff | the same cause (entry 20); every reference of the acquisition bench is still found at ss |
+| Preset DAC, code 127 | >= 1.045 V, every corner | 1.046 V tt, 0.965 V ss, 1.092 V ff | the same cause (entry 20); at ss it leaves a 1.10 GHz reference out of reach (section 11) |
 
 Records are at typical only where they say so. The relocks from near half a cycle by a reference
 step ran at tt. At ss, where the extracted cell's charge has the wrong sign on the early side
@@ -427,14 +442,16 @@ the first and the last window, `en` and `acq_en` toggled):
 |---|---|---|---|---|
 | Cases / failed checks | 53 / 0 | 53 / 0 | 53 / 0 | 0 failed |
 | Acquisition time, longest case (us) | 22.01 | 20.37 | 15.58 | <= 30 |
-| Output against the reference at `done`, largest (%) | 0.286 | 0.421 | 0.227 | <= 0.5 |
+| Output against the reference at `done`, largest, on the bench's VCO law (%) | 0.286 | 0.421 | 0.227 | <= 0.5 |
 | Unknown outputs after reset | 0 | 0 | 0 | 0 |
 | DAC law: code 0 (V) / largest step (mV) / time constant into the filter (ns) | 0.547 / 3.93 / 215 | 0.492 / 3.72 / 264 | 0.603 / 3.85 / 180 | |
 | VCO at 0.80 V, bands 0 / 1 / 2 / 3 (GHz) | 0.692 / 0.774 / 0.860 / 0.982 | 0.541 / 0.617 / 0.697 / 0.817 | 0.951 / 1.039 / 1.141 / 1.267 | |
 
-The figures are `acq_bench` in the `.ci/run` on commit e04700a. Every reference from 0.90 to 1.10
-GHz is found within 0.5% at every corner, although the DAC's top at ss, 0.965 V, misses its row
-(design failures, entry 20; `signoff/pending`). The search takes 32-cycle windows for the
+The figures are `acq_bench` in the `.ci/run` on commit e04700a. The bench's VCO law
+(`acq_vco_law`) reads `clk0` over the first 16 ns after `en`, from its fourth rising edge,
+before the ring settles, so it lies above the settled frequency. At ss a 1.10 GHz reference
+is not reached: the DAC's top there, 0.965 V, leaves band 3 short of it (design failures,
+entries 20 and 24; `signoff/pending`), a failing case. The search takes 32-cycle windows for the
 band, waits of `TAU_LN2` = 34 `ref8` cycles (0.27 us, ln 2 of the DAC's largest time constant in
 the first cut) before each code window, and windows of up to 200 cycles for the last decisions; a
 window in which `refp` fell is counted again from its start once `refp` has been high on two `ref8`

@@ -314,8 +314,8 @@ other pair has no headroom at ss. `dac_check` then gave settling of 586, 916 and
 and ff, the largest step 3.95, 3.74 and 3.87 mV and 152, 96 and 188 uW, and the new `dac_stability`
 row no overshoot of a 10 mV step at codes 0, 64 and 127 (`signoff sim` of each bench at each
 corner on the working tree of commit 5eff60e). The span, 0.547-1.046, 0.492-0.965 and 0.603-1.092
-V, still misses `dac_low_v` at ff and `dac_high_v` at ss, for the reason above; with the higher
-top at ss every reference of the acquisition bench, 1.10 GHz among them, is found within 0.5%.
+V, still misses `dac_low_v` at ff and `dac_high_v` at ss, for the reason above; at ss the top
+leaves band 3 short of a 1.10 GHz reference (entry 24).
 
 ## 21. Qualifier: run later with hold
 
@@ -356,3 +356,27 @@ Fix: the step is registered, as in the lock detector, so a window sums steps one
 each updated by one adder, so |H| is a choice between registers. `acq_flow` then met at 7.27 ns:
 setup slack 0.275 ns, hold 0.142 ns, no routing violation, and the acquisition bench and the
 window bench gave the same verdicts (`signoff sim` on the working tree of commit 5eff60e).
+
+## 24. Datasheet: conditions of the offset and lock left unstated; an acquisition claim at ss
+
+Cause: the rows were met under the benches' conditions, which the datasheet did not state or
+stated so that a user reads them otherwise. Whole-PLL runs outside the project's benches, not
+kept in `runs/`, showed each case:
+- the offset moves with the reference's edge at the detector: every bench drives `ref` from one
+  `sky130_fd_sc_hd__clkbuf_4`, and a `sky130_fd_sc_hd__clkbuf_16` drive took it beyond 25 ps at ss;
+- the load row read "one clock buffer and 30 fF", but the 30 fF is the wire already in
+  `sololock_pll` (`Cw_clk0`, `Cw_c120`); 30 fF more on each pin took the offset at ss beyond 25 ps;
+- with `en` tied high through a supply ramp the qualifier released the filter well below
+  `vpreset`, and in pin mode, with no frequency detector, the loop did not lock within 400 ns at
+  tt or at ss;
+- `acq_vco_law` reads `clk0` in the first 16 ns after `en`, while the ring's periods are still
+  short, so the acquisition bench's law lies above the settled frequency; with the settled law
+  band 3 at the DAC's top at ss (0.965 V) stops short of 1.10 GHz, and the search ends at code 127,
+  slow, from either start. The claim that every reference of the bench is found at ss stood on
+  the early law.
+
+Fix, in the documents alone: the datasheet states `ref` from one clkbuf_4, one clkbuf_4 input
+and no further wire on `clk0` and `clk120`, and a wait of 0.7 us from settled supplies and preset
+to `en` (five of the preset path's time constants at ss, about 130 ns); it says that pin mode
+does not acquire frequency; and it withdraws the claim at ss, writing the 1.10 GHz case there as
+failing. No circuit or bench changed.
