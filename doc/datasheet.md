@@ -103,21 +103,21 @@ moves `clk0` earlier against `ref`, and 30 fF more takes the offset at ss beyond
 
 Before `en` rises, the band and `vpreset` are set to the corner's 1.0 GHz point, and `en` stays
 low until `vdd`, `ibias` and `vpreset` have settled and 0.7 us more, so that the filter starts at
-`vpreset`: the filter's 33 pF reaches it through at most 1 kOhm of source and up to about 3 kOhm of
-the select's and the filter's preset gates at ss (section 11), a time constant of about 130 ns, and
-0.7 us is five of them. In pin mode the loop has no frequency detector, so `en` tied high, or
-raised sooner, releases the filter away from the preset and can leave the loop unlocked, a failing
-case. `pll_lock` finds
-them as a tuning block would. One survey run from `en`, with `vctrl` forced, holds each band at
-0.7, 0.8 and 0.9 V in turn; the band whose frequency at 0.8 V lies nearest 1.0 GHz is taken, and a
-quadratic through its three points gives the first `vpreset`. Runs from `en` at that control then
-close in by a secant until the VCO runs at 1.000 GHz +- 0.1%, averaged from 10 to 30 ns after
-`en` (two runs at each corner in the runs of section 5). The survey only starts the search,
-because a band entered in the middle of it has its capacitor plates charged by the bands before.
-The ring starts deterministically from its held state, with its first full-swing `clk0` edge
-within 0.9 ns of `en` at every corner, but its first periods are short (870-960 ps at tt) and
-reach the settled period only after about 30 ns, about 0.8 of a cycle of excess phase (design
-failures, entry 14), so the phase error of the first cycles is not the phase at `en`.
+`vpreset`: the filter's 33 pF reaches it through at most 1 kOhm of source and up to about 3 kOhm
+of the select's and the filter's preset gates at ss (section 11), a time constant of about 130 ns,
+and 0.7 us covers five of them. In pin mode the loop has no frequency detector, so `en` tied high,
+or raised sooner, releases the filter away from the preset and can leave the loop unlocked, a
+failing case. `pll_lock` finds the band and preset as a tuning block would. One survey run from
+`en`, with `vctrl` forced, holds each band at 0.7, 0.8 and 0.9 V in turn; the band whose
+frequency at 0.8 V lies nearest 1.0 GHz is taken, and a quadratic through its three points gives
+the first `vpreset`. Runs from `en` at that control then close in by a secant until the VCO runs at
+1.000 GHz +- 0.1%, averaged from 10 to 30 ns after `en` (two runs at each corner in the runs of
+section 5). The survey only starts the search, because a band entered in the middle of it has its
+capacitor plates charged by the bands before. The ring starts deterministically from its held
+state, with its first full-swing `clk0` edge within 0.9 ns of `en` at every corner, but its first
+periods are short (870-960 ps at tt) and reach the settled period only after about 30 ns, about 0.8
+of a cycle of excess phase (design failures, entry 14), so the phase error of the first cycles is
+not the phase at `en`.
 
 The start of a lock is the phase error at the detector's first compared edge, the first reference
 edge after `refok` rises, about 4.5 ns after `en` (design failures, entry 16). There the two
