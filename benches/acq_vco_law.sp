@@ -1,4 +1,4 @@
-acq_vco_law: VCO frequency over 4 bands x 13 controls, buffers as load
+acq_vco_law: VCO frequency over 4 bands x 15 controls, buffers as load
 * ===========================================================================
 * acq_vco_law.sp : VCO law for the acquisition model, 0.45-1.15 V
 * ===========================================================================
