@@ -6,11 +6,14 @@
 then runs in Icarus.
 
 loop: prints crossover_mhz and phase_margin_deg, found by simulating the
-    model with a phase-modulated reference, and the equation's values; and
-    phase_margin_low_kvco_deg, the equation's margin at the lowest Kvco the
-    acquisition can end on (its band choice at mid code over references of
-    0.90-1.10 GHz, inside the DAC's range, from block runs of the VCO's law
-    in every band and of the DAC).
+    model with a phase-modulated reference, and the equation's values.
+margin: prints the equation's values and phase_margin_low_kvco_deg, the
+    equation's margin at the lowest Kvco the acquisition can end on (its
+    band choice at mid code over references of 0.90-1.10 GHz, inside the
+    DAC's range, from block runs of the VCO's law in every band and of the
+    DAC). It is a bench of its own so that the loop's bench, which a
+    planted filter fault reruns at each corner in turn, leaves out the
+    VCO-law runs that its figure does not use.
 lock: prints lock_ns, spo_ps, locked and start_error_ps from start_phase
     (SIGNOFF_START_PHASE), as pll_lock: the start is the error at the first
     reference edge after run rises. lock.txt keeps the placed run's record.
@@ -277,24 +280,34 @@ def lowest_kvco(folder):
     return min(ends, key=lambda end: end["kvco"]), unreached
 
 
-def loop(folder, image, values):
-    delay = model.PERIOD / 2
-    equation = model.equation_crossover(values["kpd"], values["kvco"], values["r"], values["c1"],
-                                        values["c2"], values["lag"], delay)
-    figures = {"crossover_equation_mhz": equation[0] / 1e6, "phase_margin_equation_deg": equation[1]}
+def equation(values):
+    """Crossover and margin of the loop equation with the block runs' values."""
+    found = model.equation_crossover(values["kpd"], values["kvco"], values["r"], values["c1"],
+                                     values["c2"], values["lag"], model.PERIOD / 2)
+    return {"crossover_equation_mhz": found[0] / 1e6, "phase_margin_equation_deg": found[1]}, found
+
+
+def margin(folder, values):
+    """The equation's margin at the lowest Kvco the acquisition can end on."""
+    figures, _ = equation(values)
     try:
         end, unreached = lowest_kvco(folder)
     except acq.AcqError as error:
         raise ModelError(f"acquisition's ends: {error}") from error
     low = model.equation_crossover(values["kpd"], end["kvco"], values["r"], values["c1"],
-                                   values["c2"], values["lag"], delay)
+                                   values["c2"], values["lag"], model.PERIOD / 2)
     figures.update({"low_kvco_mhz_per_v": end["kvco"] / 1e6, "low_kvco_band": end["band"],
                     "low_kvco_volts": end["volts"], "low_kvco_reference_ghz": end["reference"] / 1e9,
                     "crossover_low_kvco_mhz": low[0] / 1e6, "phase_margin_low_kvco_deg": low[1],
                     "search_unreached": len(unreached)})
+    return figures
+
+
+def loop(folder, image, values):
+    figures, crossover = equation(values)
     points = []
     for index, ratio in enumerate(PROBE_RATIOS):
-        frequency = equation[0] * ratio
+        frequency = crossover[0] * ratio
         gain = modulated_gain(folder, image, f"probe{index}", frequency, AMPLITUDE_PS)
         points.append((frequency, gain))
         figures[f"l{index}_mhz"] = frequency / 1e6
@@ -386,7 +399,7 @@ def steps(folder, image):
     return figures
 
 
-MODES = {"loop": None, "lock": lock, "toggle": toggle, "jitter": jitter, "steps": steps}
+MODES = {"loop": None, "margin": None, "lock": lock, "toggle": toggle, "jitter": jitter, "steps": steps}
 
 
 def main():
@@ -398,8 +411,11 @@ def main():
     text, figures, values = parameters(folder, vdd)
     with open(os.path.join(folder, "model.params"), "w") as handle:
         handle.write(text)
-    image = compile_model(folder)
-    figures.update(loop(folder, image, values) if mode == "loop" else MODES[mode](folder, image))
+    if mode == "margin":
+        figures.update(margin(folder, values))
+    else:
+        image = compile_model(folder)
+        figures.update(loop(folder, image, values) if mode == "loop" else MODES[mode](folder, image))
     report(figures)
 
 

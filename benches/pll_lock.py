@@ -251,12 +251,17 @@ Cl6  refp   vss 22f
 * KLU: the same solution as the default solver on this macro, about 15%
 * sooner (a 15 ns run from en compared at two clk0 edges and vctrl)
 .options klu
+* steps of at most 10 ps: against 5 ps the whole case (tuning, placement,
+* lock) ran in about half the time and moved the offset by 0.05 ps at tt
+* and 0.35 ps at ss and the lock time by 1 ns at most; 20 ps moved them by
+* 1 ps and turned the tt lock from -0.45 to the other side (design
+* failures, entry 25)
 
 .control
 set num_threads=1
 set wr_singlescale
 save {saved}
-tran 2p {stop:.15e} {kept_from:.15e} 5p
+tran 2p {stop:.15e} {kept_from:.15e} 10p
 wrdata wave.txt v(ref) v(clk0) v(xpll.vctrl) i(vdd) v(ibias) v(en) v(refok)
 {written}
 .endc
