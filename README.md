@@ -58,13 +58,12 @@ the locked `vctrl` drifts from `vpreset` (design failures, entry 12).
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e04700a, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 692508c, with an
 empty HOME and `../shared` beside the clone, so the copy of the locked limits was compared, and
-passed; section 5 gives its verdicts and wall time. That run held the pull-in and hand-over as one
-serial bench; since then each pull-in side and the hand-over are runs of their own (`pll_pullin`,
-`pll_handover`), side by side; of these only the pull-in below and a hand-over below the code's
-frequency at tt were run (`signoff sim` on commit 4d988ff: pull-in -1% 85.1 ns; hand-over 84.9 ns,
-2.23 ps). The hand-over row stays on the side above, the pull-in's slower side at every corner. Source "extracted" means that the bench simulated
+passed; section 5 gives its verdicts and wall time. The whole-PLL benches there step at most
+10 ps (design failures, entry 25). The hand-over row stays on the side above the code's frequency,
+the pull-in's slower side at every corner; below it a hand-over was run at tt only (`signoff sim`
+on commit 4d988ff, at steps of at most 5 ps: 84.9 ns, 2.23 ps). Source "extracted" means that the bench simulated
 the extracted `sololock_pdcp` (capacitance only) with the other blocks as schematics; `signoff`
 labels these figures "schematic". Each start is placed at the detector's first compared edge, the
 first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
@@ -72,8 +71,8 @@ first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Source | State |
 |---|---|---|---|---|---|---|
 | Whole PLL locks from `en`, starts -0.45 and +0.45 (dividers loading both detector inputs) | 1 | 1 | 1 | 1 | extracted | met |
-| Static phase offset (ps), `ref` from a clkbuf_4 and one clkbuf_4 input on `clk0` (datasheet, section 3) | <= 25 | 2.32 | 6.58 | 2.49 | extracted | met |
-| Lock time (ns), starts -0.45 / +0.45 | <= 400 (stretch 250 at tt) | 26.4 / 21.4 | 32.7 / 53.7 | 82.3 / 27.3 | extracted | met |
+| Static phase offset (ps), `ref` from a clkbuf_4 and one clkbuf_4 input on `clk0` (datasheet, section 3) | <= 25 | 2.37 | 6.23 | 2.83 | extracted | met |
+| Lock time (ns), starts -0.45 / +0.45 | <= 400 (stretch 250 at tt) | 26.4 / 21.4 | 32.7 / 52.7 | 83.3 / 27.3 | extracted | met |
 | Power locked (mW) | <= 12 at tt | 7.21 | | | extracted | met |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted | met |
 | Charge of correct sign, monotonic over 5-300 ps | 1 | 1 | 1 | 1 | extracted | met |
@@ -89,11 +88,11 @@ first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
 | Detector sign range, read to 2 ps (ps), project row | >= 490 | 497.1 | 441.7 | 497.5 | extracted | not met at ss, pending |
 | Crossing with `vctrl` 100 mV off `vpreset` (ps), project row | <= 25 | 0.17 | 5.30 | 1.84 | extracted | met |
 | Crossing move for 10 fF on one switch gate (ps), project row | <= 5 | 3.71 | 6.47 | 3.46 | schematic | not met at ss, pending |
-| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 81.0 | 48.0 | 135 | extracted | met |
+| Lock with the reference 50 ns late, from its first edge (ns), project row | <= 400 | 81.0 | 47.0 | 136 | extracted | met |
 | VCO control lag, time to 63% (ns), project row | <= 0.5 | 0.29 | 0.29 | 0.29 | schematic | met |
 | `clk0` duty error at the detector (%), project row | <= 1 | 0.24 | 0.43 | 0.19 | schematic | met |
 | VCO coverage margin (%), project row | >= 3 | 14.6 | 22.4 | 15.5 | schematic | met |
-| Error at the first compared edge (ps), starts -0.45 / +0.45, project row | 440-460 | 449.3 / 450.1 | 450.0 / 451.7 | 449.3 / 450.2 | extracted | met |
+| Error at the first compared edge (ps), starts -0.45 / +0.45, project row | 440-460 | 449.4 / 450.1 | 449.8 / 451.7 | 449.2 / 450.2 | extracted | met |
 | Follower of `vctrl`: overshoot of a 10 mV step, worst of 0.5/0.8/1.1 V (%), project row | <= 23 | 2.36 | 1.11 | 2.90 | extracted pump load | met |
 | Qualifier: edges to set / cycles to clear / runt / glitches, project rows | >= 3 / 2-5 / 0 / 0 | 5 / 3.97 / 0 / 0 | 5 / 4.22 / 0 / 0 | 5 / 3.86 / 0 / 0 | schematic | met |
 | Qualifier: `run` while `hold` / `hold` release to `run` (ns) / `refp` edges, project rows | 0 / <= 2 / >= 3 | 0 / 0.99 / 5 | 0 / 1.14 / 5 | 0 / 0.92 / 5 | schematic | met |
@@ -107,12 +106,12 @@ first reference edge after `refok` rises. Only SIGNOFF PASS is signed off.
 | Acquisition logic: reset unknowns / spoilt-window bench failures, project rows | 0 / 0 | 0 / 0 | 0 | 0 | logic | met |
 | Acquisition logic after routing: violations / setup / hold slack (ns), worst of ss and ff | 0 / >= 0 / >= 0 | 0 / 0.275 / 0.142 | | | layout | met |
 | Lock detector counts on ideal clocks (failures), project row | 0 | 0 | | | logic | met |
-| Pull-in: lock time (ns), reference 1% above / below the preset's frequency, project rows | <= 400 | 88.3 / 85.1 | 76.4 / 73.0 | 152.7 / 74.1 | extracted | met |
-| Hand-over in `acq` mode, 0.5% above the code's frequency: lock time (ns) / SPO (ps), project rows | <= 400 / <= 25 | 74.8 / 1.95 | 50.9 / 6.01 | 134.8 / 2.22 | extracted | met |
+| Pull-in: lock time (ns), reference 1% above / below the preset's frequency, project rows | <= 400 | 88.3 / 86.1 | 76.4 / 73.0 | 152.7 / 74.1 | extracted | met |
+| Hand-over in `acq` mode, 0.5% above the code's frequency: lock time (ns) / SPO (ps), project rows | <= 400 / <= 25 | 74.8 / 2.39 | 49.9 / 5.73 | 134.8 / 2.56 | extracted | met |
 | Model phase margin at the lowest Kvco the search can end on (deg), project row | >= 45 | 51.6 | 53.1 | 45.8 | model | met |
 | Drawn `sololock_pdcp`: DRC (KLayout, Magic), LVS, its own row | 0, match | see section 5 | | | extracted | |
 | Planted faults: pump dummy gate, layout pump unit, filter resistor, lock detector count, DAC unit, divider stage, acquisition window | caught | all caught, section 5 | | | | |
-| Filter zero resistor (Ohm), project row (added after that run) | 800-1200 | 997 | 1096 | 886 | schematic | met (`signoff sim` on 7181149) |
+| Filter zero resistor (Ohm), project row | 800-1200 | 997 | 1096 | 885 | schematic | met |
 
 The plot shows the typical lock from a start of -0.45 of a cycle (same run, `pll_lock`, drawn by
 `sololock/plot_lock.py`, tt_027C_1v80): the phase error at each reference edge and `vctrl`. The
@@ -142,7 +141,7 @@ on commit f5dc746, no row uses it) and `fol_dc` (`signoff sim` on commit c0c82b5
 | `sololock_bias`, with its `ibias` input | 0.22 | 0.2 | `cp_match` |
 | `sololock_qual` | 0.22 | 0.3 | `qual_check` |
 | `sololock_lf` | 0 | 0 | |
-| Whole macro, locked, `vdd` and `ibias` | 6.85 | 10 (limit 12) | `pll_lock` |
+| Whole macro, locked, `vdd` and `ibias` | 7.21 | 10 (limit 12) | `pll_lock` |
 
 The detector is 0.13 mW over its budget, since its output stages were made stronger for the
 switch-gate sensitivity (design failures, entry 8), and the bias 0.02 mW, since it runs three
@@ -196,41 +195,42 @@ Magic's full rules, LVS with Magic and Netgen, one row on the cell alone). Its l
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending` with its reason and best figure.
 
-`.ci/run` on commit e04700a (section 2), on a clean clone with `../shared` beside it and an empty
-HOME, on a machine with 8 cores that also ran one whole-PLL simulation of its own throughout
-(`make acquire`), exited 0 in 10373 s: `signoff run` ended SIGNOFF OPEN for
-`signoff/sololock.toml` (spec 59 of 63, goals 4 of 5, all five faults caught; what failed is in
-`signoff/pending`) after 8590 s of rows and 1763 s of fault reruns, and SIGNOFF PASS for
-`signoff/sololock_pdcp.toml` (DRC, LVS, pex, its two rows, both layout faults caught). The aim is
-30 minutes, which the run misses by far. Its rows were held by the pull-in and hand-over bench,
-then one serial bench of a tuning and three whole-PLL lock runs a corner, which started among the
-last and ran 66 min at ss; it is now three runs a corner side by side, whose rows come first. The
-table below gives each bench's time at ss in that run, from the first to the last file of its run
-folder.
+`.ci/run` on commit 692508c (section 2), on a clean clone with `../shared` beside it and an empty
+HOME, on an otherwise idle machine with 8 cores, exited 0 in 6329 s: `signoff run` ended SIGNOFF
+OPEN for `signoff/sololock.toml` (spec 60 of 64, goals 4 of 5, all five faults caught; what
+failed is in `signoff/pending`) after 4740 s of rows and 1562 s of fault reruns, and SIGNOFF PASS
+for `signoff/sololock_pdcp.toml` (DRC, LVS, pex, its two rows, both layout faults caught). The
+project's CI stops at 7200 s; the run before it, on commit aebe000, took 9659 s here, and its
+whole-PLL benches now step at most 10 ps where they stepped 5 ps (design failures, entry 25). The
+aim of 30 minutes is still missed by far. The table below gives each bench's time at ss in the run
+on 692508c, from the first to the last file of its run folder.
 
 | Bench at ss_n40C_1v62 | Time (min) |
 |---|---|
-| `pll_acq` (pull-in both ways and the hand-over, one after another) | 66.0 |
-| `pll_lock`, each start and the late reference | 33.0-37.3 |
-| `model_loop` | 15.9 |
-| `qual_check` | 12.1 |
-| `pdcp_gain` | 11.5 |
-| `acq_bench` | 9.1 |
-| `div8_check` | 7.1 |
-| `vco_step` / `vco_tune` / `dac_stability` | 3.1 / 3.4 / 2.2 |
-| `pdcp_gatenet` / `pdcp_drift` / `vco_start` | 1.6 / 1.4 / 1.5 |
+| `pll_handover` (the hand-over, side above) | 18.3 |
+| `pll_pullin`, 1% below / above | 17.0 / 15.5 |
+| `pll_lock`, each start and the late reference | 14.5-15.6 |
+| `model_margin` / `model_loop` | 12.3 / 9.5 |
+| `pdcp_gain` | 10.9 |
+| `qual_check` | 9.4 |
+| `acq_bench` | 6.7 |
+| `div8_check` | 6.0 |
+| `vco_step` / `vco_tune` / `dac_stability` | 2.6 / 2.9 / 2.1 |
+| `pdcp_gatenet` / `pdcp_drift` / `vco_start` | 1.5 / 1.2 / 1.3 |
 | `cp_match`, `fol_dc`, `dac_check` | under 1 |
-| `lockdet_bench` (tt only) | 30.3 |
-| `acq_flow` / `lockdet_flow` (no corner) | 8.6 / 2.3 |
-| `model_lock` (tt only, each start) | 6.5-6.9 |
+| `lockdet_bench` (tt only) | 25.9 |
+| `acq_flow` / `lockdet_flow` (no corner) | 5.4 / 2.0 |
+| `model_lock` (tt only, each start) | 6.3-6.8 |
 
 The planted faults of the lock detector and of the acquisition logic are aimed at benches of
-seconds on ideal clocks (`lockdet_count`, `acq_window`), so the fault reruns no longer repeat the
-lock detector's 30-minute bench. The filter's fault reruns the loop model at each corner in turn,
-most of the 1763 s of fault reruns; it stays aimed at the model's margin, since a circuit fault
-must move a figure of the model. The filter's own row, `filter_zero_resistor` (1 kOhm within 20%,
-added after that run), gave 997, 1096 and 886 Ohm at tt, ss and ff and 6535 Ohm at tt with the
-fault (`signoff sim` of `lf_values` on commit 7181149 and a patched copy).
+seconds on ideal clocks (`lockdet_count`, `acq_window`), so the fault reruns do not repeat the
+lock detector's 26-minute bench. `signoff` gives each of the five faults one of the eight cores,
+so the filter's fault reruns the loop model at each corner in turn, most of the 1562 s of fault
+reruns; it stays aimed at the model's margin, since a circuit fault must move a figure of the
+model, and the margin at the lowest Kvco, which needs the VCO law over every band, is a bench of
+its own (`model_margin`) that the fault does not rerun. The filter's own row,
+`filter_zero_resistor` (1 kOhm within 20%), gave 997, 1096 and 885 Ohm in that run, and 6535 Ohm
+at tt with the fault (`signoff sim` of `lf_values` on commit 7181149 and a patched copy).
 
 ## 6. Recorded runs
 

@@ -143,19 +143,20 @@ it. Source "extracted" means the detector and pump as the extracted `sololock_pd
 only) with the other blocks as schematics; "schematic" means every block as a schematic with
 estimated wire loads; "model" means the loop model with parameters from that corner's block runs.
 
-All figures in this table come from one run of `.ci/run` on a clean clone of commit e04700a with an
+All figures in this table come from one run of `.ci/run` on a clean clone of commit 692508c with an
 empty HOME and `../shared` beside the clone (`signoff run` on both configurations), except the
-crossings and recorded runs, which name their own.
+crossings and recorded runs, which name their own. Its whole-PLL benches step at most 10 ps
+(design failures, entry 25).
 
 | Characteristic | Limit | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 85 C | Source |
 |---|---|---|---|---|---|
 | Locks from `en`, starts -0.45 and +0.45 of a cycle | 1 | 1, 1 | 1, 1 | 1, 1 | extracted |
-| Static phase offset (ps) | <= 25 | 2.32 | 6.58 | 2.49 | extracted |
-| Lock time from `en` (ns), starts -0.45 / +0.45 | <= 400 (250 stretch, tt) | 26.4 / 21.4 | 32.7 / 53.7 | 82.3 / 27.3 | extracted |
-| Lock with the reference 50 ns late, from its first edge (ns) | <= 400 | 81.0 | 48.0 | 135 | extracted |
-| Error at the first compared edge (ps), starts -0.45 / +0.45 | 440-460 | 449.3 / 450.1 | 450.0 / 451.7 | 449.3 / 450.2 | extracted |
-| Power locked, `vdd` and `ibias` (mW) | <= 12 at tt | 7.21 | 5.56 | 9.49 | extracted |
-| `clk0` / `ref` duty at the detector, locked (%) | | 49.83 / 50.00 | 49.56 / 50.00 | 49.89 / 50.00 | extracted |
+| Static phase offset (ps) | <= 25 | 2.37 | 6.23 | 2.83 | extracted |
+| Lock time from `en` (ns), starts -0.45 / +0.45 | <= 400 (250 stretch, tt) | 26.4 / 21.4 | 32.7 / 52.7 | 83.3 / 27.3 | extracted |
+| Lock with the reference 50 ns late, from its first edge (ns) | <= 400 | 81.0 | 47.0 | 136 | extracted |
+| Error at the first compared edge (ps), starts -0.45 / +0.45 | 440-460 | 449.4 / 450.1 | 449.8 / 451.7 | 449.2 / 450.2 | extracted |
+| Power locked, `vdd` and `ibias` (mW) | <= 12 at tt | 7.21 | 5.56 | 9.50 | extracted |
+| `clk0` / `ref` duty at the detector, locked (%) | | 49.83 / 50.00 | 49.54 / 50.00 | 49.90 / 50.00 | extracted |
 | Zero-charge crossing, worst of 30 mismatch samples (ps) | <= 40 | 37.3 | | | extracted |
 | Charge of correct sign and monotonic, 5-300 ps | 1 | 1 | 1 | 1 | extracted |
 | Detector-plus-pump gain near the crossing (fC/ps) | > 0, within 25% of tt | 0.0564 | 0.0588 (1.04) | 0.0577 (1.02) | extracted |
@@ -240,7 +241,7 @@ reads as lock in `acq` mode; in pin mode it does, a listed miss, since pin mode 
 | `lock` | out | locked, synchronous to `clk_ref8` |
 
 The table below gives the lock detector's timing after routing in OpenROAD-flow-scripts on
-`sky130_fd_sc_hd` (`lockdet_flow` in the `.ci/run` on commit e04700a, each corner's figures read from that run's timing
+`sky130_fd_sc_hd` (`lockdet_flow` in the `.ci/run` on commit 692508c, each corner's figures read from that run's timing
 reports by `sololock/flow_report.py`), each corner timed alone with a 5% derate, early and late,
 `clk_ref8` at 8 ns and `fb8` at 225 MHz.
 
@@ -308,9 +309,9 @@ The table below gives the model's crossover and margin at each corner beside the
 
 | Corner | Crossover, model (MHz) | Phase margin, model (deg) | Crossover, equation (MHz) | Phase margin, equation (deg) |
 |---|---|---|---|---|
-| tt_027C_1v80 | 13.01 | 53.7 | 12.69 | 52.1 |
-| ss_n40C_1v62 | 17.21 | 53.7 | 17.15 | 52.4 |
-| ff_085C_1v98 | 10.56 | 48.1 | 10.59 | 46.8 |
+| tt_027C_1v80 | 12.99 | 53.6 | 12.68 | 52.1 |
+| ss_n40C_1v62 | 17.21 | 53.6 | 17.14 | 52.4 |
+| ff_085C_1v98 | 10.55 | 48.1 | 10.59 | 46.8 |
 
 The lock time from `en`, the one figure the specification compares, is 77.3 and 70.4 ns on the
 model from -0.45 and +0.45 against 57.4 and 21.4 ns on transistors at tt, 35% apart on the worst
@@ -381,7 +382,7 @@ detector and pump is judged on its extracted netlist.
 ## 10. Not met
 
 Five figures of the specification and the project are not met; they stay in `signoff/pending`
-with their best figures and recorded attempts (the `.ci/run` on commit e04700a).
+with their best figures and recorded attempts (the `.ci/run` on commit 692508c).
 
 | Figure | Limit | Best figure | Reason |
 |---|---|---|---|
@@ -423,7 +424,7 @@ high waits for the next `en`.
 | `band[1:0]`, `code[6:0]` | out | to the VCO and the DAC |
 | `hold`, `done`, `acq` | out | loop held open; search finished; the mode taken at `en` |
 
-The logic after routing in OpenROAD-flow-scripts on `sky130_fd_sc_hd` (`acq_flow` in the `.ci/run` on commit e04700a),
+The logic after routing in OpenROAD-flow-scripts on `sky130_fd_sc_hd` (`acq_flow` in the `.ci/run` on commit 692508c),
 each Liberty corner alone with a 5% derate, `ref8` at 7.27 ns (a 1.10 GHz reference, the
 bench's fastest) and `fb8` at 225 MHz (1.8 GHz, above the search's fastest output):
 
@@ -447,7 +448,7 @@ the first and the last window, `en` and `acq_en` toggled):
 | DAC law: code 0 (V) / largest step (mV) / time constant into the filter (ns) | 0.547 / 3.93 / 215 | 0.492 / 3.72 / 264 | 0.603 / 3.85 / 180 | |
 | VCO at 0.80 V, bands 0 / 1 / 2 / 3 (GHz) | 0.692 / 0.774 / 0.860 / 0.982 | 0.541 / 0.617 / 0.697 / 0.817 | 0.951 / 1.039 / 1.141 / 1.267 | |
 
-The figures are `acq_bench` in the `.ci/run` on commit e04700a. The bench's VCO law
+The figures are `acq_bench` in the `.ci/run` on commit 692508c. The bench's VCO law
 (`acq_vco_law`) reads `clk0` over the first 16 ns after `en`, from its fourth rising edge,
 before the ring settles, so it lies above the settled frequency. At ss a 1.10 GHz reference
 is not reached: the DAC's top there, 0.965 V, leaves band 3 short of it (design failures,
@@ -476,13 +477,14 @@ bound) above that code's frequency, the side on which the pull-in locked slower 
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Limit |
 |---|---|---|---|---|
-| Pull-in, reference 1% above: lock time from `en` (ns) / SPO (ps) | 88.3 / 2.04 | 76.4 / 5.89 | 152.7 / 1.68 | <= 400 |
-| Pull-in, reference 1% below: lock time from `en` (ns) / SPO (ps) | 85.1 / 2.60 | 73.0 / 7.19 | 74.1 / 2.70 | <= 400 |
+| Pull-in, reference 1% above: lock time from `en` (ns) / SPO (ps) | 88.3 / 2.21 | 76.4 / 5.78 | 152.7 / 1.82 | <= 400 |
+| Pull-in, reference 1% below: lock time from `en` (ns) / SPO (ps) | 86.1 / 2.70 | 73.0 / 7.12 | 74.1 / 2.94 | <= 400 |
 | Hand-over, 0.5% above the code's frequency: DAC code | 73 | 116 | 49 | |
-| Hand-over: lock time from `hold`'s fall (ns) / SPO (ps) | 74.8 / 1.95 | 50.9 / 6.01 | 134.8 / 2.22 | <= 400 / <= 25 |
+| Hand-over: lock time from `hold`'s fall (ns) / SPO (ps) | 74.8 / 2.39 | 49.9 / 5.73 | 134.8 / 2.56 | <= 400 / <= 25 |
 
-The figures are the `.ci/run` on commit e04700a. Below the code's frequency, run at tt only, the
-hand-over locked in 84.9 ns with 2.23 ps (`signoff sim` of `pll_handover` on commit 4d988ff).
+The figures are the `.ci/run` on commit 692508c. Below the code's frequency, run at tt only, the
+hand-over locked in 84.9 ns with 2.23 ps (`signoff sim` of `pll_handover` on commit 4d988ff, at
+steps of at most 5 ps).
 
 ![Hand-over on transistors at typical](handover_typical.png)
 

@@ -380,3 +380,24 @@ and no further wire on `clk0` and `clk120`, and a wait of 0.7 us from settled su
 to `en` (five of the preset path's time constants at ss, about 130 ns); it says that pin mode
 does not acquire frequency; and it withdraws the claim at ss, writing the 1.10 GHz case there as
 failing. No circuit or bench changed.
+
+## 25. CI past its 7200 s: whole-PLL runs at 5 ps steps, and a fault rerun on one core
+
+Cause: `.ci/run` on commit aebe000 took 9659 s here (6366 s of rows, 3264 s of fault reruns), and
+the project's CI stopped the next one at its 7200 s. Of the rows' 50,500 s of core time (first to
+last file of each case's run folder), the whole-PLL benches (`pll_lock`, `pll_pullin`,
+`pll_handover`) held 31,500 s, every deck at steps of at most 5 ps. `signoff` gives each of the
+five faults 8 // 5 = 1 core, so the filter fault reran `model_loop` at the three corners one
+after another, 16-20 minutes each; 6.4 minutes of each was the acquisition's VCO law over every
+band, for `margin_low_kvco`, a figure the fault is not aimed at.
+
+Fix: the whole-PLL decks step at most 10 ps. `signoff sim` of `pll_lock` on the working tree of
+commit 827af51 with only the step changed, every case at tt, ss and ff, gave at 10 ps offsets of
+2.37, 6.23 and 2.83 ps against 2.32, 6.58 and 2.49 ps at 5 ps (`.ci/run` on e04700a), lock times
+within 1 ns, and the late reference's lock within 1 ns. At 20 ps the offset at tt fell to 1.36 ps
+and the lock from -0.45 took 72.4 ns against 26.4 ns, captured on the other side; at 40 ps the
+survey at ss found no frequency in bands 1 and 2 at 0.70 V and the tuning failed. These runs are
+not kept in `runs/`. `margin_low_kvco` now comes from `model_margin`, the same block runs and the
+law; `model_loop` and `model_margin` at tt (`signoff sim` on the tree of commit 692508c) gave the figures of
+the last `.ci/run` to the digit. In the `.ci/run` on commit 692508c the `pll_lock` cases took
+891-968 s against 1290-1447 s, and the rows 4740 s.
