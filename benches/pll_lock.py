@@ -251,11 +251,11 @@ Cl6  refp   vss 22f
 * KLU: the same solution as the default solver on this macro, about 15%
 * sooner (a 15 ns run from en compared at two clk0 edges and vctrl)
 .options klu
-* steps of at most 10 ps: against 5 ps the whole case (tuning, placement,
-* lock) ran in about half the time and moved the offset by 0.05 ps at tt
-* and 0.35 ps at ss and the lock time by 1 ns at most; 20 ps moved them by
-* 1 ps and turned the tt lock from -0.45 to the other side (design
-* failures, entry 25)
+* steps of at most 10 ps: against 5 ps a whole case (tuning, placement,
+* lock) ran in about two thirds of the time in .ci/run, and the offset
+* moved by 0.35 ps at most and the lock time by 1 ns at most (pll_lock at
+* tt, ss and ff); 20 ps moved the offset by 1 ps and turned the tt lock
+* from -0.45 to the other side (design failures, entry 25)
 
 .control
 set num_threads=1

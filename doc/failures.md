@@ -400,4 +400,6 @@ survey at ss found no frequency in bands 1 and 2 at 0.70 V and the tuning failed
 not kept in `runs/`. `margin_low_kvco` now comes from `model_margin`, the same block runs and the
 law; `model_loop` and `model_margin` at tt (`signoff sim` on the tree of commit 692508c) gave the figures of
 the last `.ci/run` to the digit. In the `.ci/run` on commit 692508c the `pll_lock` cases took
-891-968 s against 1290-1447 s, and the rows 4740 s.
+891-968 s against 1290-1447 s, and the rows 4740 s. The step was compared on `pll_lock` alone;
+in that run the pull-in and hand-over figures moved by up to 1 ns and 0.44 ps from the 5 ps run
+on e04700a. `make acquire` (`benches/acq_transistor.py`, no row) still steps 5 ps.
